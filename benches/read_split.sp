@@ -1,0 +1,102 @@
+bitline split at sense enable, one slice with its control path
+* ---------------------------------------------------------------------------
+* read_split.sp : data-line split of a read at SAE
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/bench_driver.inc
+.include $ROOT/cells/kamram_slice.spice
+
+* supplies
+vsupply vdd    0 {vdd}
+vdrive  vdrive 0 {vdd}
+
+* pins: reads of row 0, word 0 with the macro awake
+vsource_clk source_clk 0 pulse({vdd} 0 9.95n 0.1n 0.1n 9.9n 20n)
+vlow  source_low  0 {vdd}
+vhigh source_high 0 0
+xdriver_clk   source_clk  clk   vdrive 0 bench_driver
+xdriver_en    source_high en    vdrive 0 bench_driver
+xdriver_we    source_low  we    vdrive 0 bench_driver
+xdriver_addr  source_low  addr  vdrive 0 bench_driver
+xdriver_pd    source_low  pd    vdrive 0 bench_driver
+xdriver_isoin source_low  isoin vdrive 0 bench_driver
+xdriver_rdyin source_high rdyin vdrive 0 bench_driver
+
+* power gating
+xheader pd vvdd vdd 0 kamram_header
+xfooter pd vssa vdd 0 kamram_footer
+
+* control and one decoder path to word line 0
+xctrl clk en isoin rdyin enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
+xlatch_a1 addr clkl al1 aln1 vvdd vdd 0 kamram_inlatch
+xlatch_a2 addr clkl al2 aln2 vvdd vdd 0 kamram_inlatch
+xlatch_a3 addr clkl al3 aln3 vvdd vdd 0 kamram_inlatch
+xlatch_a4 addr clkl al4 aln4 vvdd vdd 0 kamram_inlatch
+xlatch_a5 addr clkl al5 aln5 vvdd vdd 0 kamram_inlatch
+xlatch_d0 addr clkl din dinn vvdd vdd 0 kamram_inlatch
+xlatch_we we   clkl wel weln vvdd vdd 0 kamram_inlatch
+xlatch_en eng  clkl enl enln vvdd vdd 0 kamram_inlatch
+xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
++ decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7 decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15
++ vvdd vdd 0 kamram_rowdec
+xwordline0 decn0 iso wl0 vvdd vdd 0 kamram_wldriver
+xwordline1 vvdd  iso wl1 vvdd vdd 0 kamram_wldriver
+xwordline2 vvdd  iso wl2 vvdd vdd 0 kamram_wldriver
+xwordline3 vvdd  iso wl3 vvdd vdd 0 kamram_wldriver
+xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
+
+* slice under test
+xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3
++ pch_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
++ vvdd vdd vssa 0 kamram_slice
+xoutput saout sae iso q vdd 0 kamram_outlatch
+cq q 0 30f
+
+* the other twelve rows and three slices
+* Bitlines: 12 access drains at 0.29 fF and 28.8 um of wire at 0.15 fF/um.
+* Word line 0: 12 access gates at 0.78 fF and 48 um of wire.
+* Control lines carry the three other slices' gates as their wire estimate.
+cbitline0    bl0  0 7.8f
+cbitlinebar0 blb0 0 7.8f
+cbitline1    bl1  0 7.8f
+cbitlinebar1 blb1 0 7.8f
+cbitline2    bl2  0 7.8f
+cbitlinebar2 blb2 0 7.8f
+cbitline3    bl3  0 7.8f
+cbitlinebar3 blb3 0 7.8f
+cwordline0   wl0  0 16.6f
+cprecharge   pch_n 0 41.4f
+csense       sae  0 7.2f
+cselect0     sel0  0 11.1f
+cselectbar0  seln0 0 20.9f
+
+* stored data: row 0 holds 1 in pair 0, so BLB falls
+.ic v(xslice.xcell0_0.q)={vdd} v(xslice.xcell0_0.qb)=0
+.ic v(xslice.xcell0_1.q)=0 v(xslice.xcell0_1.qb)={vdd}
+.ic v(xslice.xcell0_2.q)={vdd} v(xslice.xcell0_2.qb)=0
+.ic v(xslice.xcell0_3.q)=0 v(xslice.xcell0_3.qb)={vdd}
+.ic v(xslice.xcell1_0.q)=0 v(xslice.xcell1_0.qb)={vdd}
+.ic v(xslice.xcell1_1.q)={vdd} v(xslice.xcell1_1.qb)=0
+.ic v(xslice.xcell1_2.q)=0 v(xslice.xcell1_2.qb)={vdd}
+.ic v(xslice.xcell1_3.q)={vdd} v(xslice.xcell1_3.qb)=0
+.ic v(xslice.xcell2_0.q)={vdd} v(xslice.xcell2_0.qb)=0
+.ic v(xslice.xcell2_1.q)=0 v(xslice.xcell2_1.qb)={vdd}
+.ic v(xslice.xcell2_2.q)={vdd} v(xslice.xcell2_2.qb)=0
+.ic v(xslice.xcell2_3.q)=0 v(xslice.xcell2_3.qb)={vdd}
+.ic v(xslice.xcell3_0.q)=0 v(xslice.xcell3_0.qb)={vdd}
+.ic v(xslice.xcell3_1.q)={vdd} v(xslice.xcell3_1.qb)=0
+.ic v(xslice.xcell3_2.q)=0 v(xslice.xcell3_2.qb)={vdd}
+.ic v(xslice.xcell3_3.q)={vdd} v(xslice.xcell3_3.qb)=0
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(sae) v(wl0) v(xslice.dl) v(xslice.dlb) v(q)
+tran 20p 40n
+let half = 0.5 * v(vdd)[0]
+meas tran sae_rise when v(sae)=half rise=2
+meas tran dl_at_sae  find v(xslice.dl)  when v(sae)=half rise=2
+meas tran dlb_at_sae find v(xslice.dlb) when v(sae)=half rise=2
+let split_mv = (dl_at_sae - dlb_at_sae) * 1e3
+echo "split_mv = $&split_mv"
+.endc
+.end

@@ -1,0 +1,192 @@
+* ---------------------------------------------------------------------------
+* kamram_ctrl.spice : clock gating, precharge and self-timed access pulses
+* ---------------------------------------------------------------------------
+* Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29), single contact each.
+
+.subckt kamram_ctrl CLK EN ISOIN RDYIN ENL WEL CLKL ENG PCH_N COLEN WLEN SAE
++ WREN WRENN ISO ISON READY VVDD VDD VSS
+
+* ---------------------------------------------------------------------------
+* Always-on buffers (VDD)
+* ---------------------------------------------------------------------------
+
+* Every always-on pfet that is off in sleep has L 0.25. At ff 85 C a
+* 0.15 um pfet leaks about 50 nA per um of width, at 0.25 um a few pA.
+* ISO
+XPISO1 ISOB  ISOIN VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; off in sleep
+XNISO1 ISOB  ISOIN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPISO2 ISO   ISOB  VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/1.0: 16 clamps, coldec and four out latches, ~45 fF
+XNISO2 ISO   ISOB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ISON
+XPISN1 ISOD  ISOB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNISN1 ISOD  ISOB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPISN2 ISON  ISOD  VDD  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; 1.26/0.64: CLKL and WRENN gates, out latches
+XNISN2 ISON  ISOD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+
+* READY
+XPRDY1 RDYB  RDYIN VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNRDY1 RDYB  RDYIN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPRDY2 READY RDYB  VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/1.0: 30 fF pin in 0.3 ns at ss
+XNRDY2 READY RDYB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* CLKL = CLK and ISON, the early tap for the input latches
+XPCKA  CLKLN CLK   VDD  VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; 3/3: f = 3 into the CLKL inverter
+XPCKB  CLKLN ISON  VDD  VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XNCKA  CLKLN CLK   CKS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XNCKB  CKS   ISON  VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XPCKL  CLKL  CLKLN VDD  VDD sky130_fd_pr__pfet_01v8 w=10   l=0.25 ad=2.9    as=2.9    pd=20.58 ps=20.58 ; 10/3: 12 latches and ctrl, ~60 fF
+XNCKL  CLKL  CLKLN VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+
+* PCH_N, low (precharge on) whenever CLKL is low
+XPPC1  PCHB  CLKL  VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/1.0: f = 4 into the driver
+XNPC1  PCHB  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XPPC2  PCH_N PCHB  VDD  VDD sky130_fd_pr__pfet_01v8 w=12   l=0.25 ad=3.48   as=3.48   pd=24.58 ps=24.58 ; 12/4: 60 precharge pfet gates plus wire, ~120 fF
+XNPC2  PCH_N PCHB  VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* ---------------------------------------------------------------------------
+* Access enable and mode (VVDD)
+* ---------------------------------------------------------------------------
+
+* ENG = EN and READY
+XPENA  ENGN  EN    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPENB  ENGN  READY VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNENA  ENGN  EN    ENS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNENB  ENS   READY VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPENG  ENG   ENGN  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; 1.26/0.64: one latch input
+XNENG  ENG   ENGN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+
+* read and write qualifiers from the latched ENL, WEL
+XPWELB WELB  WEL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWELB WELB  WEL   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPENLB ENLB  ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNENLB ENLB  ENL   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPRDA  RDN   ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPRDB  RDN   WELB  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNRDA  RDN   ENL   RDS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNRDB  RDS   WELB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPRD   RD    RDN   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNRD   RD    RDN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPWRA  WRN   ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPWRB  WRN   WEL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWRA  WRN   ENL   WRS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWRB  WRS   WEL   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPWR   WR    WRN   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWR   WR    WRN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* internal clock and COLEN = CLKL and ENL
+XPCKI  CLKB  CLKL  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; 1.26/0.64: COLEN gate and the delay chain
+XNCKI  CLKB  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XPCOA  COS   CLKB  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  ; 1.68/0.64: four coldec NAND3 inputs plus wire
+XPCOB  COLEN ENLB  COS  VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+XNCOA  COLEN CLKB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XNCOB  COLEN ENLB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+
+* ---------------------------------------------------------------------------
+* Delay chain (VVDD)
+* ---------------------------------------------------------------------------
+
+* Long-L inverters set the access timing, tuned at ss -20 C 1.62 V:
+* WL rises 1.5 ns after CLK, SAE 1 ns later for 1.5 ns, and WL falls
+* 0.3 ns after SAE. Odd stages rise at the clock's rising edge.
+XPD1   DLY1  CLKB  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
+XND1   DLY1  CLKB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD2   DLY2  DLY1  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND2   DLY2  DLY1  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD3   DLY3  DLY2  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND3   DLY3  DLY2  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD4   DLY4  DLY3  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND4   DLY4  DLY3  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD5   DLY5  DLY4  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND5   DLY5  DLY4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD6   DLY6  DLY5  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND6   DLY6  DLY5  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD7   DLY7  DLY6  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND7   DLY7  DLY6  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD8   DLY8  DLY7  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND8   DLY8  DLY7  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD9   DLY9  DLY8  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND9   DLY9  DLY8  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD10  DLY10 DLY9  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND10  DLY10 DLY9  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD11  DLY11 DLY10 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND11  DLY11 DLY10 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD12  DLY12 DLY11 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND12  DLY12 DLY11 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD13  DLY13 DLY12 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND13  DLY13 DLY12 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD14  DLY14 DLY13 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND14  DLY14 DLY13 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD15  DLY15 DLY14 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND15  DLY15 DLY14 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD16  DLY16 DLY15 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND16  DLY16 DLY15 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD17  DLY17 DLY16 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND17  DLY17 DLY16 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD18  DLY18 DLY17 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND18  DLY18 DLY17 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPD19  DLY19 DLY18 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XND19  DLY19 DLY18 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* tap buffers
+XPT1   T1    DLY4  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; sharpens the slow chain edge
+XNT1   T1    DLY4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPT2   T2    DLY10 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNT2   T2    DLY10 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPT3B  T3B   DLY19 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNT3B  T3B   DLY19 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* WLEN ends a fixed two stages after SAE, so the out latch closes first
+XPT4I  T4I   T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.3 ns from SAE fall to WL fall at ss
+XNT4I  T4I   T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPT4B  T4B   T4I   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+XNT4B  T4B   T4I   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* ---------------------------------------------------------------------------
+* Access pulses
+* ---------------------------------------------------------------------------
+
+* WLEN = ENL and T1 and not T4, on VVDD
+XPWLA  WLENB T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5/2.0: f = 3.4 into the WLEN driver
+XPWLB  WLENB ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XPWLC  WLENB T4B   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XNWLA  WLENB T1    WLS1 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XNWLB  WLS1  ENL   WLS2 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XNWLC  WLS2  T4B   VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XPWLEN WLEN  WLENB VVDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 8/4: 16 NAND3 inputs (34 um) plus wire, ~65 fF
+XNWLEN WLEN  WLENB VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+
+* SAE = RD and T2 and not T3, on VVDD
+XPSEA  SAEB  T2    VVDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 1.0/1.26: f = 3.5 into the SAE driver
+XPSEB  SAEB  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XPSEC  SAEB  T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XNSEA  SAEB  T2    SES1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNSEB  SES1  RD    SES2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNSEC  SES2  T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 4.0/2.0: four sense amplifiers and out latches, ~40 fF
+XNSAE  SAE   SAEB  VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* write pulse on VVDD, same window as WLEN
+XPWGA  WRPN  T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPWGB  WRPN  WR    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPWGC  WRPN  T4B   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWGA  WRPN  T1    WES1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNWGB  WES1  WR    WES2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNWGC  WES2  T4B   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XPWGO  WRP   WRPN  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNWGO  WRP   WRPN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+
+* WREN = not WRPN and not ISO, on VDD. WRPN floats with VVDD in sleep,
+* so the ISO pfet sits on VDD and the ISO nfet holds WREN at 0.
+XPWNI  WNS   ISO   VDD  VDD sky130_fd_pr__pfet_01v8 w=2.5  l=0.25 ad=0.725  as=0.725  pd=5.58  ps=5.58  ; 2.5/1.26: series pair, 4 write drivers, ~20 fF
+XPWNA  WREN  WRPN  WNS  VDD sky130_fd_pr__pfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+XNWNA  WREN  WRPN  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNWNI  WREN  ISO   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum: holds WREN at rest
+
+* WRENN = not (WRP and ISON), on VDD, rests at VDD while ISON=0
+XPWPA  WRENN WRP   VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/2.5: 4 write-driver pfet gates, ~35 fF
+XPWPI  WRENN ISON  VDD  VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XNWPA  WRENN WRP   WPS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+XNWPI  WPS   ISON  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+
+.ends kamram_ctrl

@@ -1,0 +1,53 @@
+* ---------------------------------------------------------------------------
+* kamram_slice.spice : one bit's column slice, four rows
+* ---------------------------------------------------------------------------
+
+.subckt kamram_slice BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3
++ PCH_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN WREN WRENN SAE SAOUT
++ VVDD VDD VSSA VSS
+
+* cells, row by pair
+xcell0_0 BL0 BLB0 WL0 VDD VSSA VSS kamram_bitcell
+xcell0_1 BL1 BLB1 WL0 VDD VSSA VSS kamram_bitcell
+xcell0_2 BL2 BLB2 WL0 VDD VSSA VSS kamram_bitcell
+xcell0_3 BL3 BLB3 WL0 VDD VSSA VSS kamram_bitcell
+xcell1_0 BL0 BLB0 WL1 VDD VSSA VSS kamram_bitcell
+xcell1_1 BL1 BLB1 WL1 VDD VSSA VSS kamram_bitcell
+xcell1_2 BL2 BLB2 WL1 VDD VSSA VSS kamram_bitcell
+xcell1_3 BL3 BLB3 WL1 VDD VSSA VSS kamram_bitcell
+xcell2_0 BL0 BLB0 WL2 VDD VSSA VSS kamram_bitcell
+xcell2_1 BL1 BLB1 WL2 VDD VSSA VSS kamram_bitcell
+xcell2_2 BL2 BLB2 WL2 VDD VSSA VSS kamram_bitcell
+xcell2_3 BL3 BLB3 WL2 VDD VSSA VSS kamram_bitcell
+xcell3_0 BL0 BLB0 WL3 VDD VSSA VSS kamram_bitcell
+xcell3_1 BL1 BLB1 WL3 VDD VSSA VSS kamram_bitcell
+xcell3_2 BL2 BLB2 WL3 VDD VSSA VSS kamram_bitcell
+xcell3_3 BL3 BLB3 WL3 VDD VSSA VSS kamram_bitcell
+
+* bitline and data-line precharge
+xprecharge0 BL0 BLB0 PCH_N VDD kamram_precharge
+xprecharge1 BL1 BLB1 PCH_N VDD kamram_precharge
+xprecharge2 BL2 BLB2 PCH_N VDD kamram_precharge
+xprecharge3 BL3 BLB3 PCH_N VDD kamram_precharge
+xprecharge_data DL DLB PCH_N VDD kamram_precharge
+
+* column mux, write driver, sense amplifier
+xmux BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 DL DLB SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VDD VSS kamram_colmux
+xwrite DIN WREN WRENN DL DLB VVDD VDD VSS kamram_wdriver
+xsense DL DLB SAE SAOUT VVDD VDD VSS kamram_senseamp
+
+* wire loads
+* Four rows of bitline at 2.4 um plus 8 um down to the mux, and the data
+* lines across the mux, driver and amplifier, at 0.15 fF/um.
+cbitline0    BL0  VSS 2.6f
+cbitlinebar0 BLB0 VSS 2.6f
+cbitline1    BL1  VSS 2.6f
+cbitlinebar1 BLB1 VSS 2.6f
+cbitline2    BL2  VSS 2.6f
+cbitlinebar2 BLB2 VSS 2.6f
+cbitline3    BL3  VSS 2.6f
+cbitlinebar3 BLB3 VSS 2.6f
+cdataline    DL   VSS 3.0f
+cdatalinebar DLB  VSS 3.0f
+
+.ends kamram_slice
