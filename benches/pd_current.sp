@@ -1,56 +1,65 @@
 power-down supply current of the whole macro
 * ---------------------------------------------------------------------------
-* pd_current.sp : DC point of the macro in power-down
+* pd_current.sp : supply current at the power-down DC point
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/bench_driver.inc
 .include $ROOT/cells/kamram_slice.spice
 .include $ROOT/cells/kamram_core.spice
 
-* supplies
+* ----------------------------------------------------------------- supplies
 vsupply vdd    0 {vdd}
 vdrive  vdrive 0 {vdd}
 
-* macro and loads
-xdut vdd 0 clk en we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 ready pd isoin rdyin kamram_core
+* ----------------------------------------------------------------- macro
+xdut vdd 0 clk en we a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 ready
++ pd_n iso_n rdyin kamram_core
+
 cq0    q0    0 30f
 cq1    q1    0 30f
 cq2    q2    0 30f
 cq3    q3    0 30f
 cready ready 0 30f
 
-* pins at rest in the sleep state
-* The drivers invert: PD and ISOIN high, every other pin low.
+* ----------------------------------------------------------------- pins
+* The sequencer's sleep state (PD_N, ISO_N and RDY low) and every input
+* low. The drivers invert.
 vlow  source_low  0 {vdd}
-vhigh source_high 0 0
-xdriver_pd    source_high pd    vdrive 0 bench_driver
-xdriver_isoin source_high isoin vdrive 0 bench_driver
-xdriver_rdyin source_low  rdyin vdrive 0 bench_driver
-xdriver_clk   source_low  clk   vdrive 0 bench_driver
-xdriver_en    source_low  en    vdrive 0 bench_driver
-xdriver_we    source_low  we    vdrive 0 bench_driver
-xdriver_a0    source_low  a0    vdrive 0 bench_driver
-xdriver_a1    source_low  a1    vdrive 0 bench_driver
-xdriver_a2    source_low  a2    vdrive 0 bench_driver
-xdriver_a3    source_low  a3    vdrive 0 bench_driver
-xdriver_a4    source_low  a4    vdrive 0 bench_driver
-xdriver_a5    source_low  a5    vdrive 0 bench_driver
-xdriver_d0    source_low  d0    vdrive 0 bench_driver
-xdriver_d1    source_low  d1    vdrive 0 bench_driver
-xdriver_d2    source_low  d2    vdrive 0 bench_driver
-xdriver_d3    source_low  d3    vdrive 0 bench_driver
+xdriver_pd_n  source_low pd_n  vdrive 0 bench_driver
+xdriver_iso_n source_low iso_n vdrive 0 bench_driver
+xdriver_rdyin source_low rdyin vdrive 0 bench_driver
+xdriver_clk   source_low clk   vdrive 0 bench_driver
+xdriver_en    source_low en    vdrive 0 bench_driver
+xdriver_we    source_low we    vdrive 0 bench_driver
+xdriver_a0    source_low a0    vdrive 0 bench_driver
+xdriver_a1    source_low a1    vdrive 0 bench_driver
+xdriver_a2    source_low a2    vdrive 0 bench_driver
+xdriver_a3    source_low a3    vdrive 0 bench_driver
+xdriver_a4    source_low a4    vdrive 0 bench_driver
+xdriver_a5    source_low a5    vdrive 0 bench_driver
+xdriver_d0    source_low d0    vdrive 0 bench_driver
+xdriver_d1    source_low d1    vdrive 0 bench_driver
+xdriver_d2    source_low d2    vdrive 0 bench_driver
+xdriver_d3    source_low d3    vdrive 0 bench_driver
 
+* ----------------------------------------------------------------- storage
+.include $ROOT/benches/gen/storage_probe.inc
 .include $ROOT/benches/gen/storage_checkerboard.inc
 
+.save v(storage_undecided) v(xdut.vssa) v(xdut.vvdd) i(vsupply)
+
+* The storage seeds need .ic, which only a transient honours, so the DC
+* point is taken as the first 20 ns of a transient with nothing moving.
 .control
-op
-.endc
-.include $ROOT/benches/gen/storage_check.inc
-.control
-let idd_ua  = -i(vsupply) * 1e6
-let vssa_mv = v(xdut.vssa) * 1e3
-let vvdd_mv = v(xdut.vvdd) * 1e3
-if (undecided gt 0) or (checked ne 512)
-  echo "figures withheld: $&undecided of $&checked storage nodes undecided"
+tran 100p 20n 0 1n
+meas tran undecided max v(storage_undecided)
+meas tran idd avg i(vsupply) from=10n to=20n
+meas tran vssa find v(xdut.vssa) at=20n
+meas tran vvdd find v(xdut.vvdd) at=20n
+let idd_ua  = -idd * 1e6
+let vssa_mv = vssa * 1e3
+let vvdd_mv = vvdd * 1e3
+if undecided gt 0.5
+  echo "figures withheld: $&undecided storage nodes undecided"
 else
   echo "idd_ua = $&idd_ua"
   echo "vssa_mv = $&vssa_mv"

@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29), single contact each.
 
-.subckt kamram_ctrl CLK EN ISOIN RDYIN ENL WEL CLKL ENG PCH_N COLEN WLEN SAE
-+ WREN WRENN ISO ISON READY VVDD VDD VSS
+.subckt kamram_ctrl CLK EN PD_N ISO_N RDYIN PD ENL WEL CLKL ENG PCH_N COLEN WLEN
++ SAE WREN WRENN ISO ISON READY VVDD VDD VSS
 
 * ---------------------------------------------------------------------------
 * Always-on buffers (VDD)
@@ -12,15 +12,20 @@
 
 * Every always-on pfet that is off in sleep has L 0.25. At ff 85 C a
 * 0.15 um pfet leaks about 50 nA per um of width, at 0.25 um a few pA.
+* The sequencer's PD_N and ISO_N are active low, so a sequencer that has
+* not yet been clocked (all outputs low) leaves the macro powered down.
+
+* PD
+XPPD   PD    PD_N  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; header and footer drivers, ~5 fF
+XNPD   PD    PD_N  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; off in sleep, l=0.25 for leakage
+
 * ISO
-XPISO1 ISOB  ISOIN VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; off in sleep
-XNISO1 ISOB  ISOIN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPISO2 ISO   ISOB  VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/1.0: 16 clamps, coldec and four out latches, ~45 fF
-XNISO2 ISO   ISOB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XPISO2 ISO   ISO_N VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/1.0: 16 clamps, coldec and four out latches, ~45 fF
+XNISO2 ISO   ISO_N VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ISON
-XPISN1 ISOD  ISOB  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNISN1 ISOD  ISOB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPISN1 ISOD  ISO_N VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNISN1 ISOD  ISO_N VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XPISN2 ISON  ISOD  VDD  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; 1.26/0.64: CLKL and WRENN gates, out latches
 XNISN2 ISON  ISOD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 

@@ -9,8 +9,8 @@ module kamram_seq #(
     input  logic CLK,
     input  logic RST_N,
     input  logic SLEEP,
-    output logic PD,
-    output logic ISO,
+    output logic PD_N,
+    output logic ISO_N,
     output logic RDY
 );
 
@@ -27,12 +27,12 @@ module kamram_seq #(
     logic                  iso_q;
     logic                  rdy_q;
 
-    // A low RST_N forces the sleep state on the outputs directly, because
-    // a reset held from time zero gives the flip-flops no edge to act on
-    // (ngspice's DC point with the sequencer in Icarus).
-    assign PD  = pd_q  | !RST_N;
-    assign ISO = iso_q | !RST_N;
-    assign RDY = rdy_q &  RST_N;
+    // Outputs are active low except RDY, so all-low is the sleep state.
+    // A low RST_N forces it directly, because a reset held from time zero
+    // gives the flip-flops no edge to act on.
+    assign PD_N  = !pd_q  & RST_N;
+    assign ISO_N = !iso_q & RST_N;
+    assign RDY   =  rdy_q & RST_N;
 
     // Rising edge: state and power-down
     always_ff @(posedge CLK or negedge RST_N) begin

@@ -46,7 +46,7 @@ proc core_lines {} {
     set out [banner kamram_core.spice "whole macro, four slices and periphery"]
     lappend out ""
 
-    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD ISOIN RDYIN"
+    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD_N ISO_N RDYIN"
     lappend out ".subckt kamram_core $ports"
     lappend out ""
 
@@ -56,7 +56,7 @@ proc core_lines {} {
     lappend out ""
 
     lappend out "* control"
-    lappend out "xctrl CLK EN ISOIN RDYIN ENL WEL CLKL ENG PCH_N COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
+    lappend out "xctrl CLK EN PD_N ISO_N RDYIN PD ENL WEL CLKL ENG PCH_N COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
     lappend out ""
 
     lappend out "* input latches"
@@ -143,6 +143,12 @@ proc core_lines {} {
 # ----------------------------------------------------------------- storage
 # Physical checkerboard: (row + column) mod 2 in every cell. Extra words
 # can be overridden as {row word value}.
+#
+# A .nodeset alone does not hold the cells with the footer off: the DC
+# solution falls back on gmin stepping and settles every cell at Q = QB.
+# The node that stores 1 is therefore set by .ic, which a transient holds
+# through its DC point and releases at time zero, and the node that stores
+# 0 is left to settle at the lifted array source.
 proc stored_bit {row col overrides} {
     set word [expr {$col % $::words_per_row}]
     set bit  [expr {$col / $::words_per_row}]
@@ -154,7 +160,7 @@ proc stored_bit {row col overrides} {
     return [expr {($row + $col) % 2}]
 }
 
-proc seed_lines {name description command overrides} {
+proc seed_lines {name description overrides} {
     set out [banner $name $description]
     for {set row 0} {$row < $::rows} {incr row} {
         for {set col 0} {$col < $::rows} {incr col} {
@@ -165,7 +171,8 @@ proc seed_lines {name description command overrides} {
                 set high qb
                 set low  q
             }
-            lappend out "$command v([storage_node $row $col $high])={vdd} v([storage_node $row $col $low])=0"
+            lappend out ".ic v([storage_node $row $col $high])={vdd}"
+            lappend out ".nodeset v([storage_node $row $col $low])=0"
         }
     }
     return $out
@@ -193,6 +200,29 @@ proc check_lines {} {
     }
     lappend out "echo \"storage nodes undecided: \$&undecided\""
     lappend out ".endc"
+    return $out
+}
+
+# The same count as a probe voltage, for transient benches. A deck that
+# runs d_cosim can run only one analysis, so it reads the probe's first
+# point, which is the transient's DC point. The probe drives only its own
+# nodes.
+proc probe_lines {} {
+    set out [banner storage_probe.inc "undecided storage nodes as a probe voltage"]
+    lappend out "bstorage_low  storage_low  0 v = v(xdut.vssa)"
+    lappend out "bstorage_span storage_span 0 v = v(vdd) - v(xdut.vssa)"
+    set rows {}
+    for {set row 0} {$row < $::rows} {incr row} {
+        lappend out "bstorage_row$row storage_row$row 0 v = 0"
+        for {set col 0} {$col < $::rows} {incr col} {
+            foreach side {q qb} {
+                set node [storage_node $row $col $side]
+                lappend out "+ + u(v($node) - v(storage_low) - 0.2 * v(storage_span)) * u(v(storage_low) + 0.8 * v(storage_span) - v($node))"
+            }
+        }
+        lappend rows "v(storage_row$row)"
+    }
+    lappend out "bstorage_undecided storage_undecided 0 v = [join $rows { + }]"
     return $out
 }
 
@@ -242,9 +272,10 @@ proc write_lines {path lines} {
 
 write_lines [file join $root cells kamram_core.spice] [core_lines]
 write_lines [file join $root benches gen storage_checkerboard.inc] \
-    [seed_lines storage_checkerboard.inc "checkerboard seeds of all cells" .nodeset {}]
+    [seed_lines storage_checkerboard.inc "checkerboard seeds of all cells" {}]
 write_lines [file join $root benches gen storage_access.inc] \
-    [seed_lines storage_access.inc "checkerboard with 0x5 and 0xA words" .ic {0 0 5 15 3 10}]
+    [seed_lines storage_access.inc "checkerboard with 0x5 and 0xA words" {0 0 5 15 3 10}]
 write_lines [file join $root benches gen storage_check.inc] [check_lines]
+write_lines [file join $root benches gen storage_probe.inc] [probe_lines]
 write_lines [file join $root benches gen hold_array.inc] [hold_array_lines]
 write_lines [file join $root benches gen hold_check.inc] [hold_check_lines]

@@ -234,7 +234,7 @@ proc macro_rw {} {
     set stop_cycle [expr {[llength $::cycles] - 9}]
     set middle [format %.3fn [expr {[edge_time $stop_cycle] + 30}]]
     set extra [list ".control" \
-        "meas tran pd_while_stopped find v(pd) at=$middle" \
+        "meas tran pd_while_stopped find v(xdut.pd) at=$middle" \
         "let errors = errors + (pd_while_stopped lt half)" \
         ".endc"]
     write_bench macro_rw "checkerboard, inverse, alias, sleep and wake" $extra

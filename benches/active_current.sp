@@ -1,0 +1,28 @@
+whole-macro average current, alternating write and read
+* ---------------------------------------------------------------------------
+* active_current.sp : supply current of alternating write and read
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/macro_bench.inc
+.include $ROOT/benches/gen/storage_checkerboard.inc
+
+.save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
++ v(storage_undecided) i(vsupply)
+
+.control
+set xtrtol=7
+tran 20p 555n 0 100p
+.endc
+
+.include $ROOT/benches/gen/active_current_stimulus.inc
+
+* ----------------------------------------------------------------- figures
+.control
+meas tran undecided max v(storage_undecided) from=0 to=2n
+if undecided gt 0.5
+  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+else
+  echo "errors = $&errors"
+  echo "iavg_ua = $&iavg_ua"
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+whole-macro retention through power-down
+* ---------------------------------------------------------------------------
+* macro_retention.sp : 1 us power-down hold from the DC point, wake, reads
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/macro_bench.inc
+.include $ROOT/benches/gen/storage_checkerboard.inc
+
+.save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
++ v(xdut.vvdd) v(storage_undecided) i(vsupply)
+
+.control
+set xtrtol=7
+tran 20p 1395n 0 100p
+.endc
+
+.include $ROOT/benches/gen/macro_retention_stimulus.inc
+
+* ----------------------------------------------------------------- figures
+.control
+meas tran undecided max v(storage_undecided) from=0 to=2n
+if undecided gt 0.5
+  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+else
+  echo "errors = $&errors"
+  echo "wake_ns = $&wake_ns"
+  echo "idd_hold_ua = $&idd_hold_ua"
+  echo "vvdd_mv = $&vvdd_mv"
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+whole-macro write and read at 50 MHz
+* ---------------------------------------------------------------------------
+* macro_rw.sp : checkerboard, inverse, alias reads, sleep and wake
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/macro_bench.inc
+.include $ROOT/benches/gen/storage_checkerboard.inc
+
+.save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
++ v(storage_undecided)
+
+.control
+set xtrtol=7
+tran 20p 2795n 0 100p
+.endc
+
+.include $ROOT/benches/gen/macro_rw_stimulus.inc
+
+* ----------------------------------------------------------------- figures
+.control
+meas tran undecided max v(storage_undecided) from=0 to=2n
+if undecided gt 0.5
+  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+else
+  echo "errors = $&errors"
+end
+.endc
+.end

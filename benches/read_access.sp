@@ -1,0 +1,28 @@
+whole-macro read access at far addresses
+* ---------------------------------------------------------------------------
+* read_access.sp : clock edge to Q at 50 %, 30 fF loads
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/macro_bench.inc
+.include $ROOT/benches/gen/storage_access.inc
+
+.save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
++ v(storage_undecided)
+
+.control
+set xtrtol=7
+tran 10p 235n 0 50p
+.endc
+
+.include $ROOT/benches/gen/read_access_stimulus.inc
+
+* ----------------------------------------------------------------- figures
+.control
+meas tran undecided max v(storage_undecided) from=0 to=2n
+if undecided gt 0.5
+  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+else
+  echo "errors = $&errors"
+  echo "access_ns = $&access_ns"
+end
+.endc
+.end
