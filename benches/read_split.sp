@@ -17,8 +17,8 @@ xdriver_clk   source_clk  clk   vdrive 0 bench_driver
 xdriver_en    source_high en    vdrive 0 bench_driver
 xdriver_we    source_low  we    vdrive 0 bench_driver
 xdriver_addr  source_low  addr  vdrive 0 bench_driver
-xdriver_pd    source_low  pd    vdrive 0 bench_driver
-xdriver_isoin source_low  isoin vdrive 0 bench_driver
+xdriver_pd_n  source_high pd_n  vdrive 0 bench_driver
+xdriver_iso_n source_high iso_n vdrive 0 bench_driver
 xdriver_rdyin source_high rdyin vdrive 0 bench_driver
 
 * power gating
@@ -26,7 +26,7 @@ xheader pd vvdd vdd 0 kamram_header
 xfooter pd vssa vdd 0 kamram_footer
 
 * control and one decoder path to word line 0
-xctrl clk en isoin rdyin enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xctrl clk en pd_n iso_n rdyin pd enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
 xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
 xlatch_a1 addr clkl al1 aln1 vvdd vdd 0 kamram_inlatch
 xlatch_a2 addr clkl al2 aln2 vvdd vdd 0 kamram_inlatch

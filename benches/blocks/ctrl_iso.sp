@@ -29,6 +29,8 @@ VSHI shi 0 0
 VSLO slo 0 {vdd}
 XBCLK shi clk   vdrv benchinv
 XBISO shi isoin vdrv benchinv
+XBISN isoin iso_n vdrv benchinv
+XBPDN isoin pd_n  vdrv benchinv
 XBRDY slo rdyin vdrv benchinv
 XBEN  shi en    vdrv benchinv
 XBA0  shi a0    vdrv benchinv
@@ -51,7 +53,7 @@ XLA5 a5  clkl la5 la5n vvdd vddl 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vddl 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vddl 0 kamram_inlatch
 
-XCTRL clk en isoin rdyin enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin pd enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready
 + vvdd vddc 0 kamram_ctrl
 
 XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen

@@ -42,6 +42,8 @@ VSEN sen 0 PWL(0 0 25.3n 0 25.4n {vdd})
 
 XBCLK sclk clk   vdrv benchinv
 XBISO siso isoin vdrv benchinv
+XBISN isoin iso_n vdrv benchinv
+XBPDN isoin pd_n  vdrv benchinv
 XBRDY srdy rdyin vdrv benchinv
 XBA0  sa0  a0    vdrv benchinv
 XBA1  sa1  a1    vdrv benchinv
@@ -72,7 +74,7 @@ XLD3 d3  clkl ld3 ld3n vvdd vdd 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vdd 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vdd 0 kamram_inlatch
 
-XCTRL clk en isoin rdyin enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin pd enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready
 + vvdd vdd 0 kamram_ctrl
 
 XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen
