@@ -8,6 +8,8 @@ whole-macro average current, alternating write and read
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
 + v(storage_undecided) i(vsupply)
 
+* XSPICE devices force trtol = 1, which holds the step near its minimum.
+* xtrtol = 7 restores the usual truncation-error control.
 .control
 set xtrtol=7
 tran 20p 555n 0 100p

@@ -1,0 +1,190 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings against the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=====================
+KAMRAM design review
+=====================
+
+1 Plan review
+=============
+
+The plan was broken by working concrete cases through it at the worst corner,
+with real loads, sequences and run times. The table below keeps each finding
+that could be shown, with its severity, the fix taken and the test or run
+that covers it. Rows of the sign-off configuration are named as in
+``signoff/kamram.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss -20 C 1.62 V the sense pair runs in triode at a VDD common mode,
+       so mirror mismatch reaches the input several times over. A 1 um2
+       mirror gives a 4 sigma offset close to the whole split.
+     - serious
+     - Mirror of 8 um2 a device (32/0.25 um), pair of 1 um2 at L 0.5, output
+       stage ratioed from one mirror device so its trip follows the mirror's
+       balanced level, split of at least 400 mV targeted at SAE.
+     - Goal sense_margin_mv from bl_split, sa_offset_mean and
+       sa_offset_sigma at ss. The sf -20 C crossing run is not built yet and
+       is listed as pending.
+   * - F2
+     - Reads at column word r mod 4 return only 0x0 then 0xF, so a stuck
+       address bit, a failed 1-to-0 write or a macro that never wakes passes.
+     - serious
+     - Reads at column word (r + floor(r/2)) mod 4 in the row order 2, 0, 3,
+       1 and so on, alternating 0xF and 0x0 from 0xF. Alias reads for A[1],
+       A[3] and A[4]. wake_ns is taken at Q's rise on a 0xF read.
+     - Rows function_tt, function, retention and wake.
+   * - F3
+     - A write sampled with SLEEP is cut short when ISO reaches the word-line
+       clamps before the word line ends.
+     - serious
+     - READY falls and ISO rises on the falling edge after the SLEEP edge,
+       so the access sampled there completes. Power-down follows at the next
+       rising edge.
+     - macro_rw writes in the SLEEP cycle, enters power-down from active,
+       wakes and reads that word back. The sequencer bench is not built yet
+       and is listed as pending.
+   * - F4
+     - Bitlines at VDD and open gates charge a collapsed VVDD in power-down,
+       so the periphery leaks at nearly full supply.
+     - serious
+     - Every n-well on VDD and periphery PMOS sources on VVDD. ISO forces the
+       mux selects, write drivers and the clock into VVDD off from always-on
+       gates.
+     - pd_current prints vvdd_mv, and macro_retention prints vvdd_mv and
+       idd_hold_ua. VVDD still rests at 1216 mV in the tt run, so the 0.2 V
+       target is open (see the failure notes).
+   * - F5
+     - A whole-macro DC point without a full seed leaves symmetric cells at
+       Q = QB, with crowbar current into VSSA.
+     - moderate
+     - Every storage node is seeded (``.ic`` on the stored 1, ``.nodeset`` 0
+       on the other), and each whole-macro deck withholds its figures when a
+       node lies between 20 % and 80 % of its cell supply.
+     - pd_current, macro_rw, macro_retention, read_access, active_current,
+       and hold_snm's array DC point.
+   * - F6
+     - The whole macro is about 13,000 equations, and all rows at five
+       corners may pass the CI time budget.
+     - serious
+     - Measured CPU times are kept in the README's CI table. Only measured
+       nodes are saved, TMAX is explicit, hold_snm takes its lift from an
+       array-only DC point and the fault aims at a short row.
+     - README CI table, from the runs named there.
+   * - F7
+     - A split taken at a time that the bench picks is an ideal delay, and
+       near VDD DL lags BL because only the mux PMOS conducts.
+     - serious
+     - read_split drives the slice from kamram_ctrl, kamram_wldriver and one
+       decoder path, and takes DL and DLB at the 50 % point of SAE.
+     - Row bl_split at ss.
+   * - F8
+     - Inputs launched from the rising edge change before latches that close
+       behind the control buffer.
+     - moderate
+     - The input latches close on an early CLK tap ahead of the control
+       buffer.
+     - macro_rw at every corner, with inputs changing 0.3 ns after the edge.
+       The hold time is not yet in a datasheet, which is listed as pending.
+   * - F9
+     - A model compared with the very block runs that fitted it proves
+       nothing.
+     - moderate
+     - The model fits its parameters from block runs and is compared with a
+       fresh read_access run at the same corner.
+     - Row model_access. The model is not built yet and is listed as
+       pending.
+   * - F10
+     - The power-down budget assumed the PMOS paths leak little. The lift cuts
+       only the NMOS paths.
+     - moderate
+     - ``make leakage`` splits the cell's NMOS and PMOS paths against the
+       lift at ff 85 C 1.98 V. With 0.42/0.5 um pull-ups the NMOS path
+       dominates at every lift (section 3).
+     - ``make leakage`` and the pd_current row.
+   * - F11
+     - The kit's sf set makes nfet_01v8 fast and pfet_01v8 slow, so the hot
+       read-stability corner was missing.
+     - serious
+     - sf is judged at 85 C and fs at -20 C.
+     - Every row at the five corners.
+   * - F12
+     - Minimum cell devices carry about 55 mV of sigma(Vt), so the margins
+       can fall below their limits at 3 sigma.
+     - serious
+     - Pull-downs of 1.0/0.15 um (cell ratio 2.4) and access devices of
+       0.42/0.15 um, sized from the kit's mismatch figures.
+     - Rows read_snm and hold_snm at the five corners.
+
+2 Second review of the sequencing and the test pattern
+======================================================
+
+A second reading of the plan gave four more cases. Each was checked against
+the circuit and the sequencer as built, and the table below gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ISO falls while CLK is high on wake, so the ISO-gated clock emits a
+       late edge and an access that must be ignored can write the array. On
+       sleep entry an access with EN = 1 starts at the edge that raises ISO.
+     - serious
+     - EN is gated by READY inside kamram_ctrl before the latches. ISO and
+       READY change on falling CLK edges only.
+     - macro_rw holds EN = WE = 1 at the sleep entry edge and the two wake
+       edges, and reads back the words those writes would have hit.
+   * - S2
+     - Every A[5] partner of a rewritten word is rewritten too and holds the
+       same data, so a dead A[5] passes every read.
+     - serious
+     - After the inverse pass 0x0 is written to row 0, column word 1, and
+       row 8, column word 1 is read back as 0xF.
+     - Row function_tt and function.
+   * - S3
+     - Only 0x0 and 0xF are written, so crossed data bits pass.
+     - serious
+     - 0x3 is written to row 5, column word 1 and 0x5 to row 10, column word
+       2, and both are read back.
+     - Row function_tt and function.
+   * - S4
+     - A user who stops CLK when READY falls leaves the macro powered, since
+       power-down needs later edges.
+     - moderate
+     - Power-down is asserted at the first rising edge after READY falls.
+       The pin table states that CLK must give that one edge before it
+       stops.
+     - macro_rw stops CLK after exactly that edge and checks PD while it is
+       stopped.
+
+3 One-cell leakage
+==================
+
+The run below is ``make leakage`` (ff, 85 C, 1.98 V, one cell, current per
+cell in pA against the array-source lift). It sets the always-on resting
+levels and the clamp's target lift.
+
+======== ========== ========== ==========
+Lift mV  NMOS pA    PMOS pA    Total pA
+======== ========== ========== ==========
+0        67.58      2.31       69.88
+150      30.10      2.16       32.26
+300      19.30      2.00       21.31
+450      14.40      1.85       16.25
+600      11.92      1.70       13.62
+======== ========== ========== ==========
