@@ -178,35 +178,10 @@ proc seed_lines {name description overrides} {
     return $out
 }
 
-# Counts storage nodes between 20 and 80 % of their cell's supply at the DC
-# point, so the bench can withhold its figures. A bench prints its figures
-# only when all 512 nodes were checked and none is undecided.
-proc check_lines {} {
-    set out [banner storage_check.inc "counts undecided storage nodes"]
-    lappend out ".control"
-    lappend out "let undecided = 0"
-    lappend out "let checked = 0"
-    lappend out "let cell_low = v(xdut.vssa)"
-    lappend out "let cell_span = v(vdd) - cell_low"
-    for {set row 0} {$row < $::rows} {incr row} {
-        for {set col 0} {$col < $::rows} {incr col} {
-            foreach side {q qb} {
-                set node [storage_node $row $col $side]
-                lappend out "let level = (v($node) - cell_low) / cell_span"
-                lappend out "let undecided = undecided + ((level gt 0.2) and (level lt 0.8))"
-                lappend out "let checked = checked + 1"
-            }
-        }
-    }
-    lappend out "echo \"storage nodes undecided: \$&undecided\""
-    lappend out ".endc"
-    return $out
-}
-
-# The same count as a probe voltage, for transient benches. A deck that
-# runs d_cosim can run only one analysis, so it reads the probe's first
-# point, which is the transient's DC point. The probe drives only its own
-# nodes.
+# Counts storage nodes between 20 and 80 % of their cell's supply as a
+# probe voltage. A deck that runs d_cosim can run only one analysis, so it
+# takes the probe's largest value over the transient's first 2 ns. The
+# probe drives only its own nodes.
 proc probe_lines {} {
     set out [banner storage_probe.inc "undecided storage nodes as a probe voltage"]
     lappend out "bstorage_low  storage_low  0 v = v(xdut.vssa)"
@@ -275,7 +250,6 @@ write_lines [file join $root benches gen storage_checkerboard.inc] \
     [seed_lines storage_checkerboard.inc "checkerboard seeds of all cells" {}]
 write_lines [file join $root benches gen storage_access.inc] \
     [seed_lines storage_access.inc "checkerboard with 0x5 and 0xA words" {0 0 5 15 3 10}]
-write_lines [file join $root benches gen storage_check.inc] [check_lines]
 write_lines [file join $root benches gen storage_probe.inc] [probe_lines]
 write_lines [file join $root benches gen hold_array.inc] [hold_array_lines]
 write_lines [file join $root benches gen hold_check.inc] [hold_check_lines]
