@@ -61,8 +61,9 @@ that covers it. Rows of the sign-off configuration are named as in
        mux selects, write drivers and the clock into VVDD off from always-on
        gates.
      - pd_current prints vvdd_mv, and macro_retention prints vvdd_mv and
-       idd_hold_ua. VVDD still rests at 1216 mV in the tt run, so the 0.2 V
-       target is open (see the failure notes).
+       idd_hold_ua. VVDD still rests at 927 to 1245 mV over the corners, so
+       the 0.2 V target is open (see the failure notes), while the hold
+       current with CLK running is 0.093 uA at ff.
    * - F5
      - A whole-macro DC point without a full seed leaves symmetric cells at
        Q = QB, with crowbar current into VSSA.

@@ -80,11 +80,12 @@ usual truncation-error control.
 7 Periphery supply floating in power-down (open)
 ================================================
 
-The pd_current run at tt (``kamram.sim.pd_current``) leaves VVDD at 1216 mV in
-power-down, against the architecture's target of below 0.2 V. The likely path
+In the whole sign-off run, pd_current leaves VVDD between 927 and 1245 mV in
+power-down over the five corners (1216 mV at tt), against the architecture's
+target of below 0.2 V. The likely path
 runs from the precharged bitlines through the off mux PMOS onto DL and DLB, and
 from there through the off write-driver PMOS stacks into VVDD, whose own
 pull-down leakage is smaller. The path has not been split by a run yet. The
-supply current stays at 0.003 uA, so no limit is missed.
+supply current stays at 0.051 uA or less (ff), so no limit is missed.
 
 Fix: none yet. The target stays open in the pending list.

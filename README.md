@@ -42,35 +42,39 @@ The figure below shows the blocks and their supplies.
 
 ## 2 Results
 
-The figures below come from `signoff sim` runs of the schematic netlist at
-tt (1.80 V, 27 C, rows with a 1.62 V point at 1.62 V). Each names the run
-folder under `build/signoff` that made it. Rows whose limit is stated at
-another corner are judged there by `signoff run`, whose report is the
-reference.
+The figures below come from one whole `signoff run signoff/kamram.toml` in a
+clean clone, started by `.ci/run` (report in `build/signoff/kamram`). Every
+figure is from the schematic netlist, with junction areas and estimated wire
+loads. No figure is extracted or from the model yet. Each row gives the worst
+corner and the range over the five corners (tt 1.80 V 27 C, ss 1.62 V -20 C,
+ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -20 C).
 
-| Row | Limit | Figure at tt | View | Run |
-|---|---|---|---|---|
-| function_tt, macro_rw errors | 0 | 0 | schematic | kamram.sim.macro_rw |
-| retention, errors after 1 us power-down | 0 | 0 | schematic | kamram.sim.macro_retention |
-| wake, SLEEP fall to first correct Q | 100 ns at ss | 62.6 ns | schematic | kamram.sim.macro_retention |
-| read_access, CLK to Q at 50 %, 30 fF | 8 ns at ss | 2.89 ns | schematic | kamram.sim.read_access |
-| pd_current, DC point in power-down | 3 uA at ff | 0.003 uA | schematic | kamram.sim.pd_current |
-| active_current, write and read at 50 MHz | 150 uA | 125.6 uA | schematic | kamram.sim.active_current |
-| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 308.0 mV | schematic | kamram.sim.read_snm |
-| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 490.6 mV | schematic | kamram.sim.hold_snm |
-| bl_split, DL - DLB at SAE 50 % | 50 mV at ss | 1759.7 mV | schematic | kamram.sim.read_split |
-| sa_offset mean, 50 samples | none | -22.3 mV | schematic | kamram.sim.sa_offset |
-| sa_offset sigma, 50 samples | none | 18.4 mV | schematic | kamram.sim.sa_offset |
+| Row | Limit | Worst | Corner | Range | View |
+|---|---|---|---|---|---|
+| function_tt, macro_rw bit errors | 0 | 0 | tt | 0 | schematic |
+| function, macro_rw bit errors | 0 | 0 | all | 0 | schematic |
+| retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | schematic |
+| wake, SLEEP fall to first correct Q | 100 ns | 63.9 ns | ss | 62.0 to 63.9 ns | schematic |
+| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 4.13 ns | ss | 2.29 to 4.13 ns | schematic |
+| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.051 uA | ff | 0.0025 to 0.051 uA | schematic |
+| active_current, write and read at 50 MHz | 150 uA | 125.6 uA | tt | tt only | schematic |
+| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic |
+| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 490.6 mV | schematic |
+| bl_split, DL - DLB at SAE 50 % | 50 mV | 1602.6 mV | ss | ss only | schematic |
+| sa_offset mean, 50 samples | none | -17.4 mV | ss | ss only | schematic |
+| sa_offset sigma, 50 samples | none | 24.1 mV | ss | ss only | schematic |
+| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 1488.7 mV | ss | ss only | schematic |
 
-The same runs give the power-down operating levels in the table below.
+The power-down levels from the same run are listed below. The hold current
+is the average over the 1 us hold of macro_retention with CLK running.
 
-| Figure | Value at tt | Run |
-|---|---|---|
-| VSSA lift, DC point in power-down | 307.9 mV | kamram.sim.pd_current |
-| VVDD, DC point in power-down | 1216.3 mV | kamram.sim.pd_current |
-| VSSA lift at 1.62 V, 50 samples | 283.5 to 293.7 mV | kamram.sim.hold_snm |
-| Hold current with CLK running | 0.054 uA | kamram.sim.macro_retention |
-| VVDD at the end of the hold | 1181.5 mV | kamram.sim.macro_retention |
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| VSSA lift, pd_current | 307.9 mV | 318.8 mV | 342.9 mV | 282.8 mV | 320.4 mV |
+| VVDD, pd_current | 1216.3 mV | 1245.2 mV | 1046.7 mV | 926.9 mV | 1189.9 mV |
+| Hold current, macro_retention | 0.054 uA | 0.058 uA | 0.093 uA | 0.047 uA | 0.052 uA |
+| VVDD at the end of the hold, macro_retention | 1181.5 mV | 1212.7 mV | 1015.6 mV | 902.2 mV | 1155.6 mV |
+| VSSA lift at 1.62 V over 50 samples, hold_snm | 283 to 294 mV | 317 to 320 mV | 316 to 333 mV | 280 to 296 mV | 319 to 321 mV |
 
 VVDD does not collapse in power-down, which misses the plan's target of
 0.2 V but no limit. doc/failures.rst describes it.
@@ -127,8 +131,8 @@ they equal the committed files, runs the SNM extraction tests, prints
 
 ## 5 CI time
 
-The CPU time of each bench at tt is listed below, from the runs of section 2
-on an 8-core machine (user time of `signoff sim`, all samples included). The
+The CPU time of each bench at tt is listed below, from `signoff sim
+signoff/kamram.toml BENCH --corner tt` runs on an 8-core machine (user time of `signoff sim`, all samples included). The
 macro_rw figure is the elapsed time of its single-threaded ngspice process,
 which ran beside the others.
 
@@ -144,8 +148,11 @@ which ran beside the others.
 | read_snm | 51 | 25 s |
 | read_split | 1 | 20 s |
 
-`signoff run` repeats each at five corners and reruns read_snm at every
-corner for the planted fault. WHOLE_CI
+`signoff run` repeats each at the corners of its rows and reruns read_snm at
+every corner for the planted fault. The whole of `.ci/run` in a clean clone
+took 45 min 44 s on 8 cores, with 356 CPU minutes of user time. That is within
+60 minutes but above the aim of 30, and the five macro_rw corners, about
+30 minutes each, set its length.
 
 ## 6 Open items
 
