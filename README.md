@@ -59,7 +59,7 @@ ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -20 C).
 | pd_current, DC point in power-down | 3 uA (stretch 1) | 0.051 uA | ff | 0.0025 to 0.051 uA | schematic |
 | active_current, write and read at 50 MHz | 150 uA | 125.6 uA | tt | tt only | schematic |
 | read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic |
-| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 490.6 mV | schematic |
+| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic |
 | bl_split, DL - DLB at SAE 50 % | 50 mV | 1602.6 mV | ss | ss only | schematic |
 | sa_offset mean, 50 samples | none | -17.4 mV | ss | ss only | schematic |
 | sa_offset sigma, 50 samples | none | 24.1 mV | ss | ss only | schematic |
@@ -150,7 +150,7 @@ which ran beside the others.
 
 `signoff run` repeats each at the corners of its rows and reruns read_snm at
 every corner for the planted fault. The whole of `.ci/run` in a clean clone
-took 45 min 44 s on 8 cores, with 356 CPU minutes of user time. That is within
+took 42 min 48 s on 8 cores, with 334 CPU minutes of user time. That is within
 60 minutes but above the aim of 30, and the five macro_rw corners, about
 30 minutes each, set its length.
 
