@@ -147,8 +147,8 @@ proc core_lines {} {
 # A .nodeset alone does not hold the cells with the footer off: the DC
 # solution falls back on gmin stepping and settles every cell at Q = QB.
 # The node that stores 1 is therefore set by .ic, which a transient holds
-# through its DC point and releases at time zero, and the node that stores
-# 0 is left to settle at the lifted array source.
+# through its DC point and releases at time zero. The node that stores 0
+# gets only a .nodeset to 0, so it settles at the lifted array source.
 proc stored_bit {row col overrides} {
     set word [expr {$col % $::words_per_row}]
     set bit  [expr {$col / $::words_per_row}]
