@@ -61,9 +61,10 @@ that covers it. Rows of the sign-off configuration are named as in
        mux selects, write drivers and the clock into VVDD off from always-on
        gates.
      - pd_current prints vvdd_mv, and macro_retention prints vvdd_mv and
-       idd_hold_ua. VVDD still rests at 927 to 1245 mV over the corners, so
-       the 0.2 V target is open (see the failure notes), while the hold
-       current with CLK running is 0.093 uA at ff.
+       idd_hold_ua. In the whole sign-off run (schematic) VVDD still
+       rests at 927 to 1245 mV over the corners, so the 0.2 V target is open
+       (see the failure notes), while the hold current with CLK running is
+       0.093 uA at ff.
    * - F5
      - A whole-macro DC point without a full seed leaves symmetric cells at
        Q = QB, with crowbar current into VSSA.
@@ -176,8 +177,8 @@ the circuit and the sequencer as built, and the table below gives the outcome.
 3 One-cell leakage
 ==================
 
-The run below is ``make leakage`` (ff, 85 C, 1.98 V, one cell, current per
-cell in pA against the array-source lift). It sets the always-on resting
+The run below is ``make leakage`` (schematic, ff, 85 C, 1.98 V, one cell,
+current per cell in pA against the array-source lift). It sets the always-on resting
 levels and the clamp's target lift.
 
 ======== ========== ========== ==========

@@ -13,8 +13,8 @@ cause and its fix. Runs are named by their ``signoff sim`` folder under
 1 Cells at Q = QB after a seeded DC point
 =========================================
 
-The first whole-macro power-down point seeded every storage node with
-``.nodeset`` alone. Gmin stepping released the seeds before the array had
+The first version of pd_current (schematic) seeded every storage node with
+``.nodeset`` alone and took an operating point. Gmin stepping released the seeds before the array had
 settled, and every cell came out at Q = QB = 1.22 V with VSSA at 0.73 V. The
 crowbar current through 256 undecided cells inflated the lift and the supply
 current.
@@ -29,16 +29,17 @@ deck withholds its figures when that count is above zero in the first 2 ns.
 ========================================
 
 With pull-ups at L = 0.15 um the off PMOS of each cell leaked about 3.7 nA at
-ff 85 C 1.98 V, which the array-source lift cannot cut because the PMOS sees
+ff 85 C 1.98 V in a one-cell schematic run that was not kept, which the array-source lift cannot cut because the PMOS sees
 the full VDD - Q. That alone would have taken the array past 0.9 uA.
 
-Fix: the pull-ups are 0.42/0.5 um, below 0.1 pA each. The one-cell leakage run
-(``make leakage``) then shows the NMOS path dominating at every lift.
+Fix: the pull-ups are 0.42/0.5 um. The one-cell leakage run (``make leakage``,
+schematic) then gives 2.3 pA on the PMOS path against 67.6 pA on the NMOS path
+at zero lift, so the NMOS path dominates at every lift.
 
 3 Hold butterfly slowed by the idle array
 =========================================
 
-The first hold_snm deck swept the butterfly with the footer, the clamp and all
+The first hold_snm deck (schematic) swept the butterfly with the footer, the clamp and all
 256 idle cells in the same netlist. Each sweep point re-solved the whole array,
 and the sweep ran about a thousand times slower than one cell's.
 
@@ -80,7 +81,7 @@ usual truncation-error control.
 7 Periphery supply floating in power-down (open)
 ================================================
 
-In the whole sign-off run, pd_current leaves VVDD between 927 and 1245 mV in
+In the whole sign-off run (schematic), pd_current leaves VVDD between 927 and 1245 mV in
 power-down over the five corners (1216 mV at tt), against the architecture's
 target of below 0.2 V. The likely path
 runs from the precharged bitlines through the off mux PMOS onto DL and DLB, and
