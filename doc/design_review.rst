@@ -13,7 +13,9 @@ The plan was broken by working concrete cases through it at the worst corner,
 with real loads, sequences and run times. The table below keeps each finding
 that could be shown, with its severity, the fix taken and the test or run
 that covers it. Rows of the sign-off configuration are named as in
-``signoff/kamram.toml``.
+``signoff/kamram.toml``. Figures in the finding column are estimates worked
+by hand from the kit's model and mismatch parameters when the plan was
+reviewed, not simulation results; figures in the last column name their run.
 
 .. list-table::
    :header-rows: 1
