@@ -12,7 +12,7 @@ whole-macro average current, alternating write and read
 * xtrtol = 7 restores the usual truncation-error control.
 .control
 set xtrtol=7
-tran 20p 555n 0 100p
+tran 20p 555n 0 400p
 .endc
 
 .include $ROOT/benches/gen/active_current_stimulus.inc

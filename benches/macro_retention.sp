@@ -12,7 +12,7 @@ whole-macro retention through power-down
 * xtrtol = 7 restores the usual truncation-error control.
 .control
 set xtrtol=7
-tran 20p 1395n 0 100p
+tran 20p 1395n 0 400p
 .endc
 
 .include $ROOT/benches/gen/macro_retention_stimulus.inc

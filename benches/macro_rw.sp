@@ -12,7 +12,7 @@ whole-macro write and read at 50 MHz
 * xtrtol = 7 restores the usual truncation-error control.
 .control
 set xtrtol=7
-tran 20p 2795n 0 100p
+tran 20p 2795n 0 400p
 .endc
 
 .include $ROOT/benches/gen/macro_rw_stimulus.inc

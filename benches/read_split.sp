@@ -26,7 +26,9 @@ xheader pd vvdd vdd 0 kamram_header
 xfooter pd vssa vdd 0 kamram_footer
 
 * control and one decoder path to word line 0
-xctrl clk en pd_n iso_n rdyin pd enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
+xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
 xlatch_a1 addr clkl al1 aln1 vvdd vdd 0 kamram_inlatch
 xlatch_a2 addr clkl al2 aln2 vvdd vdd 0 kamram_inlatch
@@ -47,10 +49,21 @@ xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 
 
 * slice under test
 xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3
-+ pch_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
++ pch_n pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
 + vvdd vdd vssa 0 kamram_slice
 xoutput saout sae iso q vdd 0 kamram_outlatch
 cq q 0 30f
+
+* sense enable load of the three other slices
+xsense_load1  vdd vdd sae saout1 vvdd vdd 0 kamram_senseamp
+xsense_load2  vdd vdd sae saout2 vvdd vdd 0 kamram_senseamp
+xsense_load3  vdd vdd sae saout3 vvdd vdd 0 kamram_senseamp
+xoutput_load1 saout1 sae iso q1 vdd 0 kamram_outlatch
+xoutput_load2 saout2 sae iso q2 vdd 0 kamram_outlatch
+xoutput_load3 saout3 sae iso q3 vdd 0 kamram_outlatch
+cq1 q1 0 30f
+cq2 q2 0 30f
+cq3 q3 0 30f
 
 * the other twelve rows and three slices
 * Bitlines: 12 access drains at 0.29 fF and 28.8 um of wire at 0.15 fF/um.
@@ -66,6 +79,7 @@ cbitline3    bl3  0 7.8f
 cbitlinebar3 blb3 0 7.8f
 cwordline0   wl0  0 16.6f
 cprecharge   pch_n 0 41.4f
+cprechargedl pchd_n 0 7.2f
 csense       sae  0 7.2f
 cselect0     sel0  0 11.1f
 cselectbar0  seln0 0 20.9f
@@ -90,13 +104,41 @@ cselectbar0  seln0 0 20.9f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(sae) v(wl0) v(xslice.dl) v(xslice.dlb) v(q)
+save v(vdd) v(clk) v(sae) v(wl0) v(xslice.dl) v(xslice.dlb) v(saout) v(q)
 tran 20p 40n
 let half = 0.5 * v(vdd)[0]
+
+* split at SAE, the locked figure
 meas tran sae_rise when v(sae)=half rise=2
 meas tran dl_at_sae  find v(xslice.dl)  when v(sae)=half rise=2
 meas tran dlb_at_sae find v(xslice.dlb) when v(sae)=half rise=2
 let split_mv = (dl_at_sae - dlb_at_sae) * 1e3
 echo "split_mv = $&split_mv"
+
+* read timing of the second cycle
+meas tran clk_rise when v(clk)=half rise=2
+meas tran wl_rise  when v(wl0)=half rise=2
+meas tran wl_fall  when v(wl0)=half fall=2
+let wl_ns  = (wl_rise - clk_rise) * 1e9
+let sae_ns = (sae_rise - clk_rise) * 1e9
+let wl_width_ns = (wl_fall - wl_rise) * 1e9
+echo "wl_ns = $&wl_ns"
+echo "sae_ns = $&sae_ns"
+echo "wl_width_ns = $&wl_width_ns"
+
+* decision when the out latch closes at the SAE fall
+meas tran sae_fall when v(sae)=half fall=2
+meas tran dl_at_close    find v(xslice.dl)  when v(sae)=half fall=2
+meas tran dlb_at_close   find v(xslice.dlb) when v(sae)=half fall=2
+meas tran saout_at_close find v(saout)      when v(sae)=half fall=2
+meas tran q_end find v(q) at=39n
+let close_split_mv = (dl_at_close - dlb_at_close) * 1e3
+let close_saout_mv = saout_at_close * 1e3
+let sae_width_ns = (sae_fall - sae_rise) * 1e9
+let wrong_output = q_end lt half
+echo "close_split_mv = $&close_split_mv"
+echo "close_saout_mv = $&close_saout_mv"
+echo "sae_width_ns = $&sae_width_ns"
+echo "wrong_output = $&wrong_output"
 .endc
 .end

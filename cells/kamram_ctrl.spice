@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 * Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29), single contact each.
 
-.subckt kamram_ctrl CLK EN PD_N ISO_N RDYIN PD ENL WEL CLKL ENG PCH_N COLEN WLEN
-+ SAE WREN WRENN ISO ISON READY VVDD VDD VSS
+.subckt kamram_ctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N
++ COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS
 
 * ---------------------------------------------------------------------------
 * Always-on buffers (VDD)
@@ -49,6 +49,14 @@ XNPC1  PCHB  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0
 XPPC2  PCH_N PCHB  VDD  VDD sky130_fd_pr__pfet_01v8 w=12   l=0.25 ad=3.48   as=3.48   pd=24.58 ps=24.58 ; 12/4: 60 precharge pfet gates plus wire, ~120 fF
 XNPC2  PCH_N PCHB  VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
+* PCHD_N = not (PCHB and ISON), data-line precharge off in sleep
+* In sleep DL and DLB would otherwise sit at VDD and leak through the
+* write drivers' off PMOS into the collapsed VVDD.
+XPPD1  PCHD_N PCHB VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2/2: 12 data-line precharge gates plus wire, ~15 fF
+XPPD2  PCHD_N ISON VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XNPD1  PCHD_N PCHB PDS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XNPD2  PDS    ISON VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
 * ---------------------------------------------------------------------------
 * Access enable and mode (VVDD)
 * ---------------------------------------------------------------------------
@@ -91,9 +99,8 @@ XNCOB  COLEN ENLB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0
 * Delay chain (VVDD)
 * ---------------------------------------------------------------------------
 
-* Long-L inverters set the access timing, tuned at ss -20 C 1.62 V:
-* WL rises 1.5 ns after CLK, SAE 1 ns later for 1.5 ns, and WL falls
-* 0.3 ns after SAE. Odd stages rise at the clock's rising edge.
+* Four long-L inverters hold the word line off until precharge has
+* ended. Odd stages rise at the clock's rising edge.
 XPD1   DLY1  CLKB  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
 XND1   DLY1  CLKB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XPD2   DLY2  DLY1  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -102,44 +109,24 @@ XPD3   DLY3  DLY2  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0
 XND3   DLY3  DLY2  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XPD4   DLY4  DLY3  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XND4   DLY4  DLY3  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD5   DLY5  DLY4  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND5   DLY5  DLY4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD6   DLY6  DLY5  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND6   DLY6  DLY5  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD7   DLY7  DLY6  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND7   DLY7  DLY6  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD8   DLY8  DLY7  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND8   DLY8  DLY7  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD9   DLY9  DLY8  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND9   DLY9  DLY8  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD10  DLY10 DLY9  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND10  DLY10 DLY9  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD11  DLY11 DLY10 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND11  DLY11 DLY10 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD12  DLY12 DLY11 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND12  DLY12 DLY11 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD13  DLY13 DLY12 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND13  DLY13 DLY12 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD14  DLY14 DLY13 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND14  DLY14 DLY13 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD15  DLY15 DLY14 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND15  DLY15 DLY14 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD16  DLY16 DLY15 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND16  DLY16 DLY15 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD17  DLY17 DLY16 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND17  DLY17 DLY16 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD18  DLY18 DLY17 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND18  DLY18 DLY17 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPD19  DLY19 DLY18 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XND19  DLY19 DLY18 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * tap buffers
 XPT1   T1    DLY4  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; sharpens the slow chain edge
 XNT1   T1    DLY4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPT2   T2    DLY10 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNT2   T2    DLY10 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPT3B  T3B   DLY19 VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNT3B  T3B   DLY19 VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* SAE window from the replica bitline
+* SAE rises when the replica trips (RTRIP) and falls five long-L stages
+* later, which covers the amplifier and the out latch at ss.
+XPS1   SD1   RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
+XNS1   SD1   RTRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS2   SD2   SD1   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS2   SD2   SD1   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS3   SD3   SD2   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS3   SD3   SD2   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS4   SD4   SD3   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS4   SD4   SD3   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS5   T3B   SD4   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS5   T3B   SD4   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * WLEN ends a fixed two stages after SAE, so the out latch closes first
 XPT4I  T4I   T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.3 ns from SAE fall to WL fall at ss
@@ -161,15 +148,15 @@ XNWLC  WLS2  T4B   VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0
 XPWLEN WLEN  WLENB VVDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 8/4: 16 NAND3 inputs (34 um) plus wire, ~65 fF
 XNWLEN WLEN  WLENB VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* SAE = RD and T2 and not T3, on VVDD
-XPSEA  SAEB  T2    VVDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; 1.0/1.26: f = 3.5 into the SAE driver
-XPSEB  SAEB  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XPSEC  SAEB  T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XNSEA  SAEB  T2    SES1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XNSEB  SES1  RD    SES2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XNSEC  SES2  T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 4.0/2.0: four sense amplifiers and out latches, ~40 fF
-XNSAE  SAE   SAEB  VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* SAE = RD and RTRIP and not T3, on VVDD
+XPSEA  SAEB  RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/3.0: f = 6 into the SAE driver
+XPSEB  SAEB  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XPSEC  SAEB  T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XNSEA  SAEB  RTRIP SES1 VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XNSEB  SES1  RD    SES2 VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XNSEC  SES2  T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58 ; 12/6: four amplifiers, out latches and wire
+XNSAE  SAE   SAEB  VSS  VSS sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 
 * write pulse on VVDD, same window as WLEN
 XPWGA  WRPN  T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26

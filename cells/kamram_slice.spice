@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt kamram_slice BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3
-+ PCH_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN WREN WRENN SAE SAOUT
++ PCH_N PCHD_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN WREN WRENN SAE SAOUT
 + VVDD VDD VSSA VSS
 
 * cells, row by pair
@@ -29,7 +29,7 @@ xprecharge0 BL0 BLB0 PCH_N VDD kamram_precharge
 xprecharge1 BL1 BLB1 PCH_N VDD kamram_precharge
 xprecharge2 BL2 BLB2 PCH_N VDD kamram_precharge
 xprecharge3 BL3 BLB3 PCH_N VDD kamram_precharge
-xprecharge_data DL DLB PCH_N VDD kamram_precharge
+xprecharge_data DL DLB PCHD_N VDD kamram_precharge
 
 * column mux, write driver, sense amplifier
 xmux BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 DL DLB SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VDD VSS kamram_colmux

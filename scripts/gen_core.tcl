@@ -56,7 +56,12 @@ proc core_lines {} {
     lappend out ""
 
     lappend out "* control"
-    lappend out "xctrl CLK EN PD_N ISO_N RDYIN PD ENL WEL CLKL ENG PCH_N COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
+    lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
+    lappend out ""
+
+    lappend out "* sense timing replica"
+    lappend out "xreplica WLEN RDECN RWL PCH_N RTRIP VVDD VDD VSSA VSS kamram_replica"
+    lappend out "xreplica_wordline RDECN ISO RWL VVDD VDD VSS kamram_wldriver"
     lappend out ""
 
     lappend out "* input latches"
@@ -96,7 +101,7 @@ proc core_lines {} {
             set col [column $bit $word]
             lappend lines BL$col BLB$col
         }
-        lappend out "xslice$bit [join $lines] [join $word_lines] PCH_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN$bit WREN WRENN SAE SAOUT$bit VVDD VDD VSSA VSS kamram_slice"
+        lappend out "xslice$bit [join $lines] [join $word_lines] PCH_N PCHD_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN$bit WREN WRENN SAE SAOUT$bit VVDD VDD VSSA VSS kamram_slice"
     }
     lappend out ""
 
@@ -124,7 +129,7 @@ proc core_lines {} {
     for {set row 0} {$row < $::rows} {incr row} {
         lappend out "cwordline$row WL$row VSS [wire_ff $array_width]f"
     }
-    foreach net {PCH_N SAE WREN WRENN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3} {
+    foreach net {PCH_N PCHD_N SAE WREN WRENN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3} {
         lappend out "c[string tolower $net] $net VSS [wire_ff $array_width]f"
     }
     set decoder_run [expr {$::rows * $::cell_height_um}]

@@ -74,8 +74,10 @@ XLD3 d3  clkl ld3 ld3n vvdd vdd 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vdd 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vdd 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin pd enl wel clkl eng pch_n colen wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready
 + vvdd vdd 0 kamram_ctrl
+XREP wlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
+XRWL rdecn iso rwl vvdd vdd 0 kamram_wldriver
 
 XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen
 + decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7
@@ -178,17 +180,27 @@ XSL1 sel1 seln1 vdd selload
 XSL2 sel2 seln2 vdd selload
 XSL3 sel3 seln3 vdd selload
 
-* SAE: four amplifier tails (2 um) and four out-latch inputs (1 um nfet, 1 um pfet)
-.subckt saeload sae vb
-XN1 0  sae 0  0  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 0  sae 0  0  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 vb sae vb vb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends saeload
-XSA0 sae vdd saeload
-XSA1 sae vdd saeload
-XSA2 sae vdd saeload
-XSA3 sae vdd saeload
+* SAE: four amplifiers and out latches, DLB 200 mV below DL
+VDLB dlb 0 {vdd-0.2}
+XSA0 vdd dlb sae saout0 vvdd vdd 0 kamram_senseamp
+XSA1 vdd dlb sae saout1 vvdd vdd 0 kamram_senseamp
+XSA2 vdd dlb sae saout2 vvdd vdd 0 kamram_senseamp
+XSA3 vdd dlb sae saout3 vvdd vdd 0 kamram_senseamp
+XOL0 saout0 sae iso q0 vdd 0 kamram_outlatch
+XOL1 saout1 sae iso q1 vdd 0 kamram_outlatch
+XOL2 saout2 sae iso q2 vdd 0 kamram_outlatch
+XOL3 saout3 sae iso q3 vdd 0 kamram_outlatch
+XCQ0 q0 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+XCQ1 q1 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+XCQ2 q2 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+XCQ3 q3 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 XCSAE sae 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+
+* data-line precharge: four pairs
+XPD0 vdd vdd pchd_n vdd kamram_precharge
+XPD1 vdd vdd pchd_n vdd kamram_precharge
+XPD2 vdd vdd pchd_n vdd kamram_precharge
+XPD3 vdd vdd pchd_n vdd kamram_precharge
 
 * write enables: four drivers, 2 x 1.5 um nfet on WREN, 2 x 3 um pfet on WRENN
 .subckt wrload wren wrenn vb
@@ -214,7 +226,7 @@ XCRDY ready 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * ---------------------------------------------------------------------------
 .control
 save vdd clk clkl pch_n colen sel2 seln2 sel1 wlen sae wren wrenn ready wl5 wl10 wl0 wl15 wl7 wl13
-+ eng enl wel xla2.ckn xla2.x la2
++ eng enl wel xla2.ckn xla2.x la2 saout0 rtrip
 tran 5p 60n
 let vh = v(vdd)[0]/2
 meas tran t_clk    when v(clk)=vh   rise=1
@@ -228,6 +240,9 @@ meas tran t_wlen_r when v(wlen)=vh  rise=1
 meas tran t_wl_r   when v(wl5)=vh   rise=1
 meas tran t_sae_r  when v(sae)=vh   rise=1
 meas tran t_sae_f  when v(sae)=vh   fall=1
+meas tran t_sae_10 when v(sae)='0.1*vh*2' rise=1
+meas tran t_sae_90 when v(sae)='0.9*vh*2' rise=1
+meas tran t_saout  when v(saout0)=vh rise=1
 meas tran t_wlen_f when v(wlen)=vh  fall=1
 meas tran t_wl_f   when v(wl5)=vh   fall=1
 meas tran t_clk_f  when v(clk)=vh   fall=1
@@ -255,6 +270,8 @@ let clk_to_wlen   = (t_wlen_r - t_clk) * 1e9
 let clk_to_wl     = (t_wl_r   - t_clk) * 1e9
 let wl_to_sae     = (t_sae_r  - t_wl_r) * 1e9
 let sae_width     = (t_sae_f  - t_sae_r) * 1e9
+let sae_slew      = (t_sae_90 - t_sae_10) * 1e9
+let sae_to_saout  = (t_saout  - t_sae_r) * 1e9
 let sae_to_wl_f   = (t_wl_f   - t_sae_f) * 1e9
 let wl_width      = (t_wl_f   - t_wl_r) * 1e9
 let wl_f_to_clk_f = (t_clk_f  - t_wl_f) * 1e9
@@ -273,6 +290,8 @@ echo "clk_to_wlen_ns = $&clk_to_wlen"
 echo "clk_to_wl_ns = $&clk_to_wl"
 echo "wl_to_sae_ns = $&wl_to_sae"
 echo "sae_width_ns = $&sae_width"
+echo "sae_slew_ns = $&sae_slew"
+echo "sae_to_saout_ns = $&sae_to_saout"
 echo "sae_fall_to_wl_fall_ns = $&sae_to_wl_f"
 echo "wl_width_ns = $&wl_width"
 echo "wl_fall_to_clk_fall_ns = $&wl_f_to_clk_f"
