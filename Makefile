@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 TCLSH ?= tclsh
 
-.PHONY: all generate seq build check-generated test signoff function leakage clean
+.PHONY: all generate seq layout plot build check-generated test signoff function leakage crossings read_split_mismatch clean
 
 all: build
 
@@ -15,7 +15,13 @@ generate:
 seq:
 	$(TCLSH) scripts/build_seq.tcl
 
-build: generate seq
+layout:
+	$(TCLSH) scripts/layout.tcl
+
+plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/kamram_slice.gds doc/kamram_slice.png
+
+build: generate seq layout
 
 # ----------------------------------------------------------------- tests
 check-generated: generate
@@ -23,6 +29,7 @@ check-generated: generate
 
 test: build check-generated
 	$(TCLSH) tests/snm_test.tcl
+	$(TCLSH) tests/crossings_test.tcl
 	$(TCLSH) scripts/signoff_all.tcl
 
 # ----------------------------------------------------------------- runs
@@ -31,6 +38,12 @@ function: build
 
 leakage: build
 	$(TCLSH) scripts/leakage.tcl
+
+crossings: build
+	$(TCLSH) scripts/crossings.tcl crossings
+
+read_split_mismatch: build
+	$(TCLSH) scripts/crossings.tcl mismatch
 
 clean:
 	rm -rf build

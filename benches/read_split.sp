@@ -66,18 +66,19 @@ cq2 q2 0 30f
 cq3 q3 0 30f
 
 * the other twelve rows and three slices
-* Bitlines: 12 access drains at 0.29 fF and 28.8 um of wire at 0.15 fF/um.
-* Word line 0: 12 access gates at 0.78 fF and 48 um of wire.
+* Each cell of the extracted 4 x 4 array loads a bitline with 1.150 fF and a
+* word line with 2.204 fF, wire and devices together (1 MHz small-signal run
+* of the extracted array at tt), so twelve cells give 13.8 fF and 26.4 fF.
 * Control lines carry the three other slices' gates as their wire estimate.
-cbitline0    bl0  0 7.8f
-cbitlinebar0 blb0 0 7.8f
-cbitline1    bl1  0 7.8f
-cbitlinebar1 blb1 0 7.8f
-cbitline2    bl2  0 7.8f
-cbitlinebar2 blb2 0 7.8f
-cbitline3    bl3  0 7.8f
-cbitlinebar3 blb3 0 7.8f
-cwordline0   wl0  0 16.6f
+cbitline0    bl0  0 13.8f
+cbitlinebar0 blb0 0 13.8f
+cbitline1    bl1  0 13.8f
+cbitlinebar1 blb1 0 13.8f
+cbitline2    bl2  0 13.8f
+cbitlinebar2 blb2 0 13.8f
+cbitline3    bl3  0 13.8f
+cbitlinebar3 blb3 0 13.8f
+cwordline0   wl0  0 26.4f
 cprecharge   pch_n 0 41.4f
 cprechargedl pchd_n 0 7.2f
 csense       sae  0 7.2f
@@ -85,22 +86,22 @@ cselect0     sel0  0 11.1f
 cselectbar0  seln0 0 20.9f
 
 * stored data: row 0 holds 1 in pair 0, so BLB falls
-.ic v(xslice.xcell0_0.q)={vdd} v(xslice.xcell0_0.qb)=0
-.ic v(xslice.xcell0_1.q)=0 v(xslice.xcell0_1.qb)={vdd}
-.ic v(xslice.xcell0_2.q)={vdd} v(xslice.xcell0_2.qb)=0
-.ic v(xslice.xcell0_3.q)=0 v(xslice.xcell0_3.qb)={vdd}
-.ic v(xslice.xcell1_0.q)=0 v(xslice.xcell1_0.qb)={vdd}
-.ic v(xslice.xcell1_1.q)={vdd} v(xslice.xcell1_1.qb)=0
-.ic v(xslice.xcell1_2.q)=0 v(xslice.xcell1_2.qb)={vdd}
-.ic v(xslice.xcell1_3.q)={vdd} v(xslice.xcell1_3.qb)=0
-.ic v(xslice.xcell2_0.q)={vdd} v(xslice.xcell2_0.qb)=0
-.ic v(xslice.xcell2_1.q)=0 v(xslice.xcell2_1.qb)={vdd}
-.ic v(xslice.xcell2_2.q)={vdd} v(xslice.xcell2_2.qb)=0
-.ic v(xslice.xcell2_3.q)=0 v(xslice.xcell2_3.qb)={vdd}
-.ic v(xslice.xcell3_0.q)=0 v(xslice.xcell3_0.qb)={vdd}
-.ic v(xslice.xcell3_1.q)={vdd} v(xslice.xcell3_1.qb)=0
-.ic v(xslice.xcell3_2.q)=0 v(xslice.xcell3_2.qb)={vdd}
-.ic v(xslice.xcell3_3.q)={vdd} v(xslice.xcell3_3.qb)=0
+.ic v(xslice.xcell0_0_q)={vdd} v(xslice.xcell0_0_qb)=0
+.ic v(xslice.xcell0_1_q)=0 v(xslice.xcell0_1_qb)={vdd}
+.ic v(xslice.xcell0_2_q)={vdd} v(xslice.xcell0_2_qb)=0
+.ic v(xslice.xcell0_3_q)=0 v(xslice.xcell0_3_qb)={vdd}
+.ic v(xslice.xcell1_0_q)=0 v(xslice.xcell1_0_qb)={vdd}
+.ic v(xslice.xcell1_1_q)={vdd} v(xslice.xcell1_1_qb)=0
+.ic v(xslice.xcell1_2_q)=0 v(xslice.xcell1_2_qb)={vdd}
+.ic v(xslice.xcell1_3_q)={vdd} v(xslice.xcell1_3_qb)=0
+.ic v(xslice.xcell2_0_q)={vdd} v(xslice.xcell2_0_qb)=0
+.ic v(xslice.xcell2_1_q)=0 v(xslice.xcell2_1_qb)={vdd}
+.ic v(xslice.xcell2_2_q)={vdd} v(xslice.xcell2_2_qb)=0
+.ic v(xslice.xcell2_3_q)=0 v(xslice.xcell2_3_qb)={vdd}
+.ic v(xslice.xcell3_0_q)=0 v(xslice.xcell3_0_qb)={vdd}
+.ic v(xslice.xcell3_1_q)={vdd} v(xslice.xcell3_1_qb)=0
+.ic v(xslice.xcell3_2_q)=0 v(xslice.xcell3_2_qb)={vdd}
+.ic v(xslice.xcell3_3_q)={vdd} v(xslice.xcell3_3_qb)=0
 
 .control
 set num_threads=1

@@ -115,8 +115,9 @@ XPT1   T1    DLY4  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XNT1   T1    DLY4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * SAE window from the replica bitline
-* SAE rises when the replica trips (RTRIP) and falls five long-L stages
-* later, which covers the amplifier and the out latch at ss.
+* SAE rises when the replica trips (RTRIP) and falls 13 long-L stages
+* later. The extracted amplifier needs up to 2 ns at fs and ss, where its
+* pfet output stage is weakest, and the out latch closes at the fall.
 XPS1   SD1   RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
 XNS1   SD1   RTRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XPS2   SD2   SD1   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -125,8 +126,24 @@ XPS3   SD3   SD2   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0
 XNS3   SD3   SD2   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XPS4   SD4   SD3   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNS4   SD4   SD3   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPS5   T3B   SD4   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNS5   T3B   SD4   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS5   SD5   SD4   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS5   SD5   SD4   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS6   SD6   SD5   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS6   SD6   SD5   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS7   SD7   SD6   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS7   SD7   SD6   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS8   SD8   SD7   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS8   SD8   SD7   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS9   SD9   SD8   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS9   SD9   SD8   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS10  SD10  SD9   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS10  SD10  SD9   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS11  SD11  SD10  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS11  SD11  SD10  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS12  SD12  SD11  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS12  SD12  SD11  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS13  T3B   SD12  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS13  T3B   SD12  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * WLEN ends a fixed two stages after SAE, so the out latch closes first
 XPT4I  T4I   T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.3 ns from SAE fall to WL fall at ss
@@ -149,14 +166,14 @@ XPWLEN WLEN  WLENB VVDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2
 XNWLEN WLEN  WLENB VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * SAE = RD and RTRIP and not T3, on VVDD
-XPSEA  SAEB  RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/3.0: f = 6 into the SAE driver
-XPSEB  SAEB  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XPSEC  SAEB  T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XNSEA  SAEB  RTRIP SES1 VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XNSEB  SES1  RD    SES2 VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XNSEC  SES2  T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58 ; 12/6: four amplifiers, out latches and wire
-XNSAE  SAE   SAEB  VSS  VSS sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
+XPSEA  SAEB  RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5/2.0: f = 2.6 into the SAE driver
+XPSEB  SAEB  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XPSEC  SAEB  T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XNSEA  SAEB  RTRIP SES1 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XNSEB  SES1  RD    SES2 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XNSEC  SES2  T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 6/3: four amplifiers at 3.7 fF, four out latches and wire, ~40 fF
+XNSAE  SAE   SAEB  VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * write pulse on VVDD, same window as WLEN
 XPWGA  WRPN  T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26

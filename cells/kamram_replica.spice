@@ -41,9 +41,11 @@ XPTR RTRIP RBL   VVDD  VDD sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0
 XNTR RTRIP RBL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * wire loads
-* Replica bitline: 16 rows at 2.4 um and 8 um to the mux at 0.15 fF/um.
-* Replica word line: 16 cells at 3 um.
-cbitline  RBL VSS 6.9f
-cwordline RWL VSS 7.2f
+* The drawn cell carries 0.872 fF of bitline wire and 1.468 fF of word-line
+* wire (extracted 4 x 4 array, wiring alone). The replica runs 16 cells of
+* each, with 1.2 fF more bitline down to the mux and 2.8 fF more word line
+* across the slice gaps.
+cbitline  RBL VSS 15.2f
+cwordline RWL VSS 26.3f
 
 .ends kamram_replica

@@ -1,42 +1,42 @@
 * ---------------------------------------------------------------------------
-* kamram_senseamp.spice : mirror-loaded sense amplifier with ratioed output
+* kamram_senseamp.spice : mirror-loaded sense amplifier, replica-biased output
 * ---------------------------------------------------------------------------
 * Junctions: one contacted diffusion a terminal, ad = as = w*0.29, pd = ps = 2*(w+0.29)
 * The mirror diode is on the DLB side, so OUTN falls when DL > DLB.
-* The output stage is a scaled copy of one mirror device against one tail
-* unit, so its trip follows the level OUTN holds at balance across corners.
+* The pair runs in triode at a VDD common mode, so OUTN moves less than the
+* input. The output stage is therefore a pseudo-differential copy: XOP and
+* XON compare OUTN against the same devices XRP and XRN driven from MIR, so
+* it trips at the mirror's balanced level at every corner and supply.
 
 .subckt kamram_senseamp DL DLB SAE SAOUT VVDD VDD VSS
 
-* tail, eight units
-XT1  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XT2  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XT3  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XT4  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XT5  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XT6  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XT7  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XT8  TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* tail
+XT   TAIL  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; short for a light SAE, sets about 0.16 mA at ss
 
 * input pair
-XM1  OUTN  DL   TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; 1 um2 at L 0.5, the pair runs in triode at VDD
-XM2  MIR   DLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0  l=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58   ; 1 um2 at L 0.5, the pair runs in triode at VDD
+XM1  OUTN  DL   TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0  l=1.0  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 4 um2, its current factor mismatch reaches the input unattenuated
+XM2  MIR   DLB  TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0  l=1.0  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 4 um2, its current factor mismatch reaches the input unattenuated
 
 * mirror load
-XL1  OUTN  MIR  VVDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=0.25 ad=9.28   as=9.28   pd=64.58 ps=64.58  ; 8 um2 for 2 mV sigma(Vt), short to raise the balanced level
-XL2  MIR   MIR  VVDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=0.25 ad=9.28   as=9.28   pd=64.58 ps=64.58  ; 8 um2 for 2 mV sigma(Vt), short to raise the balanced level
+XL1  OUTN  MIR  VVDD VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.25 ad=13.92  as=13.92  pd=96.58  ps=96.58  ; 12 um2, its mismatch reaches the input about six times over
+XL2  MIR   MIR  VVDD VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.25 ad=13.92  as=13.92  pd=96.58  ps=96.58  ; 12 um2, its mismatch reaches the input about six times over
 
 * reset while SAE is low
-XR1  OUTN  SAE  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XR2  MIR   SAE  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XR1  OUTN  SAE  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XR2  MIR   SAE  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XRR  REF   SAE  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; REF starts high, so XON holds SAOUT low until MIR settles
 
-* ratioed output stage, 3/8 of XL1 against one tail unit
-XOP  SAOUT OUTN VVDD VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.25 ad=3.48   as=3.48   pd=24.58 ps=24.58
-XON  SAOUT SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* output stage and its replica
+XOP  SAOUT OUTN VVDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58  ; 8 um2, its mismatch reaches the input three times over
+XRP  REF   MIR  VVDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.5  ad=4.64   as=4.64   pd=32.58  ps=32.58  ; equal to XOP
+XON  SAOUT REF  ONS  VSS sky130_fd_pr__nfet_01v8 w=1.0  l=2.0  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; long, so REF sits near VDD/2 and gm stays low
+XRN  REF   REF  RNS  VSS sky130_fd_pr__nfet_01v8 w=1.0  l=2.0  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; equal to XON
+XSO  ONS   SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; with XSR, cuts the REF preset current while SAE is low
+XSR  RNS   SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; equal to XSO
 
 * output held low while SAE is low
-XPS  SAEN  SAE  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XNS  SAEN  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XOR  SAOUT SAEN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS  SAEN  SAE  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XNS  SAEN  SAE  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XOR  SAOUT SAEN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 .ends

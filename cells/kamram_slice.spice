@@ -36,18 +36,4 @@ xmux BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 DL DLB SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 
 xwrite DIN WREN WRENN DL DLB VVDD VDD VSS kamram_wdriver
 xsense DL DLB SAE SAOUT VVDD VDD VSS kamram_senseamp
 
-* wire loads
-* Four rows of bitline at 2.4 um plus 8 um down to the mux, and the data
-* lines across the mux, driver and amplifier, at 0.15 fF/um.
-cbitline0    BL0  VSS 2.6f
-cbitlinebar0 BLB0 VSS 2.6f
-cbitline1    BL1  VSS 2.6f
-cbitlinebar1 BLB1 VSS 2.6f
-cbitline2    BL2  VSS 2.6f
-cbitlinebar2 BLB2 VSS 2.6f
-cbitline3    BL3  VSS 2.6f
-cbitlinebar3 BLB3 VSS 2.6f
-cdataline    DL   VSS 3.0f
-cdatalinebar DLB  VSS 3.0f
-
 .ends kamram_slice

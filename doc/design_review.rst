@@ -192,3 +192,85 @@ Lift mV  NMOS pA    PMOS pA    Total pA
 450      14.40      1.85       16.25
 600      11.92      1.70       13.62
 ======== ========== ========== ==========
+
+4 Review of the first circuit
+=============================
+
+The first whole circuit was read as netlists and waveforms and run at
+corners that the sign-off does not cover. The table below keeps each finding,
+measured on that circuit, with the fix taken and the run that covers it.
+Figures in the last column name their run. The aims named here are the
+design's own, and every locked limit stays as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The read was timed from a fixed chain. At ss -20 C 1.62 V the data
+       lines had split by 1.6 V when SAE fired, and the word line stayed on
+       until the next precharge.
+     - serious
+     - SAE rises when a replica bitline trips. Three replica cells pull a
+       column loaded like a real one (16 access drains, precharge and mux
+       junctions, wire from the extracted cell), so the trip follows the
+       cell current at every corner. SAE falls 13 long-L stages later and
+       the word line two stages after that.
+     - read_split at the five corners and the crossings, read_access and
+       active_current. On the extracted slice the split at SAE is 236 mV at
+       ss (``signoff sim signoff/kamram_slice.toml read_split --corner
+       ss``). The aim of 3.0 ns read access at ss is not met, see the
+       README's results.
+   * - R2
+     - The SAE driver was sized for 40 fF and drove about 280 fF, so SAE
+       took 0.89 ns from 10 to 90 % at ss.
+     - serious
+     - The amplifier's tail is one 0.84/0.25 um device, so an amplifier
+       loads SAE with 8.9 fF, and the driver is sized by logical effort for
+       four amplifiers and their latches.
+     - ctrl_pulses at ss prints sae_slew_ns = 0.17 and sae_to_saout_ns =
+       1.13 with four amplifiers as its load. The amplifier itself is not
+       faster (sa_speed at ss, 1.23 ns against 1.14 ns), which is left open.
+   * - R3
+     - The offset had a systematic part, -17.4 mV at ss and -32.6 mV at ss
+       1.98 V, from an output stage whose reference drifts with corner.
+     - moderate
+     - A pseudo-differential output stage compares OUTN with a copy driven
+       from MIR (failure note 12). The mirror carries 75 % of sigma, the
+       output stage 22 % and the pair 3 %.
+     - sa_offset at ss (row sa_offset_mean) and at the five corners and ss
+       1.98 V, recorded in the README.
+   * - R4
+     - In power-down 42.8 of 50.7 nA at ff 85 C 1.98 V flowed from VDD
+       through the data-line precharge and the write drivers into VVDD.
+     - moderate
+     - The data-line precharge has its own gate PCHD_N, high in sleep, and
+       every precharge device is at L 0.25 (failure notes 7 and 8).
+     - pd_current at ff: 9.3 nA with VVDD at 266 mV (extracted slice). The
+       per-block split was read from a copy of the pd_current deck that
+       saves every VDD-fed device's current (failure note 8); it is not a
+       bench figure yet.
+   * - R5
+     - With the amplifier static and the out latch open, the split at SAE
+       did not decide the read.
+     - moderate
+     - read_split also prints the split and SAOUT when the out latch closes
+       (close_split_mv, close_saout_mv) and wrong_output.
+     - ``make read_split_mismatch`` runs read_split over 50 samples at ss
+       and fs and records any wrong output in doc/crossings.rst.
+   * - R6
+     - macro_rw took about 30 minutes a corner, so CI ran 35 to 43 minutes.
+     - serious
+     - The functional decks (macro_rw, macro_retention, active_current) run
+       with a TMAX of 400 ps in place of 100 ps, where a truncation-error
+       step is kept anyway. read_access keeps 50 ps, because 250 ps moved
+       its figure by 1.6 %.
+     - The README's CI table. At tt macro_rw fell from 29.6 to 15.6 minutes
+       with 0 errors, macro_retention from 10.7 to 5.1 minutes, and
+       active_current from 6.1 to 4.5 minutes with the same figure within
+       0.1 % (``signoff sim signoff/kamram.toml BENCH --corner tt``).

@@ -78,15 +78,87 @@ which held the time step of the whole-macro transient near its minimum.
 Fix: the decks set ``xtrtol=7`` before the transient, which restores the
 usual truncation-error control.
 
-7 Periphery supply floating in power-down (open)
-================================================
+7 Periphery supply floating in power-down
+=========================================
 
-In the whole sign-off run (schematic), pd_current leaves VVDD between 927 and 1245 mV in
-power-down over the five corners (1216 mV at tt), against the architecture's
-target of below 0.2 V. The likely path
-runs from the precharged bitlines through the off mux PMOS onto DL and DLB, and
-from there through the off write-driver PMOS stacks into VVDD, whose own
-pull-down leakage is smaller. The path has not been split by a run yet. The
-supply current stays at 0.051 uA or less (ff), so no limit is missed.
+In the whole sign-off run of the first circuit (schematic), pd_current left
+VVDD between 927 and 1245 mV in power-down over the five corners, against the
+architecture's target of below 0.2 V, and 42.8 of the 50.7 nA at ff 85 C
+1.98 V came from VDD through the data-line precharge (PCH_N is low in sleep)
+and the write drivers' off PMOS into VVDD.
 
-Fix: none yet. The target stays open in the pending list.
+Fix: the data-line precharge has its own gate PCHD_N = not (PCHB and ISON),
+which is high in sleep, so DL and DLB float instead of feeding VVDD. With the
+drawn slice in place pd_current gives 9.3 nA and VVDD 266 mV at ff
+(``signoff sim signoff/kamram.toml pd_current --corner ff``). VVDD still
+misses the 0.2 V target, which stays in the pending list with that level.
+
+8 Data-line precharge leaking while off
+=======================================
+
+The first PCHD_N change alone brought pd_current at ff only from 51 to
+15.0 nA (schematic). A split by device current, read from the same deck with
+every VDD-fed device saved, showed 1.77 nA a slice through the off data-line
+precharge, whose PMOS at L 0.15 leak about 0.8 nA a micron there.
+
+Fix: every precharge device is at L 0.25, which restores a bitline within the
+low phase with room. The same run then gave 8.3 nA (schematic).
+
+9 First replica timing read the wrong value
+===========================================
+
+With SAE taken from the replica bitline, read_split at ss (schematic) read 0
+for a stored 1 (wrong_output = 1, SAOUT at -59 mV when the out latch closed).
+The SAE driver had been sized for about 40 fF, while four amplifiers and their
+latches loaded it with about 280 fF, so SAE reached 50 % 0.35 ns after the
+replica trip and the window closed before the amplifier had resolved.
+
+Fix: the SAE driver was sized by logical effort for its load. Once the
+amplifier's SAE load fell to 3.7 fF, the driver was resized again (NAND3 of
+1.5/2.0 um, inverter of 6/3 um). ctrl_pulses now prints the SAE slew and SAE
+to SAOUT at ss.
+
+10 Extracted slice read wrong at ss and fs
+==========================================
+
+On the extracted slice, read_split at ss read 0 for a stored 1 with a sense
+window of five and then seven long-L stages (SAOUT at -147 mV when the out
+latch closed), and at fs with nine stages (83 mV). The amplifier's PMOS output
+stage conducts only a few microamperes until OUTN has fallen well below the
+mirror's balanced level at slow-PMOS cold corners, and the extracted OUTN node
+is slower than the schematic one.
+
+Fix: the window is 13 long-L stages (2.4 ns at ss, 1.95 ns at fs). SAOUT then
+stands at 1.58 V at ss and 1.56 V at fs when the latch closes
+(``signoff sim signoff/kamram_slice.toml read_split --corner ss``, and fs).
+
+11 Split at sense enable below its budget on the extracted slice
+================================================================
+
+With the replica bitline and word line loaded by the first circuit's wire
+estimates (6.9 and 7.2 fF), the replica tripped early against the extracted
+bitlines, and the split at SAE was 159 mV at ss, a sense margin of about
+73 mV against the 150 mV aim.
+
+Fix: the replica's wire loads come from the extracted cell (0.872 fF of
+bitline and 1.468 fF of word line a cell, 16 cells, plus the runs to the mux
+and across the slice gaps). The split at SAE is then 236 mV at ss, 317 mV at
+ff and 245 mV at fs on the extracted slice.
+
+12 Systematic offset of the sense amplifier
+===========================================
+
+The first amplifier's offset had a mean of -17.4 mV at ss -20 C 1.62 V and
+-32.6 mV at 1.98 V over 50 samples (schematic). Its output stage compared
+3/8 of a mirror device against one tail unit, but the tail runs in triode at
+0.4 to 0.7 V while the output NMOS is saturated near VDD/2, so the ratio of
+their currents drifts with corner and supply. The pair works in deep triode
+at a VDD common mode, so OUTN moves only 0.4 to 0.65 times the input and a
+few millivolts of output error reach the input several times over.
+
+Fix: the output stage is pseudo-differential. XOP and XON compare OUTN with
+an identical pair XRP and XRN driven from MIR, so the trip sits at the
+mirror's balanced level at every corner. The nominal offset is within
++-1.7 mV at tt, ss, ss 1.98 V, ff, sf and fs, and the 50-sample mean within
+3 mV, with sigma 20.8 mV at ss (``signoff sim signoff/kamram.toml sa_offset
+--corner ss --samples 50``).

@@ -7,10 +7,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # ----------------------------------------------------------------- geometry
-# Wire loads come from the cell pitch until the drawn slice replaces them.
-set cell_width_um   3.0
-set cell_height_um  2.4
-set wire_ff_per_um  0.15
+# The drawn cell's share of bitline and word-line wire comes from the
+# extracted 4 x 4 array (wiring alone, since the cells of rows 4 to 15 bring
+# their own junctions and gates). The slices sit 24.6 um apart, so each word
+# line also crosses 4.6 um of slice periphery a slice.
+set cell_width_um     5.0
+set cell_height_um    4.3
+set slice_pitch_um    24.6
+set bitline_ff_cell   0.872
+set wordline_ff_cell  1.468
+set wire_ff_per_um    0.15
 set rows            16
 set slice_rows      4
 set bits            4
@@ -18,6 +24,10 @@ set words_per_row   4
 
 proc wire_ff {length_um} {
     return [format %.2f [expr {$length_um * $::wire_ff_per_um}]]
+}
+
+proc cells_ff {cells per_cell} {
+    return [format %.2f [expr {$cells * $per_cell}]]
 }
 
 proc banner {name description} {
@@ -36,7 +46,7 @@ proc storage_node {row col side} {
     if {$row < $::slice_rows} {
         set bit  [expr {$col / $::words_per_row}]
         set pair [expr {$col % $::words_per_row}]
-        return "xdut.xslice$bit.xcell${row}_$pair.$side"
+        return "xdut.xslice$bit.xcell${row}_${pair}_$side"
     }
     return "xdut.xcell${row}_$col.$side"
 }
@@ -120,14 +130,22 @@ proc core_lines {} {
     lappend out ""
 
     lappend out "* wire loads"
-    set array_width  [expr {$::rows * $::cell_width_um}]
-    set upper_height [expr {($::rows - $::slice_rows) * $::cell_height_um}]
+    lappend out "* Bitlines and word lines of rows $::slice_rows to [expr {$::rows - 1}] carry the extracted wire of"
+    lappend out "* a drawn cell for every cell they cross. Rows 0 to [expr {$::slice_rows - 1}] have theirs in the"
+    lappend out "* extracted slices and carry only the gaps between slices."
+    set array_width  [expr {$::bits * $::slice_pitch_um}]
+    set upper_rows   [expr {$::rows - $::slice_rows}]
+    set slice_gaps   [expr {$::bits * ($::slice_pitch_um - $::words_per_row * $::cell_width_um)}]
     for {set col 0} {$col < $::rows} {incr col} {
-        lappend out "cbitline$col BL$col VSS [wire_ff $upper_height]f"
-        lappend out "cbitlinebar$col BLB$col VSS [wire_ff $upper_height]f"
+        lappend out "cbitline$col BL$col VSS [cells_ff $upper_rows $::bitline_ff_cell]f"
+        lappend out "cbitlinebar$col BLB$col VSS [cells_ff $upper_rows $::bitline_ff_cell]f"
     }
     for {set row 0} {$row < $::rows} {incr row} {
-        lappend out "cwordline$row WL$row VSS [wire_ff $array_width]f"
+        set wire [wire_ff $slice_gaps]
+        if {$row >= $::slice_rows} {
+            set wire [format %.2f [expr {$wire + $::rows * $::wordline_ff_cell}]]
+        }
+        lappend out "cwordline$row WL$row VSS ${wire}f"
     }
     foreach net {PCH_N PCHD_N SAE WREN WRENN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3} {
         lappend out "c[string tolower $net] $net VSS [wire_ff $array_width]f"
