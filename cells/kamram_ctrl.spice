@@ -115,10 +115,10 @@ XPT1   T1    DLY4  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XNT1   T1    DLY4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * SAE window from the replica bitline
-* SAE rises when the replica trips (RTRIP) and falls 13 long-L stages
-* later. The extracted amplifier needs up to 2 ns at fs and ss, where its
-* pfet output stage is weakest, and the out latch closes at the fall.
-XPS1   SD1   RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
+* SAE rises when the replica trips (RTRIP) and falls nine long-L stages
+* later, 1.4 to 1.7 ns at fs, sf and ss, where the extracted amplifier
+* resolves slowest. The out latch closes at the fall.
+XPS1   SD1   RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
 XNS1   SD1   RTRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XPS2   SD2   SD1   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNS2   SD2   SD1   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -134,22 +134,24 @@ XPS7   SD7   SD6   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0
 XNS7   SD7   SD6   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XPS8   SD8   SD7   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNS8   SD8   SD7   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPS9   SD9   SD8   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNS9   SD9   SD8   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPS10  SD10  SD9   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNS10  SD10  SD9   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPS11  SD11  SD10  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNS11  SD11  SD10  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPS12  SD12  SD11  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNS12  SD12  SD11  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XPS13  T3B   SD12  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNS13  T3B   SD12  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPS9   T3B   SD8   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNS9   T3B   SD8   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* WLEN ends a fixed two stages after SAE, so the out latch closes first
+* A write's WLEN ends two stages after the SAE window, a read's at the trip
 XPT4I  T4I   T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.3 ns from SAE fall to WL fall at ss
-XNT4I  T4I   T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPT4R  T4I   RDEN  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNT4I  T4I   T3B   T4S  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNT4R  T4S   RDEN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XPT4B  T4B   T4I   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 XNT4B  T4B   T4I   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* RDEN = not (RD and RTRIP) ends a read's word line once the replica has
+* tripped, so the bitlines stop short of a full swing. Writes keep the
+* whole window.
+XPRE1  RDEN  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPRE2  RDEN  RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNRE1  RDEN  RTRIP RES  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNRE2  RES   RD    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ---------------------------------------------------------------------------
 * Access pulses

@@ -63,10 +63,9 @@ reviewed, not simulation results; figures in the last column name their run.
        mux selects, write drivers and the clock into VVDD off from always-on
        gates.
      - pd_current prints vvdd_mv, and macro_retention prints vvdd_mv and
-       idd_hold_ua. In the whole sign-off run (schematic) VVDD still
-       rests at 927 to 1245 mV over the corners, so the 0.2 V target is open
-       (see the failure notes), while the hold current with CLK running is
-       0.093 uA at ff.
+       idd_hold_ua. With the data-line precharge off in sleep, pd_current at
+       ff gives VVDD 415 mV (extracted slice), so the 0.2 V target is still
+       open (failure note 7).
    * - F5
      - A whole-macro DC point without a full seed leaves symmetric cells at
        Q = QB, with crowbar current into VSSA.
@@ -219,39 +218,41 @@ design's own, and every locked limit stays as it was.
      - SAE rises when a replica bitline trips. Three replica cells pull a
        column loaded like a real one (16 access drains, precharge and mux
        junctions, wire from the extracted cell), so the trip follows the
-       cell current at every corner. SAE falls 13 long-L stages later and
-       the word line two stages after that.
-     - read_split at the five corners and the crossings, read_access and
-       active_current. On the extracted slice the split at SAE is 236 mV at
-       ss (``signoff sim signoff/kamram_slice.toml read_split --corner
-       ss``). The aim of 3.0 ns read access at ss is not met, see the
-       README's results.
+       cell current at every corner. SAE falls nine long-L stages later. A
+       read's word line ends at the trip and a write's two stages after the
+       window.
+     - read_split at the five corners, read_access and active_current. On
+       the extracted slice the split at SAE is 298 mV at ss and the read
+       word line is 1.09 ns wide (``signoff sim signoff/kamram.toml
+       read_split --corner ss``). Read access at ss is 3.85 ns, which misses
+       the aim of 3.0 ns, and active current misses its limit (failure note
+       13).
    * - R2
      - The SAE driver was sized for 40 fF and drove about 280 fF, so SAE
        took 0.89 ns from 10 to 90 % at ss.
      - serious
      - The amplifier's tail is one 0.84/0.25 um device, so an amplifier
        loads SAE with 8.9 fF, and the driver is sized by logical effort for
-       four amplifiers and their latches.
+       four amplifiers and their latches. The smaller amplifier of failure
+       note 13 also resolves faster.
      - ctrl_pulses at ss prints sae_slew_ns = 0.17 and sae_to_saout_ns =
-       1.13 with four amplifiers as its load. The amplifier itself is not
-       faster (sa_speed at ss, 1.23 ns against 1.14 ns), which is left open.
+       0.75 with four amplifiers as its load, and sa_speed at ss gives 0.82
+       ns against 1.14 ns for the first amplifier.
    * - R3
      - The offset had a systematic part, -17.4 mV at ss and -32.6 mV at ss
        1.98 V, from an output stage whose reference drifts with corner.
      - moderate
      - A pseudo-differential output stage compares OUTN with a copy driven
-       from MIR (failure note 12). The mirror carries 75 % of sigma, the
-       output stage 22 % and the pair 3 %.
-     - sa_offset at ss (row sa_offset_mean) and at the five corners and ss
-       1.98 V, recorded in the README.
+       from MIR (failure note 12). The mirror carries most of sigma.
+     - sa_offset at ss (rows sa_offset_mean and sa_offset_sigma): mean
+       -4.0 mV, sigma 27.7 mV over 50 samples on the kept amplifier.
    * - R4
      - In power-down 42.8 of 50.7 nA at ff 85 C 1.98 V flowed from VDD
        through the data-line precharge and the write drivers into VVDD.
      - moderate
      - The data-line precharge has its own gate PCHD_N, high in sleep, and
        every precharge device is at L 0.25 (failure notes 7 and 8).
-     - pd_current at ff: 9.3 nA with VVDD at 266 mV (extracted slice). The
+     - pd_current at ff: 8.7 nA (extracted slice). The
        per-block split was read from a copy of the pd_current deck that
        saves every VDD-fed device's current (failure note 8); it is not a
        bench figure yet.

@@ -89,7 +89,7 @@ and the write drivers' off PMOS into VVDD.
 
 Fix: the data-line precharge has its own gate PCHD_N = not (PCHB and ISON),
 which is high in sleep, so DL and DLB float instead of feeding VVDD. With the
-drawn slice in place pd_current gives 9.3 nA and VVDD 266 mV at ff
+drawn slice in place pd_current gives 8.7 nA and VVDD 415 mV at ff
 (``signoff sim signoff/kamram.toml pd_current --corner ff``). VVDD still
 misses the 0.2 V target, which stays in the pending list with that level.
 
@@ -128,9 +128,11 @@ stage conducts only a few microamperes until OUTN has fallen well below the
 mirror's balanced level at slow-PMOS cold corners, and the extracted OUTN node
 is slower than the schematic one.
 
-Fix: the window is 13 long-L stages (2.4 ns at ss, 1.95 ns at fs). SAOUT then
-stands at 1.58 V at ss and 1.56 V at fs when the latch closes
-(``signoff sim signoff/kamram_slice.toml read_split --corner ss``, and fs).
+Fix: the window was lengthened to 13 long-L stages (2.4 ns at ss, 1.95 ns
+at fs), after which SAOUT stood at 1.58 V at ss and 1.56 V at fs when the
+latch closed (``signoff sim signoff/kamram_slice.toml read_split --corner
+ss``, and fs). The smaller amplifier of note 13 resolves faster, and the
+window is now nine stages.
 
 11 Split at sense enable below its budget on the extracted slice
 ================================================================
@@ -162,3 +164,33 @@ mirror's balanced level at every corner. The nominal offset is within
 +-1.7 mV at tt, ss, ss 1.98 V, ff, sf and fs, and the 50-sample mean within
 3 mV, with sigma 20.8 mV at ss (``signoff sim signoff/kamram.toml sa_offset
 --corner ss --samples 50``).
+
+13 Active current over its limit with the drawn slice (open)
+============================================================
+
+With the drawn slice extracted into the macro, active_current at tt rose to
+318 uA against the specification's 150 uA, which the first circuit met at
+125.6 uA on the schematic. Four attempts were recorded, each a
+``signoff sim signoff/kamram.toml active_current --corner tt`` run:
+
+1. The amplifier's REF preset (XRR) fought the diode XRN whenever SAE was
+   low, 35.5 uA an amplifier at tt. SAE-gated switches XSO and XSR now cut
+   that path, and the run gave 186.8 uA.
+2. The amplifier was made smaller (pair 1 um2, mirror 6 um2, output stage
+   4 um2), which lifts its speed at ss from 1.23 to 0.82 ns SAE to SAOUT and
+   lets the window shrink from 13 to nine stages: 171.2 uA. Sigma at ss rises
+   to 27.7 mV over 50 samples, with a mean of -4.0 mV.
+3. A read's word line now ends at the replica trip instead of after the
+   window: 170.1 uA. The bitline swing was a small share.
+4. Half the tail current gave 165.1 uA, but SAOUT then reached only 656 mV
+   at fs when the latch closed, so this was not kept.
+
+The same circuit with the schematic slice gives 140.8 uA
+(``--schematic``), so the drawn slice's wiring adds about 29 uA. A split of
+the supply charge by device current over the measured window (a copy of the
+deck saving every VDD- and VVDD-fed device) shows the control block as the
+largest consumer, about 66 uA, and the extracted slice's amplifier nets
+(MIR 31 fF, OUTN 28 fF, REF 17 fF, SAOUT 15 fF) and data lines (24 fF each)
+as the part that grew. The row stays in the pending list with its best kept
+figure. A denser slice, with the amplifier below the data path and shorter
+internal routing, is the remaining lever.

@@ -669,12 +669,12 @@ proc draw_array {} {
 # Device, type, total w, l (um) and fingers. Matched devices interleave ABBA,
 # so their finger counts are even. Fingers share no diffusion.
 set senseamp_size {
-    XM1  nfet  4.0   1.0   2
-    XM2  nfet  4.0   1.0   2
-    XL1  pfet  48.0  0.25  8
-    XL2  pfet  48.0  0.25  8
-    XOP  pfet  16.0  0.5   4
-    XRP  pfet  16.0  0.5   4
+    XM1  nfet  2.0   0.5   2
+    XM2  nfet  2.0   0.5   2
+    XL1  pfet  24.0  0.25  4
+    XL2  pfet  24.0  0.25  4
+    XOP  pfet  8.0   0.5   2
+    XRP  pfet  8.0   0.5   2
     XT   nfet  0.84  0.25  1
     XON  nfet  1.0   2.0   1
     XRN  nfet  1.0   2.0   1

@@ -369,6 +369,9 @@ proc crossings::collect {config channel run command started} {
     set handle [open [file join [dict get $run out] signoff.txt] w]
     puts -nonewline $handle $output
     close $handle
+    set handle [open [file join [dict get $run out] run.info] w]
+    puts $handle [list status $status seconds $seconds command $command]
+    close $handle
     puts "done  [dict get $run name]: exit $status, [format %.0f $seconds] s"
     dict set run output $output
     dict set run status $status
@@ -377,6 +380,29 @@ proc crossings::collect {config channel run command started} {
     lappend finished $run
     incr active -1
     start_next $config
+}
+
+proc crossings::load_run {run} {
+    set folder [dict get $run out]
+    foreach name {signoff.txt run.info} {
+        if {![file exists [file join $folder $name]]} {
+            error "[dict get $run name] has no $name to keep in $folder"
+        }
+    }
+    set handle [open [file join $folder signoff.txt] r]
+    dict set run output [read $handle]
+    close $handle
+    set handle [open [file join $folder run.info] r]
+    set info [read $handle]
+    close $handle
+    foreach key {status seconds command} {
+        if {![dict exists $info $key]} {
+            error "[dict get $run name]: run.info has no $key"
+        }
+        dict set run $key [dict get $info $key]
+    }
+    puts "kept  [dict get $run name]: exit [dict get $run status]"
+    return $run
 }
 
 # ----------------------------------------------------------------- reading
@@ -678,9 +704,10 @@ proc crossings::main {arguments} {
     set jobs 3
     set dry 0
     set only {}
+    set keep {}
     set part [lindex $arguments 0]
     if {$part ni {crossings mismatch}} {
-        error "usage: crossings.tcl crossings|mismatch \[--dry-run\] \[--only RUN,RUN\] \[--samples N\] \[-j N\]"
+        error "usage: crossings.tcl crossings|mismatch \[--dry-run\] \[--only RUN,RUN\] \[--keep RUN,RUN\] \[--samples N\] \[-j N\]"
     }
     set options [lrange $arguments 1 end]
     while {[llength $options]} {
@@ -695,6 +722,7 @@ proc crossings::main {arguments} {
         set options [lassign $options value]
         switch -- $option {
             --only    { set only [split $value ,] }
+            --keep    { set keep [split $value ,] }
             --samples { set samples [check_number $value --samples] }
             -j        { set jobs [check_number $value -j] }
             default   { error "unknown option $option" }
@@ -734,7 +762,19 @@ proc crossings::main {arguments} {
         return
     }
 
-    set finished [run_all $config $runs $jobs]
+    # Runs named by --keep are read back from their folders instead of run
+    # again, for benches that a design change does not reach.
+    set kept {}
+    foreach name $keep {
+        set found [lmap run $runs {expr {[dict get $run name] eq $name ? $run : [continue]}}]
+        if {[llength $found] != 1} {
+            error "--keep names a run that this target does not make: $name"
+        }
+        lappend kept [load_run [lindex $found 0]]
+    }
+    set runs [lmap run $runs {expr {[dict get $run name] in $keep ? [continue] : $run}}]
+    set finished [concat $kept [run_all $config $runs $jobs]]
+    set runs [concat $kept $runs]
     set order [lmap run $runs {dict get $run name}]
     set finished [lsort -command [list apply {{order one two} {
         expr {[lsearch $order [dict get $one name]] - [lsearch $order [dict get $two name]]}
