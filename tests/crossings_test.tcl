@@ -5,17 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts crossings.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    if {$condition} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $here check.tcl]
 
 proc near {value expected {tolerance 0.01}} {
     return [expr {abs($value - $expected) < $tolerance}]
@@ -189,5 +179,4 @@ dict set run output [string map {"missed on the schematic: 1 (at most 0)" "met o
 check "exit 1 without a miss refused" [refused {crossings::read_run $run $names}] "read it"
 file delete -force $out
 
-puts "crossings: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary crossings

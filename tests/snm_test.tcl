@@ -5,17 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts snm.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    if {$condition} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join $here check.tcl]
 
 proc case_file {name} {
     return [file join $::here cases $name]
@@ -78,5 +68,4 @@ check "command fails without butterfly.txt in SIGNOFF_DIR" $status "exited 0 wit
 unset ::env(SIGNOFF_DIR)
 array set ::env $saved
 
-puts "snm: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary snm
