@@ -35,8 +35,8 @@ reviewed, not simulation results; figures in the last column name their run.
        stage ratioed from one mirror device so its trip follows the mirror's
        balanced level, split of at least 400 mV targeted at SAE.
      - Goal sense_margin_mv from bl_split, sa_offset_mean and
-       sa_offset_sigma at ss. The sf -20 C crossing run is not built yet and
-       is listed as pending.
+       sa_offset_sigma at ss. ``make crossings`` runs sa_offset at sf -20 C
+       and the other crossings and records them in doc/crossings.rst.
    * - F2
      - Reads at column word r mod 4 return only 0x0 then 0xF, so a stuck
        address bit, a failed 1-to-0 write or a macro that never wakes passes.

@@ -11,10 +11,14 @@ reverse-biases the cell NMOS and cuts their drain-source voltage, while every
 n-well stays on VDD. Every device is an nfet_01v8 or pfet_01v8, and a
 SystemVerilog sequencer orders the power states.
 
-This release is the first whole circuit, as hand-written SPICE at schematic
-level with junction areas and estimated wire loads. The core is not drawn
-yet, and the model, the sequencer's own bench and flow, and the datasheet are
-still open (section 6).
+This release adds the drawn core. One bit's column slice is drawn in Magic
+from the kit's device generators, passes DRC, LVS and extraction alone, and
+goes back into the macro as its extracted netlist, so every whole-macro bench
+and the bitline-split bench run the extracted slice. Sense enable is timed by
+a replica bitline, the sense amplifier's offset has lost its systematic part,
+and the data-line precharge no longer feeds the gated periphery in sleep.
+Active current with the extracted slice misses its limit, and the model, the
+sequencer's own bench and flow, and the datasheet are still open (section 8).
 
 ## 1 Block diagram
 
@@ -26,8 +30,9 @@ The figure below shows the blocks and their supplies.
    PD  -->  [kamram_header] --> VVDD (gated periphery)
                  |
  A, D, WE, EN -> [kamram_inlatch] -> [kamram_rowdec] -> [kamram_wldriver] -- WL[15:0]
- CLK ---------> [kamram_ctrl: CLK gate, PCH_N, WLEN, SAE, WREN, READY]         |
-                        |                                                     |
+ CLK ---------> [kamram_ctrl: CLK gate, PCH_N, PCHD_N, WLEN, SAE, WREN]        |
+                        |   ^ RTRIP                                           |
+                        |  [kamram_replica, replica bitline and word line]    |
                  [kamram_coldec] ---> +-------------------------------------------+
                                       | 4 x kamram_slice: 16 x 4 kamram_bitcell,  |
                                       | kamram_precharge, kamram_colmux,          |
@@ -40,46 +45,108 @@ The figure below shows the blocks and their supplies.
                                                VSS
 ```
 
-## 2 Results
+## 2 Read timing
+
+Sense enable is timed by a replica bitline. kamram_replica holds a column of
+the array's height in which three cells, each an access device on a
+pull-down held on, discharge a line that carries the other 13 access drains,
+the precharge and mux junctions and the extracted cell's wire. Its word line
+is driven from WLEN through a row NAND3 and a kamram_wldriver, as a real row
+is. A skewed inverter trips when the replica line has fallen by about 0.7 V,
+and SAE rises with that trip (RTRIP). SAE falls nine long-L stages later and
+closes the output latch. A read's word line ends at the trip, and a write's
+two stages after the sense window.
+
+A replica column was chosen over a chain of cell-loaded gates because the
+replica discharges a bitline with the cell's own devices against the same
+load, so the split at the trip follows the cell's read current and the
+bitline capacitance across process, supply and temperature. A gate chain
+tracks gate delay, which moves differently from the cell current at the
+skewed corners. On the extracted slice the split at SAE runs from 296 mV at
+fs to 426 mV at ff (section 4).
+
+## 3 Layout
+
+The drawn core is kamram_slice, one bit's column slice, drawn by
+layout/kamram_slice.tcl from the kit's device generators with explicit
+wires. Its blocks are stacked from the top: four precharge cells, the 4 x 4
+array of cells (5.0 by 4.3 um, odd rows mirrored so that neighbours share
+their rails and bitline contacts), the column mux, the data-line precharge
+and the write driver. The sense amplifier sits beside the stack. Its input
+pair, mirror and output stage with its replica are each a row of ABBA fingers
+with a tied dummy at each end. `make layout` writes build/gds/kamram_slice.gds,
+and `make plot` draws doc/kamram_slice.png from it.
+
+The slice's own configuration, signoff/kamram_slice.toml, holds DRC (KLayout
+and Magic), LVS, extraction, the bitline split on the extracted slice and a
+planted layout fault. Its area is listed below from that configuration's run.
+
+| Figure | Value | View |
+|---|---|---|
+| Slice bounding box | 2450.9 um2 | drawn |
+| Area per bit, bounding box over 16 | 153.2 um2 | drawn |
+| Cell pitch area | 21.5 um2 | drawn |
+
+## 4 Results
 
 The figures below come from one whole `signoff run signoff/kamram.toml` in a
-clean clone, started by `.ci/run` (report in `build/signoff/kamram`). Every
-figure is from the schematic netlist, with junction areas and estimated wire
-loads. No figure is extracted or from the model yet. Each row gives the worst
-corner and the range over the five corners (tt 1.80 V 27 C, ss 1.62 V -20 C,
-ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -20 C).
+clean clone of commit 8260d35, started by `.ci/run` (report in
+`build/signoff/kamram`). The whole-macro benches and read_split simulate the
+extracted slice with the rest of the macro on the schematic, junction areas
+and estimated wire loads, and the bit-cell and amplifier benches simulate
+their schematic cells. No figure is from the model yet. Each row gives the
+worst corner and the range over the five corners (tt 1.80 V 27 C, ss 1.62 V
+-20 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -20 C).
 
 | Row | Limit | Worst | Corner | Range | View |
 |---|---|---|---|---|---|
-| function_tt, macro_rw bit errors | 0 | 0 | tt | 0 | schematic |
-| function, macro_rw bit errors | 0 | 0 | all | 0 | schematic |
-| retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | schematic |
-| wake, SLEEP fall to first correct Q | 100 ns | 63.9 ns | ss | 62.0 to 63.9 ns | schematic |
-| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 4.13 ns | ss | 2.29 to 4.13 ns | schematic |
-| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.051 uA | ff | 0.0025 to 0.051 uA | schematic |
-| active_current, write and read at 50 MHz | 150 uA | 125.6 uA | tt | tt only | schematic |
-| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic |
-| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic |
-| bl_split, DL - DLB at SAE 50 % | 50 mV | 1602.6 mV | ss | ss only | schematic |
-| sa_offset mean, 50 samples | none | -17.4 mV | ss | ss only | schematic |
-| sa_offset sigma, 50 samples | none | 24.1 mV | ss | ss only | schematic |
-| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 1488.7 mV | ss | ss only | schematic |
+| function_tt, macro_rw bit errors | 0 | 0 | tt | 0 | extracted slice |
+| function, macro_rw bit errors | 0 | 0 | all | 0 | extracted slice |
+| retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | extracted slice |
+| wake, SLEEP fall to first correct Q | 100 ns | 63.6 ns | ss | 61.8 to 63.6 ns | extracted slice |
+| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.85 ns | ss | 2.08 to 3.85 ns | extracted slice |
+| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0087 uA | ff | 0.0025 to 0.0087 uA | extracted slice |
+| active_current, write and read at 50 MHz | 150 uA | 170.1 uA, missed | tt | tt only | extracted slice |
+| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 461.9 mV | schematic cell |
+| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 598.8 mV | schematic cell |
+| bl_split, DL - DLB at SAE 50 % | 50 mV | 297.9 mV | ss | ss only | extracted slice |
+| sa_offset mean, 50 samples | none | -4.0 mV | ss | ss only | schematic amplifier |
+| sa_offset sigma, 50 samples | none | 27.7 mV | ss | ss only | schematic amplifier |
+| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 183.0 mV | ss | ss only | both |
 
-The power-down levels from the same run are listed below. The hold current
+Active current misses its limit with the extracted slice, and the same
+circuit with the schematic slice gives 140.8 uA (failure note 13). The row is
+listed in the pending list with that figure. signoff notes that some
+sa_offset samples reached their operating point only through ngspice's
+transient fallback.
+
+The read timing on the extracted slice is listed below from `signoff sim
+signoff/kamram.toml read_split --corner C` runs of commit 5a917f5. The sense
+margin at ss takes the amplifier's offset from the whole run above.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Split at SAE, DL - DLB | 363.0 mV | 297.9 mV | 426.0 mV | 362.0 mV | 295.9 mV |
+| Sense margin, split - abs(mean) - 4 sigma | | 183.0 mV | | | |
+| SAE after CLK | 1.32 ns | 1.95 ns | 1.02 ns | 1.66 ns | 1.60 ns |
+| SAE width | 1.18 ns | 1.70 ns | 0.94 ns | 1.54 ns | 1.38 ns |
+| Read word-line width | 0.72 ns | 1.08 ns | 0.55 ns | 0.86 ns | 0.88 ns |
+
+The power-down levels from the whole run are listed below. The hold current
 is the average over the 1 us hold of macro_retention with CLK running.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| VSSA lift, pd_current | 307.9 mV | 318.8 mV | 342.9 mV | 282.8 mV | 320.4 mV |
-| VVDD, pd_current | 1216.3 mV | 1245.2 mV | 1046.7 mV | 926.9 mV | 1189.9 mV |
-| Hold current, macro_retention | 0.054 uA | 0.058 uA | 0.093 uA | 0.047 uA | 0.052 uA |
-| VVDD at the end of the hold, macro_retention | 1181.5 mV | 1212.7 mV | 1015.6 mV | 902.2 mV | 1155.6 mV |
-| VSSA lift at 1.62 V over 50 samples, hold_snm | 283 to 294 mV | 317 to 320 mV | 316 to 333 mV | 280 to 296 mV | 319 to 321 mV |
+| VSSA lift, pd_current | 307.1 mV | 316.9 mV | 342.8 mV | 282.5 mV | 318.3 mV |
+| VVDD, pd_current | 1211.5 mV | 1311.5 mV | 414.8 mV | 551.1 mV | 1227.2 mV |
+| Hold current, macro_retention | 0.058 uA | 0.062 uA | 0.0089 uA | 0.014 uA | 0.056 uA |
+| VVDD at the end of the hold, macro_retention | 1183.4 mV | 1283.8 mV | 416.2 mV | 550.8 mV | 1198.6 mV |
 
-VVDD does not collapse in power-down, which misses the plan's target of
-0.2 V but no limit. doc/failures.rst describes it.
+VVDD still does not reach the plan's target of 0.2 V in power-down, which is
+no limit. With the data-line precharge off in sleep it falls to 415 mV at ff,
+where leakage matters, from 1047 mV in the first circuit.
 
-## 3 Pins
+## 5 Pins
 
 The macro's pins are listed below. Every output drives 30 fF.
 
@@ -103,21 +170,19 @@ stops. On wake, READY rises on a falling edge, and the first access is taken
 at the rising edge after it. Inputs may change 0.3 ns after the rising edge,
 because the input latches close on an early tap of CLK.
 
-## 4 Running
+## 6 Running
 
 The project needs the tools below on PATH, as installed on the design
 machine: `tclsh` (8.6), `make`, `git`, `patch`, `ngspice` (45, with XSPICE
-d_cosim), `iverilog` and `vvp` (13), and `signoff`. The SKY130 kit is read from
-`$PDK_ROOT`.
+d_cosim), `iverilog` and `vvp` (13), `magic` (8.3), and `signoff`, which runs
+KLayout and Netgen for its layout checks. The SKY130 kit is read from
+`$PDK_ROOT`, and `make plot` uses the KLayout Python module of `$PYTHON_EXE`.
 
 `signoff` is the project's sign-off command. It runs every bench at every
 corner of `signoff/kamram.toml` and holds each figure to the specification's
-limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item stands in `signoff/pending`.
-
-The whole-macro function at typical (macro_rw at tt, about 30 CPU minutes) runs with:
-
-    make function
+limits, and `signoff/kamram_slice.toml` judges the drawn slice alone. Only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item stands in `signoff/pending`.
 
 The project's tests and the whole sign-off run, which `.ci/run` calls, run
 with:
@@ -125,52 +190,69 @@ with:
     make test
 
 `make test` regenerates the core netlist and the bench stimuli and checks that
-they equal the committed files, runs the SNM extraction tests, prints
-`signoff/pending` and then runs `signoff run` on each configuration in
-`signoff/`. `make leakage` runs the one-cell leakage sweep at ff 85 C 1.98 V.
+they equal the committed files, draws the slice, runs the SNM extraction and
+crossing-script tests, prints `signoff/pending` and then runs `signoff run` on
+each configuration in `signoff/`. The targets below run outside CI.
 
-## 5 CI time
+| Target | Runs |
+|---|---|
+| `make function` | macro_rw at tt, about 16 CPU minutes |
+| `make layout`, `make plot` | the slice's GDS, and doc/kamram_slice.png from it |
+| `make leakage` | the one-cell leakage sweep at ff 85 C 1.98 V |
+| `make crossings` | every short bench at the crossings the corners leave out, recorded in doc/crossings.rst |
+| `make read_split_mismatch` | read_split over 50 mismatch samples at ss and fs, recorded in doc/crossings.rst |
 
-The CPU time of each bench at tt is listed below, from `signoff sim
-signoff/kamram.toml BENCH --corner tt` runs on an 8-core machine (user time of `signoff sim`, all samples included). The
-macro_rw figure is the elapsed time of its single-threaded ngspice process,
-which ran beside the others.
+## 7 CI time
 
-| Bench | Runs at tt | CPU time |
-|---|---|---|
-| macro_rw | 1 | 29 min 35 s |
-| macro_retention | 1 | 10 min 40 s |
-| read_access | 1 | 5 min 14 s |
-| active_current | 1 | 7 min 26 s |
-| pd_current | 1 | 2 min 24 s |
-| hold_snm | 51 | 10 min 47 s |
-| sa_offset | 51 | 3 min 24 s |
-| read_snm | 51 | 25 s |
-| read_split | 1 | 20 s |
+The whole of `.ci/run` in a clean clone of commit 8260d35 took 38 min 17 s on
+8 cores, with 215 CPU minutes of user time, while two mismatch runs of
+read_split and part of `make crossings` shared the machine. The elapsed time
+of each ngspice run in that run is listed below, from the time stamps of its
+run folder, so the figures include the load of the other runs.
 
-`signoff run` repeats each at the corners of its rows and reruns read_snm at
-every corner for the planted fault. The whole of `.ci/run` in a clean clone
-took 42 min 48 s on 8 cores, with 334 CPU minutes of user time. That is within
-60 minutes but above the aim of 30, and the five macro_rw corners, about
-30 minutes each, set its length.
+| Bench | Runs | Elapsed a run | Longest corner |
+|---|---|---|---|
+| macro_rw | 5 | 21.7 to 23.3 min | tt |
+| macro_retention | 5 | 6.0 to 8.4 min | sf |
+| read_access | 5 | 4.0 to 6.9 min | sf |
+| active_current | 1 | 4.9 min | tt |
+| pd_current | 5 | 1.1 to 3.0 min | fs |
+| hold_snm | 250 | 12 to 20 s | ff |
+| sa_offset | 51 | 40 s on average, 1.8 min at most | ss |
+| read_snm | 255, and 255 for the fault | under 1 s | all |
+| read_split | 1 | 20 s | ss |
 
-## 6 Open items
+The functional decks (macro_rw, macro_retention, active_current) run with a
+TMAX of 400 ps, where the first circuit's used 100 ps. macro_rw at tt alone
+takes 15.6 minutes in place of 29.6, and macro_retention 5.1 in place of
+10.7, with the same figures (`signoff sim signoff/kamram.toml BENCH --corner
+tt`, commit b55f882). The five macro_rw corners, run side by side, still set
+the length of CI. sa_offset's DC sweep now takes 33 CPU minutes at ss,
+because many samples fall back on a transient operating point near the
+amplifier's trip. Each whole-macro ngspice run holds about 2 GB, so eight at
+once take about 16 GB of the machine's 24.
+
+## 8 Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints. The design failures met so far are in doc/failures.rst, and the
-review findings with their tests are in doc/design_review.rst.
+prints. The design failures met so far, each with its cause and fix, are in
+doc/failures.rst, the review findings with the test or run that covers each
+are in doc/design_review.rst, and the runs at the corner crossings are in
+doc/crossings.rst.
 
-## 7 Layout of the repository
+## 9 Layout of the repository
 
 The folders are listed below.
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block; kamram_core.spice is generated by scripts/gen_core.tcl |
+| layout | kamram_slice.tcl, the Magic script that draws the column slice |
 | rtl | kamram_seq.sv, the power-down sequencer |
 | benches | ngspice testbenches; benches/gen is generated by scripts/gen_core.tcl and scripts/gen_stimulus.tcl |
 | benches/blocks | block benches run one at a time with `signoff sim benches/blocks/blocks.toml` |
-| scripts | Tcl generators, the SNM extraction and the make targets |
-| signoff | the sign-off configuration, the specification's locked limits and the pending list |
-| tests | SNM extraction tests, their cases and the planted faults |
-| doc | design review and failure notes |
+| benches/crossings | the configuration of the mismatch run of read_split |
+| scripts | Tcl generators, the SNM extraction, the layout and plot drivers and the make targets |
+| signoff | the sign-off configurations, the specification's locked limits and the pending list |
+| tests | SNM extraction and crossing-script tests, their cases and the planted faults |
+| doc | design review, failure notes, crossing runs and the slice plot |
