@@ -561,7 +561,7 @@ proc crossings::run_table {runs} {
     return [table {Run {Elapsed (s)} Command} $lines]
 }
 
-proc crossings::crossing_section {runs reruns samples trial} {
+proc crossings::crossing_section {runs reruns samples trial {unmeasured {}}} {
     variable rows
     set lines {}
     foreach bench [dict keys $rows] {
@@ -610,9 +610,23 @@ proc crossings::crossing_section {runs reruns samples trial} {
         append text [table [list Bench Crossing {Seed 0} "Seed $seed" Move Run] $moves]
         append text \n
     }
+    if {[llength $unmeasured]} {
+        set misses {}
+        foreach pair $unmeasured {
+            lassign $pair run reason
+            lappend misses [list [dict get $run bench] \
+                [label [dict get $run process] [dict get $run temp] [dict get $run vdd]] \
+                [string range [lindex [split $reason \n] 0] 0 119] [dict get $run name]]
+        }
+        append text [paragraph "The runs below gave no figure, and each counts as a miss.\
+            The reason is the first line of what the script read from the run."]
+        append text [table {Bench Crossing Reason Run} $misses]
+        append text \n
+    }
     append text [paragraph "The runs were made with the commands below. The elapsed time\
         is that of the whole signoff sim call."]
-    append text [run_table [concat $runs [lmap {first second} $reruns {set second}]]]
+    append text [run_table [concat $runs [lmap pair $unmeasured {lindex $pair 0}] \
+        [lmap {first second} $reruns {set second}]]]
     return $text
 }
 
@@ -781,6 +795,7 @@ proc crossings::main {arguments} {
     }} $order] $finished]
 
     set read {}
+    set unmeasured {}
     set failures 0
     foreach run $finished {
         if {$part eq "mismatch"} {
@@ -791,12 +806,15 @@ proc crossings::main {arguments} {
         if {[catch {read_run $run $names} result]} {
             puts stderr "crossings: [dict get $run name] failed: $result"
             puts stderr "crossings: see [dict get $run out]/signoff.txt"
+            lappend unmeasured [list $run $result]
             incr failures
         } else {
             lappend read $result
         }
     }
-    if {$failures} {
+    # A crossing run that gave no figure is written down as a miss, and the
+    # target still fails. The mismatch section takes only complete runs.
+    if {$failures && $part eq "mismatch"} {
         puts stderr "crossings: $failures of [llength $finished] runs failed; doc/crossings.rst not written"
         exit 1
     }
@@ -840,8 +858,12 @@ proc crossings::main {arguments} {
         set reruns $paired
     }
 
-    write_document doc/crossings.rst 1 [crossing_section $read $reruns $samples $trial]
+    write_document doc/crossings.rst 1 [crossing_section $read $reruns $samples $trial $unmeasured]
     puts "crossings: wrote section 1 of doc/crossings.rst"
+    if {$failures} {
+        puts stderr "crossings: $failures of [llength $finished] runs gave no figure, listed as misses"
+        exit 1
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

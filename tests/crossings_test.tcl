@@ -179,4 +179,12 @@ dict set run output [string map {"missed on the schematic: 1 (at most 0)" "met o
 check "exit 1 without a miss refused" [refused {crossings::read_run $run $names}] "read it"
 file delete -force $out
 
+# ----------------------------------------------------------------- runs with no figure
+set lost [crossings::make_run sa_offset sf -20 1.62 50]
+dict set lost seconds 267.0
+dict set lost command {signoff sim signoff/kamram.toml sa_offset}
+set section [crossings::crossing_section {} {} 50 0 [list [list $lost "row sa_offset_mean, not measured: 1 of 50 runs gave no value\nsecond line"]]]
+check "run with no figure listed" [expr {[string first "counts as a miss" $section] >= 0 && [string first [dict get $lost name] $section] >= 0}] "section: $section"
+check "reason cut to its first line" [expr {[string first "second line" $section] < 0 && [string first "not measured" $section] >= 0}] "section: $section"
+
 summary crossings
