@@ -263,7 +263,9 @@ design's own, and every locked limit stays as it was.
      - read_split also prints the split and SAOUT when the out latch closes
        (close_split_mv, close_saout_mv) and wrong_output.
      - ``make read_split_mismatch`` runs read_split over 50 samples at ss
-       and fs and records any wrong output in doc/crossings.rst.
+       and fs and records any wrong output in doc/crossings.rst. Its run
+       gave no wrong output, with SAOUT at 1.54 V or more when the latch
+       closed in every sample.
    * - R6
      - macro_rw took about 30 minutes a corner, so CI ran 35 to 43 minutes.
      - serious
