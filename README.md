@@ -122,12 +122,16 @@ transient fallback.
 
 The read timing on the extracted slice is listed below from `signoff sim
 signoff/kamram.toml read_split --corner C` runs of commit 5a917f5. The sense
-margin at ss takes the amplifier's offset from the whole run above.
+margin at ss takes the amplifier's offset from the whole run above, and at
+tt, sf and fs from `signoff sim signoff/kamram.toml sa_offset --corner C
+--samples 50` runs of the same commit (offset mean and sigma in the row
+below it). The run at ff had not finished when this was written.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Split at SAE, DL - DLB | 363.0 mV | 297.9 mV | 426.0 mV | 362.0 mV | 295.9 mV |
-| Sense margin, split - abs(mean) - 4 sigma | | 183.0 mV | | | |
+| Sense margin, split - abs(mean) - 4 sigma | 275.6 mV | 183.0 mV | not run | 272.7 mV | 211.7 mV |
+| Offset mean and sigma, 50 samples | -1.5, 21.5 mV | -4.0, 27.7 mV | not run | -1.3, 22.0 mV | -2.0, 20.6 mV |
 | SAE after CLK | 1.32 ns | 1.95 ns | 1.02 ns | 1.66 ns | 1.60 ns |
 | SAE width | 1.18 ns | 1.70 ns | 0.94 ns | 1.54 ns | 1.38 ns |
 | Read word-line width | 0.72 ns | 1.08 ns | 0.55 ns | 0.86 ns | 0.88 ns |
