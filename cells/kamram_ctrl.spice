@@ -174,7 +174,7 @@ XPSEC  SAEB  T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0
 XNSEA  SAEB  RTRIP SES1 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XNSEB  SES1  RD    SES2 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XNSEC  SES2  T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 6/3: four amplifiers at 3.7 fF, four out latches and wire, ~40 fF
+XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 6/3: four amplifiers at 8.9 fF, four out latches and wire, ~50 fF
 XNSAE  SAE   SAEB  VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * write pulse on VVDD, same window as WLEN
