@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 TCLSH ?= tclsh
 
-.PHONY: all generate seq layout plot build check-generated test signoff function leakage crossings read_split_mismatch clean
+.PHONY: all generate seq layout plot build check-generated test signoff function flow leakage crossings read_split_mismatch clean
 
 all: build
 
@@ -30,11 +30,16 @@ check-generated: generate
 test: build check-generated
 	$(TCLSH) tests/snm_test.tcl
 	$(TCLSH) tests/crossings_test.tcl
+	$(TCLSH) tests/model_test.tcl
+	$(TCLSH) tests/seq/readers_test.tcl
 	$(TCLSH) scripts/signoff_all.tcl
 
 # ----------------------------------------------------------------- runs
 function: build
 	signoff sim signoff/kamram.toml macro_rw --corner tt --samples 0
+
+flow:
+	$(TCLSH) flow/run.tcl build/flow
 
 leakage: build
 	$(TCLSH) scripts/leakage.tcl

@@ -1,0 +1,153 @@
+model fit: word line to sense enable through the replica, and the read and write charge
+* ---------------------------------------------------------------------------
+* sense_timing.sp : WL to SAE, split at SAE and active supply charge
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/bench_driver.inc
+
+* ----------------------------------------------------------------- supplies
+* The slice and the three stand-in amplifiers draw through their own
+* meters, so that the charge of one slice can be told from the rest.
+vsupply      vdd       0          {vdd}
+vdrive       vdrive    0          {vdd}
+vslice_vdd   vdd       slice_vdd  0
+vslice_vvdd  vvdd      slice_vvdd 0
+vstandin     vvdd      standin    0
+
+* ----------------------------------------------------------------- pins
+* Edges at 10 and 30 ns read row 0 word 0, which holds 1. The edge at
+* 50 ns writes 0 there, 70 ns reads it back and 90 ns is idle.
+vsource_clk source_clk 0 pulse({vdd} 0 9.95n 0.1n 0.1n 9.9n 20n)
+vsource_we  source_we  0 pwl(0 {vdd} 30.3n {vdd} 30.4n 0 50.3n 0 50.4n {vdd})
+vsource_en  source_en  0 pwl(0 0 70.3n 0 70.4n {vdd})
+vlow  source_low  0 {vdd}
+vhigh source_high 0 0
+xdriver_clk   source_clk  clk   vdrive 0 bench_driver
+xdriver_en    source_en   en    vdrive 0 bench_driver
+xdriver_we    source_we   we    vdrive 0 bench_driver
+xdriver_addr  source_low  addr  vdrive 0 bench_driver
+xdriver_pd_n  source_high pd_n  vdrive 0 bench_driver
+xdriver_iso_n source_high iso_n vdrive 0 bench_driver
+xdriver_rdyin source_high rdyin vdrive 0 bench_driver
+
+* ----------------------------------------------------------------- power gating
+xheader pd vvdd vdd 0 kamram_header
+xfooter pd vssa vdd 0 kamram_footer
+
+* ----------------------------------------------------------------- control and one decoder path
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
+xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
+xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
+xlatch_a1 addr clkl al1 aln1 vvdd vdd 0 kamram_inlatch
+xlatch_a2 addr clkl al2 aln2 vvdd vdd 0 kamram_inlatch
+xlatch_a3 addr clkl al3 aln3 vvdd vdd 0 kamram_inlatch
+xlatch_a4 addr clkl al4 aln4 vvdd vdd 0 kamram_inlatch
+xlatch_a5 addr clkl al5 aln5 vvdd vdd 0 kamram_inlatch
+xlatch_d0 addr clkl din dinn vvdd vdd 0 kamram_inlatch
+xlatch_we we   clkl wel weln vvdd vdd 0 kamram_inlatch
+xlatch_en eng  clkl enl enln vvdd vdd 0 kamram_inlatch
+xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
++ decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7 decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15
++ vvdd vdd 0 kamram_rowdec
+xwordline0 decn0 iso wl0 vvdd vdd 0 kamram_wldriver
+xwordline1 vvdd  iso wl1 vvdd vdd 0 kamram_wldriver
+xwordline2 vvdd  iso wl2 vvdd vdd 0 kamram_wldriver
+xwordline3 vvdd  iso wl3 vvdd vdd 0 kamram_wldriver
+xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
+
+* ----------------------------------------------------------------- slice
+xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3
++ pch_n pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
++ slice_vvdd slice_vdd vssa 0 kamram_slice
+xoutput saout sae iso q vdd 0 kamram_outlatch
+cq q 0 30f
+
+* ----------------------------------------------------------------- the three other slices
+* Their amplifiers and output latches load SAE. The other twelve rows load
+* bitlines and the word line as in the bitline-split bench: 1.150 fF a cell
+* on a bitline and 2.204 fF on a word line, from the extracted array.
+xsense_load1  vdd vdd sae saout1 standin vdd 0 kamram_senseamp
+xsense_load2  vdd vdd sae saout2 standin vdd 0 kamram_senseamp
+xsense_load3  vdd vdd sae saout3 standin vdd 0 kamram_senseamp
+xoutput_load1 saout1 sae iso q1 vdd 0 kamram_outlatch
+xoutput_load2 saout2 sae iso q2 vdd 0 kamram_outlatch
+xoutput_load3 saout3 sae iso q3 vdd 0 kamram_outlatch
+cq1 q1 0 30f
+cq2 q2 0 30f
+cq3 q3 0 30f
+cbitline0    bl0    0 13.8f
+cbitlinebar0 blb0   0 13.8f
+cbitline1    bl1    0 13.8f
+cbitlinebar1 blb1   0 13.8f
+cbitline2    bl2    0 13.8f
+cbitlinebar2 blb2   0 13.8f
+cbitline3    bl3    0 13.8f
+cbitlinebar3 blb3   0 13.8f
+cwordline0   wl0    0 26.4f
+cprecharge   pch_n  0 41.4f
+cprechargedl pchd_n 0 7.2f
+csense       sae    0 7.2f
+cselect0     sel0   0 11.1f
+cselectbar0  seln0  0 20.9f
+
+* ----------------------------------------------------------------- stored data
+* Row 0 holds 1 in pair 0, so BLB falls on the reads.
+.ic v(xslice.xcell0_0_q)={vdd} v(xslice.xcell0_0_qb)=0
+.ic v(xslice.xcell0_1_q)=0 v(xslice.xcell0_1_qb)={vdd}
+.ic v(xslice.xcell0_2_q)={vdd} v(xslice.xcell0_2_qb)=0
+.ic v(xslice.xcell0_3_q)=0 v(xslice.xcell0_3_qb)={vdd}
+.ic v(xslice.xcell1_0_q)=0 v(xslice.xcell1_0_qb)={vdd}
+.ic v(xslice.xcell1_1_q)={vdd} v(xslice.xcell1_1_qb)=0
+.ic v(xslice.xcell1_2_q)=0 v(xslice.xcell1_2_qb)={vdd}
+.ic v(xslice.xcell1_3_q)={vdd} v(xslice.xcell1_3_qb)=0
+.ic v(xslice.xcell2_0_q)={vdd} v(xslice.xcell2_0_qb)=0
+.ic v(xslice.xcell2_1_q)=0 v(xslice.xcell2_1_qb)={vdd}
+.ic v(xslice.xcell2_2_q)={vdd} v(xslice.xcell2_2_qb)=0
+.ic v(xslice.xcell2_3_q)=0 v(xslice.xcell2_3_qb)={vdd}
+.ic v(xslice.xcell3_0_q)=0 v(xslice.xcell3_0_qb)={vdd}
+.ic v(xslice.xcell3_1_q)={vdd} v(xslice.xcell3_1_qb)=0
+.ic v(xslice.xcell3_2_q)=0 v(xslice.xcell3_2_qb)={vdd}
+.ic v(xslice.xcell3_3_q)={vdd} v(xslice.xcell3_3_qb)=0
+
+* ----------------------------------------------------------------- figures
+.control
+set num_threads=1
+save v(vdd) v(clk) v(sae) v(wl0) v(xslice.dl) v(xslice.dlb) v(q)
++ i(vsupply) i(vslice_vdd) i(vslice_vvdd) i(vstandin)
+tran 20p 110n 0 50p
+let half = 0.5 * v(vdd)[0]
+
+* second read
+meas tran word_rise  when v(wl0)=half rise=2
+meas tran sense_rise when v(sae)=half rise=2
+meas tran dl_at_sae  find v(xslice.dl)  when v(sae)=half rise=2
+meas tran dlb_at_sae find v(xslice.dlb) when v(sae)=half rise=2
+let wl_sae_ns = (sense_rise - word_rise) * 1e9
+let split_mv  = (dl_at_sae - dlb_at_sae) * 1e3
+echo "wl_sae_ns = $&wl_sae_ns"
+echo "split_mv = $&split_mv"
+
+* write and read back
+meas tran q_written find v(q) at=89n
+let written_ok = q_written lt half
+echo "written_ok = $&written_ok"
+
+* supply current, write and read cycles and the idle cycle
+meas tran total_active  avg i(vsupply)     from=50n to=90n
+meas tran slice_vdd_a   avg i(vslice_vdd)  from=50n to=90n
+meas tran slice_vvdd_a  avg i(vslice_vvdd) from=50n to=90n
+meas tran standin_a     avg i(vstandin)    from=50n to=90n
+meas tran total_idle    avg i(vsupply)     from=90n to=110n
+meas tran slice_vdd_i   avg i(vslice_vdd)  from=90n to=110n
+meas tran slice_vvdd_i  avg i(vslice_vvdd) from=90n to=110n
+meas tran standin_i     avg i(vstandin)    from=90n to=110n
+let deck_active_ua  = -1e6 * (total_active + standin_a)
+let slice_active_ua = 1e6 * (slice_vdd_a + slice_vvdd_a)
+let deck_idle_ua    = -1e6 * (total_idle + standin_i)
+let slice_idle_ua   = 1e6 * (slice_vdd_i + slice_vvdd_i)
+echo "deck_active_ua = $&deck_active_ua"
+echo "slice_active_ua = $&slice_active_ua"
+echo "deck_idle_ua = $&deck_idle_ua"
+echo "slice_idle_ua = $&slice_idle_ua"
+.endc
+.end
