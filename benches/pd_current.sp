@@ -31,6 +31,11 @@ xdriver_d3    source_low d3    vdrive 0 bench_driver
 
 .save v(storage_undecided) v(xdut.vssa) v(xdut.vvdd) i(vsupply)
 
+* ngspice's default gmin puts 1 pS across every junction, which at the
+* cold corners passes several hundred times the macro's own leakage, so it
+* is set far below it.
+.option gmin=1e-15
+
 * The storage seeds need .ic, which only a transient honours, so the DC
 * point is taken as the first 20 ns of a transient with nothing moving.
 .control
