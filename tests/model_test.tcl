@@ -182,5 +182,39 @@ check "netlist cells" [expr {[model::netlist_cells [file join $scratch cells kam
     "got [model::netlist_cells [file join $scratch cells kamram_core.spice]]"
 check "empty netlist" [refused {model::netlist_cells [file join $scratch empty.spice]}] "read no subcircuit"
 
+# ----------------------------------------------------------------- read windows
+# The model's Icarus bench repeats the read_access sequence, so its windows
+# must be those of the generated stimulus: each clock window, and the word
+# that the error count expects at its end.
+proc stimulus_windows {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set windows {}
+    foreach {- read start end} [regexp -all -inline {meas tran clock([0-9]+) when v\(clk\)=half rise=1 from=([0-9.]+)n to=([0-9.]+)n} $text] {
+        set word 0
+        for {set bit 0} {$bit < 4} {incr bit} {
+            if {![regexp "\\(\\(read${read}_q${bit} gt half\\) ne (\[01\])\\)" $text -> level]} {
+                error "no expected level for read $read bit $bit"
+            }
+            set word [expr {$word | ($level << $bit)}]
+        }
+        lappend windows [list [expr {double($start)}] [expr {double($end)}] [format 0x%X $word]]
+    }
+    return $windows
+}
+
+set stimulus [file join $root benches gen read_access_stimulus.inc]
+set expected [attempt {stimulus_windows $stimulus}]
+set windows_equal [expr {[llength $expected] == [llength $model::read_windows]}]
+foreach window $expected held $model::read_windows {
+    lassign $window start end word
+    lassign $held held_start held_end held_word
+    if {$start != $held_start || $end != $held_end || $word != $held_word} {
+        set windows_equal 0
+    }
+}
+check "read windows of the stimulus" $windows_equal "stimulus gives {$expected}, model bench holds {$model::read_windows}"
+
 file delete -force $scratch
 summary model_test
