@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 TCLSH ?= tclsh
 
-.PHONY: all generate seq layout plot build check-generated test signoff function flow leakage crossings read_split_mismatch clean
+.PHONY: all generate seq layout plot build check-generated test signoff function flow plots leakage crossings read_split_mismatch clean
 
 all: build
 
@@ -32,6 +32,7 @@ test: build check-generated
 	$(TCLSH) tests/crossings_test.tcl
 	$(TCLSH) tests/model_test.tcl
 	$(TCLSH) tests/seq/readers_test.tcl
+	$(TCLSH) tests/plots_test.tcl
 	$(TCLSH) scripts/signoff_all.tcl
 
 # ----------------------------------------------------------------- runs
@@ -40,6 +41,9 @@ function: build
 
 flow:
 	$(TCLSH) flow/run.tcl build/flow
+
+plots: build
+	$(TCLSH) scripts/plots.tcl
 
 leakage: build
 	$(TCLSH) scripts/leakage.tcl

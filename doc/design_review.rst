@@ -53,8 +53,9 @@ reviewed, not simulation results; figures in the last column name their run.
        so the access sampled there completes. Power-down follows at the next
        rising edge.
      - macro_rw writes in the SLEEP cycle, enters power-down from active,
-       wakes and reads that word back. The sequencer bench is not built yet
-       and is listed as pending.
+       wakes and reads that word back. Rows seq_bench and seq_reset: the
+       sequencer bench enters sleep with a write and with a read in the SLEEP
+       cycle and checks the order of READY, ISO_N and PD_N.
    * - F4
      - Bitlines at VDD and open gates charge a collapsed VVDD in power-down,
        so the periphery leaks at nearly full supply.
@@ -97,15 +98,18 @@ reviewed, not simulation results; figures in the last column name their run.
      - The input latches close on an early CLK tap ahead of the control
        buffer.
      - macro_rw at every corner, with inputs changing 0.3 ns after the edge.
-       The hold time is not yet in a datasheet, which is listed as pending.
+       Setup and hold of the latched inputs from the block bench
+       inlatch_timing at the five corners, in the datasheet's timing
+       section.
    * - F9
      - A model compared with the very block runs that fitted it proves
        nothing.
      - moderate
      - The model fits its parameters from block runs and is compared with a
        fresh read_access run at the same corner.
-     - Row model_access. The model is not built yet and is listed as
-       pending.
+     - Row model_access at every corner; the fault
+       sae_from_delay_tap.patch, which moves the model's word line to sense
+       enable delay and is caught by bl_split.
    * - F10
      - The power-down budget assumed the PMOS paths leak little. The lift cuts
        only the NMOS paths.

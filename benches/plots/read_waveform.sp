@@ -1,0 +1,36 @@
+read waveform for the datasheet
+* ---------------------------------------------------------------------------
+* read_waveform.sp : read_access with the read path saved
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/macro_bench.inc
+.include $ROOT/benches/gen/storage_access.inc
+
+* The read at the 150 ns edge takes word 63 (row 15, column word 3), whose
+* bit 0 is 0, so Q0 falls from the 1 of the read before.
+.save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
++ v(storage_undecided) v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.dlb)
++ v(xdut.sae)
+
+* XSPICE devices force trtol = 1, which holds the step near its minimum.
+* xtrtol = 7 restores the usual truncation-error control.
+.control
+set xtrtol=7
+tran 10p 235n 0 50p
+set wr_singlescale
+set wr_vecnames
+wrdata read_waveform.txt v(clk) v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.dlb) v(xdut.sae) v(q0)
+.endc
+
+.include $ROOT/benches/gen/read_access_stimulus.inc
+
+* ----------------------------------------------------------------- figures
+.control
+meas tran undecided max v(storage_undecided) from=0 to=2n
+if undecided gt 0.5
+  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+else
+  echo "errors = $&errors"
+  echo "access_ns = $&access_ns"
+end
+.endc
+.end

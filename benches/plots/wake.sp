@@ -1,0 +1,33 @@
+wake from power-down for the datasheet
+* ---------------------------------------------------------------------------
+* wake.sp : macro_retention with the supplies and pins saved
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/macro_bench.inc
+.include $ROOT/benches/gen/storage_checkerboard.inc
+
+.save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
++ v(xdut.vvdd) v(xdut.vssa) v(storage_undecided) i(vsupply)
+
+* XSPICE devices force trtol = 1, which holds the step near its minimum.
+* xtrtol = 7 restores the usual truncation-error control.
+.control
+set xtrtol=7
+tran 20p 1395n 0 400p
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(clk) v(sleep) v(xdut.vvdd) v(xdut.vssa) v(ready) v(q0)
+.endc
+
+.include $ROOT/benches/gen/macro_retention_stimulus.inc
+
+* ----------------------------------------------------------------- figures
+.control
+meas tran undecided max v(storage_undecided) from=0 to=2n
+if undecided gt 0.5
+  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+else
+  echo "errors = $&errors"
+  echo "wake_ns = $&wake_ns"
+end
+.endc
+.end
