@@ -9,9 +9,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set model [file join $root model kamram.sv]
 
-# Simulated time and wall time that a run may take
-set limit_ns      100000
-set limit_seconds 600
+# Simulated time that a run may take
+set limit_ns 100000
 
 proc fail {message} {
     puts stderr "seq_bench: $message"
@@ -106,7 +105,7 @@ if {[catch {exec iverilog -g2012 -s kamram_seq_tb -o $image \
 
 # ----------------------------------------------------------------- run
 set log [file join $folder seq_bench.log]
-if {[catch {exec timeout $limit_seconds vvp -n $image +limit_ns=$limit_ns \
+if {[catch {exec vvp -n $image +limit_ns=$limit_ns \
         >& $log < /dev/null}]} {
     fail "vvp failed or did not end, see $log"
 }

@@ -1,0 +1,368 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : KAMRAM macro datasheet
+.. ---------------------------------------------------------------------------
+
+================
+KAMRAM datasheet
+================
+
+1 Description
+=============
+
+KAMRAM is a 64-word by 4-bit SRAM hard macro in SKY130 for the always-on
+domain of a wearable patch chip. It keeps its contents through sleep at a few
+nanoamperes for the whole macro and returns to 50 MHz reads about 64 ns
+after SLEEP is released. The array holds 16 rows by 16 columns of
+6T cells, four words to a row, bit-interleaved behind a 4:1 column mux.
+Sense enable is timed by a replica bitline.
+
+In power-down a PMOS header cuts the periphery supply (VVDD), and an NMOS
+footer lets the array source (VSSA) rise until the array's leakage balances
+a diode-connected clamp. Every n-well stays on VDD. A SystemVerilog sequencer
+(kamram_seq) orders the power states and drives READY. Every device is an
+nfet_01v8 or pfet_01v8.
+
+The blocks and their supplies are shown below.
+
+::
+
+                  VDD (always on)
+                     |
+       PD  -->  [kamram_header] --> VVDD (gated periphery)
+                     |
+     A, D, WE, EN -> [kamram_inlatch] -> [kamram_rowdec] -> [kamram_wldriver] -- WL[15:0]
+     CLK ---------> [kamram_ctrl: CLK gate, PCH_N, PCHD_N, WLEN, SAE, WREN]        |
+                            |   ^ RTRIP                                           |
+                            |  [kamram_replica, replica bitline and word line]    |
+                     [kamram_coldec] ---> +-------------------------------------------+
+                                          | 4 x kamram_slice: 16 x 4 kamram_bitcell,  |
+                                          | kamram_precharge, kamram_colmux,          |
+                                          | kamram_wdriver, kamram_senseamp           |
+                                          +-------------------------------------------+
+                                                | VSSA                 | SAOUT
+     SLEEP, RST_N --> [kamram_seq] --> PD_N,   [kamram_footer        [kamram_outlatch] --> Q[3:0]
+                                      ISO_N,    + diode clamp]
+                                      RDY           |
+                                                   VSS
+
+2 Pins
+======
+
+The macro's pins are listed in the table below. Every output is specified
+into 30 fF.
+
+=========  =========  =========================================================
+Pin        Direction  Function
+=========  =========  =========================================================
+VDD, VSS   supply     1.62 to 1.98 V, always on
+CLK        input      50 MHz, high is the access phase, low precharges
+RST_N      input      asynchronous sequencer reset, active low, enters sleep
+SLEEP      input      power-down request, sampled at the rising CLK edge
+EN         input      access enable, sampled at the rising CLK edge
+WE         input      1 writes, 0 reads
+A[5:0]     input      word address, A[5:2] row, A[1:0] column word
+D[3:0]     input      write data
+Q[3:0]     output     read data, held until the next read, 0 while asleep
+READY      output     high while accesses are accepted
+=========  =========  =========================================================
+
+EN, WE, A and D are captured by latches that close on an early tap of CLK,
+ahead of the control block's clock buffer. An access with EN high is taken at
+a rising CLK edge only when READY is high at that edge. Otherwise the
+isolation gate blocks it and the macro ignores it.
+
+3 Power states
+==============
+
+The sequencer has four states, listed in the table below with its outputs
+after the falling edge. PD_N and ISO_N are internal and drive the header,
+the footer and the isolation gates.
+
+=======  ====  =====  =====  ==================================  ========
+State    PD_N  ISO_N  READY  Supplies                            Accesses
+=======  ====  =====  =====  ==================================  ========
+Awake    1     1      1      VVDD at VDD, VSSA at VSS            taken
+Entry    1     0      0      VVDD at VDD, VSSA at VSS            ignored
+Asleep   0     0      0      header and footer off, VSSA lifted  ignored
+Waking   1     0      0      VVDD and VSSA settling              ignored
+=======  ====  =====  =====  ==================================  ========
+
+Sleep entry starts at the rising edge that samples SLEEP high. An access
+taken at that same edge completes normally. READY falls and isolation is
+asserted at the next falling CLK edge, which clamps the word lines, turns
+off the mux selects and write drivers, blocks CLK from the gated periphery
+and forces Q to 0. Power-down is asserted at the following rising edge.
+CLK must therefore give at least one rising edge after READY falls. After
+that edge CLK may stop, and the array holds its contents for as long as VDD
+is present.
+
+Wake starts at the rising edge that samples SLEEP low. Header and footer turn
+on at that edge, WAKE_CYCLES rising edges follow (one in this macro) while
+VVDD and VSSA settle, and READY rises at the next falling edge. The first
+access is taken at the rising edge after READY rises, two CLK periods after
+the edge that sampled SLEEP low. Q stays at 0 until the first read.
+
+RST_N low forces the asleep state at once, whatever CLK does. Power-up
+therefore follows the wake sequence, starting at the first rising edge with
+RST_N high and SLEEP low.
+
+4 Timing
+========
+
+All timing is at the pins, with every input driven through an inverter of
+about the size of an inv_2 and every output loaded with 30 fF. The corners
+are listed below and are used in every later table.
+
+======  =======  ======  ======  =====================================
+Corner  Process  VDD     Temp.   Use
+======  =======  ======  ======  =====================================
+tt      tt       1.80 V  27 C    typical
+ss      ss       1.62 V  -20 C   slow
+ff      ff       1.98 V  85 C    fast, leakage
+sf      sf       1.62 V  85 C    fast NMOS and slow PMOS, read stability
+fs      fs       1.62 V  -20 C   slow NMOS and fast PMOS, write
+======  =======  ======  ======  =====================================
+
+4.1 Inputs
+----------
+
+Setup is the latest change of an input before the rising CLK edge (50 % to
+50 %) for which every input latch output has settled within 10 % of its new
+level when WLEN rises, and still holds it at the end of the cycle. Hold is
+the earliest change after the edge that moves no latch output by more than
+10 % of VDD. Each is found by a bisection of ten halvings over 3 ns (3 ps
+resolution) in which A, D and WE change in both directions at once and EN
+changes with them. The figure is the worst of both directions and all twelve
+inputs. The latches on A, D, WE and EN are the same cell (kamram_inlatch) on
+the same clock tap (CLKL), and EN reaches its latch through the ENG gate
+(EN and READY).
+
+The input figures are listed below. They come from ``signoff sim
+benches/blocks/blocks.toml inlatch_timing --corner C`` in the work tree of
+commit 8df3af6, on the schematic latches, control block, decoders and write
+drivers. CLK to WLEN is the reference delay of the setup criterion.
+
+=====================  ========  ========  ========  ========  ========
+Figure                 tt        ss        ff        sf        fs
+=====================  ========  ========  ========  ========  ========
+Setup, worst input     0.065 ns  0.111 ns  0.044 ns  0.078 ns  0.073 ns
+Hold, worst input      0.075 ns  0.118 ns  0.057 ns  0.102 ns  0.100 ns
+CLK to WLEN            0.847 ns  1.248 ns  0.659 ns  1.097 ns  1.017 ns
+=====================  ========  ========  ========  ========  ========
+
+The whole-macro testbenches change every input 0.3 ns after the rising
+edge, which leaves at least 0.18 ns of margin over the hold time.
+
+4.2 Read and wake
+-----------------
+
+Read access and wake time at the five corners are listed below, from one
+whole ``signoff run signoff/kamram.toml`` in a clean clone of commit f5385f0,
+started by ``.ci/run``. Both are simulated on the whole macro with the
+extracted slice and the rest of the macro on the schematic. Read access runs
+from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
+reads of 0x5 and 0xA at far addresses. Wake runs from the 50 % fall of SLEEP
+to the 50 % rise of Q on the first read, with a 20 ns CLK period.
+
+===============================  ========  =======  =======  =======  =======  =======
+Figure                           Limit     tt       ss       ff       sf       fs
+===============================  ========  =======  =======  =======  =======  =======
+Read access, CLK to Q, 30 fF     8 ns      2.65 ns  3.85 ns  2.08 ns  3.43 ns  3.23 ns
+Wake, SLEEP fall to first Q      100 ns    62.4 ns  63.6 ns  61.8 ns  63.2 ns  63.0 ns
+===============================  ========  =======  =======  =======  =======  =======
+
+The specification also sets a stretch limit of 5 ns on read access, which is
+met at every corner. Most of the wake time is spent waiting for clock edges.
+SLEEP falls 0.3 ns after a rising edge, so it is sampled at the next edge,
+and the first read is taken two periods later.
+
+4.3 Sequencer inputs
+--------------------
+
+SLEEP and RST_N enter the sequencer's own flip-flops, which are synthesised
+from rtl/kamram_seq.sv and placed and routed by the stock OpenROAD flow on
+the kit's sky130_fd_sc_hd cells (``make flow``). The flow times a 20 ns
+clock at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners, the nearest views outside the macro's supply and temperature
+range, with a 5 % derate and SLEEP and RST_N arriving between 0.3 and
+4.0 ns after the rising edge. RST_N is released in step with CLK, so its
+recovery and removal are timed as well. The slack of those constraints
+is listed below.
+
+==========================================  ========
+Figure                                      Value
+==========================================  ========
+Worst setup slack, slow and fast            3.65 ns
+Worst hold slack, slow and fast             0.25 ns
+Detailed-route violations                   0
+==========================================  ========
+
+These figures come from ``signoff sim signoff/kamram.toml seq_flow`` in the
+work tree of commit 8df3af6 with the flow added.
+
+5 Electrical characteristics
+============================
+
+The electrical figures at the five corners are listed below, from the same
+whole sign-off run of commit f5385f0. The whole-macro rows simulate the
+extracted slice with the rest of the macro on the schematic, with junction
+areas and estimated wire loads. The noise margins are taken at 1.62 V at
+each corner's process and temperature, over 50 mismatch samples with fixed
+seeds. Active current is run at tt alone and the sense rows at ss alone, as
+the specification states them.
+
+====================================  =====  ======  ===========  ======  ======  ======  ===================
+Figure                                Limit  tt      ss           ff      sf      fs      View
+====================================  =====  ======  ===========  ======  ======  ======  ===================
+Power-down current, DC point (uA)     3      0.0030  0.0025       0.0087  0.0064  0.0026  extracted slice
+Hold current, CLK running (uA)        none   0.058   0.062        0.0089  0.014   0.056   extracted slice
+VSSA lift in power-down (mV)          none   307.1   316.9        342.8   282.5   318.3   extracted slice
+VVDD in power-down (mV)               none   1211.5  1311.5       414.8   551.1   1227.2  extracted slice
+Active current (uA)                   150    170.1                                        extracted slice
+Read SNM, mean - 3 sigma (mV)         60     308.0   349.0        258.7   232.2   363.3   schematic cell
+Hold margin, mean - 3 sigma (mV)      100    490.6   496.5        473.2   434.6   542.4   schematic cell
+Split at SAE, DL - DLB (mV)           50             297.9                                extracted slice
+Offset, mean and sigma (mV)           none           -4.0 / 27.7                          schematic amplifier
+Sense margin (mV)                     50             183.0                                extracted and schematic
+====================================  =====  ======  ===========  ======  ======  ======  ===================
+
+The power-down current is taken from the DC point with CLK low and every
+storage node seeded, and the hold current is the average over a 1 us hold
+with CLK running. The active current alternates a write and a read at
+50 MHz. The hold margin is taken at the settled VSSA lift, and the sense
+margin is the split at SAE less the offset's magnitude and 4 sigma.
+
+The active current misses the specification's limit of 150 uA at tt with
+the extracted slice, and the row stands open. The same circuit with the
+schematic slice gives 140.8 uA. VVDD stays above 0.2 V in power-down at
+every corner of that run. That level was a design target, not a limit.
+
+The power-down rows of that run were taken with ngspice's default gmin of
+1 pS across every junction, which adds a current of its own at every
+temperature. With gmin at 1e-15 S, as pd_current now sets it, ff at 85 C
+and 1.98 V gives 4.83 nA in place of 8.69 nA and VVDD settles at 267 mV
+(the runs behind the curve in section 7), so the power-down currents in the
+table are upper bounds.
+
+6 Area and layout
+=================
+
+Only one bit's column slice (kamram_slice) is drawn. It contains four rows of
+cells, the bitline and data-line precharge, the column mux, the write driver
+and the sense amplifier. Its area is listed below, the bounding box from the
+same sign-off run and the cell pitch as drawn. The rest of the macro has no
+layout yet, so no macro area is given.
+
+==========================================  ============
+Figure                                      Value
+==========================================  ============
+Slice bounding box                          2450.9 um2
+Area per bit, bounding box over 16          153.2 um2
+Cell pitch area, 5.0 by 4.3 um              21.5 um2
+==========================================  ============
+
+.. figure:: kamram_slice.png
+   :width: 60 %
+
+   The drawn column slice. The plot shows the n-well, diffusion, poly,
+   local interconnect and metal 1 to 3.
+
+7 Curves
+========
+
+The curves below come from ``make plots`` (scripts/plots.tcl, which runs
+benches/plots/plots.toml with ``signoff sim`` and draws with
+scripts/plot_curves.py) in the work tree of commit 3477b4f. Each is a single
+run without mismatch.
+
+.. figure:: read_butterfly.png
+   :width: 80 %
+
+   Read butterfly of one cell at sf, 85 C and 1.62 V, with word line and
+   bitlines high, schematic cell. The largest square of each lobe is drawn.
+   Both have a side of 295.9 mV, the read SNM without mismatch, where the
+   specification's row in section 5 takes mean - 3 sigma of 50 samples.
+
+.. figure:: read_waveform.png
+   :width: 80 %
+
+   Read of word 63 at ss, -20 C and 1.62 V (extracted slice), after a read
+   of 0x5, so Q0 falls. The word line reaches 50 % 1.47 ns after CLK, SAE
+   rises at 2.06 ns with DLB 326 mV above DL, and Q0 crosses 50 % at
+   2.78 ns. The slowest bit of the four reads in the run gives the access
+   time of 3.85 ns.
+
+.. figure:: pd_current_temp.png
+   :width: 80 %
+
+   Power-down supply current against temperature at 1.98 V, ff and tt,
+   from the pd_current DC point with gmin at 1e-15 S (extracted slice). The
+   current rises from 0.068 nA (ff) and 0.059 nA (tt) at -20 C to 4.83 nA
+   and 2.40 nA at 85 C.
+
+.. figure:: wake.png
+   :width: 80 %
+
+   Wake at ss, -20 C and 1.62 V (extracted slice), time from the 50 % fall
+   of SLEEP. The edge that samples SLEEP low comes 19.6 ns later, and the
+   footer brings VSSA from 317 mV to below 30 mV by 22.2 ns while VVDD
+   passes 90 % of VDD at 24.8 ns. READY rises at 51.2 ns, and the first
+   read (0xF) brings Q0 through 50 % at 63.6 ns, the wake time.
+
+8 Model
+=======
+
+model/kamram.sv is a real-number SystemVerilog model of the macro with the
+pins of section 2. It instantiates the sequencer's own RTL, so its power
+states follow section 3 exactly, and it reads, writes, retains and wakes as
+the transistors do. Q takes X from the opening of the output latch until
+the data arrive, and the model drives X where the transistors give no
+defined value: an X on EN, WE or A at a taken edge, an access before the
+periphery supply has returned, and a CLK period shorter than the read
+access. A word never written reads X. A real variable, idd_ua, follows the
+supply current of the power state.
+
+The read access is the sum of three parts, each fitted at its corner from
+a block simulation of its own on the same netlist as the transistor
+benches (``tclsh scripts/model.tcl`` as the command bench model).
+
+================  ==============================================================
+Parameter         Block simulation
+================  ==============================================================
+CLK_WL_NS         CLK through the input latch, control buffer, row decoder and
+                  word-line driver to the later of rows 0 and 15
+WL_SAE_NS         word line to SAE through the replica bitline and control
+SAE_Q_NS          SAE through the extracted amplifier, the output latch and
+                  driver into 30 fF, the slower of a rising and falling Q
+WAKE_NS           header and footer from power-down release to VVDD at 90 %
+PD_UA             array and periphery DC points in power-down
+IDLE_UA           one slice and control over an idle cycle, three slices added
+ACTIVE_UA         one slice and control over a write and a read at 50 MHz,
+                  three slices added
+================  ==============================================================
+
+The bench then runs the model in Icarus with the read sequence of the
+read_access deck and compares its access time with a fresh transistor run of
+that deck at the same corner, which never enters the fit. The fitted
+parameters and the agreement are listed below, from ``signoff sim
+signoff/kamram.toml model --corner C`` in the work tree of commit 91f28ea.
+
+=========================  =======  =======  =======  =======  =======
+Figure                     tt       ss       ff       sf       fs
+=========================  =======  =======  =======  =======  =======
+CLK_WL_NS (ns)             1.018    1.476    0.808    1.301    1.208
+WL_SAE_NS (ns)             0.356    0.541    0.269    0.422    0.449
+SAE_Q_NS (ns)              1.222    1.717    0.975    1.612    1.461
+Model access (ns)          2.597    3.734    2.052    3.334    3.118
+Transistor access (ns)     2.653    3.845    2.085    3.427    3.231
+Access error (%)           2.13     2.89     1.56     2.72     3.50
+WAKE_NS (ns)               3.38     4.39     3.00     4.58     4.05
+ACTIVE_UA (uA)             144.1    121.4    165.4    122.3    120.0
+=========================  =======  =======  =======  =======  =======
+
+The specification holds the access error at 15 % or less at every corner
+(row model_access). The model's active current comes from one slice and
+the control block and reads 144.1 uA at tt, where the whole-macro
+active_current bench gives 170.1 uA, so it is an estimate only. Its
+power-down current is taken at the same gmin as pd_current and agrees with
+it within 5 % at ff (4.6 against 4.8 nA).
