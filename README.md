@@ -11,41 +11,18 @@ reverse-biases the cell NMOS and cuts their drain-source voltage, while every
 n-well stays on VDD. Every device is an nfet_01v8 or pfet_01v8, and a
 SystemVerilog sequencer orders the power states.
 
-This release adds the drawn core. One bit's column slice is drawn in Magic
-from the kit's device generators, passes DRC, LVS and extraction alone, and
-goes back into the macro as its extracted netlist, so every whole-macro bench
-and the bitline-split bench run the extracted slice. Sense enable is timed by
-a replica bitline, the sense amplifier's offset has lost its systematic part,
-and the data-line precharge no longer feeds the gated periphery in sleep.
-Active current with the extracted slice misses its limit, and the model, the
-sequencer's own bench and flow, and the datasheet are still open (section 8).
+One bit's column slice is drawn in Magic from the kit's device generators,
+passes DRC, LVS and extraction alone, and goes back into the macro as its
+extracted netlist, so every whole-macro bench and the bitline-split bench run
+the extracted slice. Sense enable is timed by a replica bitline. A
+real-number SystemVerilog model, fitted at each corner from block
+simulations, stands in for the macro in chip-level benches, and the
+sequencer has its own self-checking bench and goes through the stock
+OpenROAD flow. The datasheet, doc/datasheet.rst, gives the block diagram,
+pins, power states, timing and figures at every corner. Active current with
+the extracted slice misses its limit (section 6).
 
-## 1 Block diagram
-
-The figure below shows the blocks and their supplies.
-
-```
-              VDD (always on)
-                 |
-   PD  -->  [kamram_header] --> VVDD (gated periphery)
-                 |
- A, D, WE, EN -> [kamram_inlatch] -> [kamram_rowdec] -> [kamram_wldriver] -- WL[15:0]
- CLK ---------> [kamram_ctrl: CLK gate, PCH_N, PCHD_N, WLEN, SAE, WREN]        |
-                        |   ^ RTRIP                                           |
-                        |  [kamram_replica, replica bitline and word line]    |
-                 [kamram_coldec] ---> +-------------------------------------------+
-                                      | 4 x kamram_slice: 16 x 4 kamram_bitcell,  |
-                                      | kamram_precharge, kamram_colmux,          |
-                                      | kamram_wdriver, kamram_senseamp           |
-                                      +-------------------------------------------+
-                                            | VSSA                 | SAOUT
- SLEEP, RST_N --> [kamram_seq] --> PD_N,   [kamram_footer        [kamram_outlatch] --> Q[3:0]
-                                  ISO_N,    + diode clamp]
-                                  RDY           |
-                                               VSS
-```
-
-## 2 Read timing
+## 1 Read timing
 
 Sense enable is timed by a replica bitline. kamram_replica holds a column of
 the array's height in which three cells, each an access device on a
@@ -63,9 +40,9 @@ load, so the split at the trip follows the cell's read current and the
 bitline capacitance across process, supply and temperature. A gate chain
 tracks gate delay, which moves differently from the cell current at the
 skewed corners. On the extracted slice the split at SAE runs from 296 mV at
-fs to 426 mV at ff (section 4).
+fs to 426 mV at ff (section 3).
 
-## 3 Layout
+## 2 Layout
 
 The drawn core is kamram_slice, one bit's column slice, drawn by
 layout/kamram_slice.tcl from the kit's device generators with explicit
@@ -87,7 +64,7 @@ planted layout fault. Its area is listed below from that configuration's run.
 | Area per bit, bounding box over 16 | 153.2 um2 | drawn |
 | Cell pitch area | 21.5 um2 | drawn |
 
-## 4 Results
+## 3 Results
 
 The figures below come from one whole `signoff run signoff/kamram.toml` in a
 clean clone of commit 8260d35, started by `.ci/run` (report in
@@ -150,37 +127,15 @@ VVDD still does not reach the plan's target of 0.2 V in power-down, which is
 no limit. With the data-line precharge off in sleep it falls to 415 mV at ff,
 where leakage matters, from 1047 mV in the first circuit.
 
-## 5 Pins
-
-The macro's pins are listed below. Every output drives 30 fF.
-
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, always on |
-| CLK | input | 50 MHz, high is the access phase, low precharges |
-| RST_N | input | asynchronous sequencer reset, active low, enters sleep |
-| SLEEP | input | power-down request, sampled at the rising CLK edge |
-| EN | input | access enable, sampled at the rising CLK edge, ignored while READY is low |
-| WE | input | 1 writes, 0 reads |
-| A[5:0] | input | A[5:2] row, A[1:0] column word |
-| D[3:0] | input | write data |
-| Q[3:0] | output | read data, held until the next read, 0 while asleep |
-| READY | output | high while accesses are accepted |
-
-READY falls and isolation is asserted on the falling CLK edge after the edge
-that samples SLEEP high, and power-down is asserted at the next rising edge.
-CLK must therefore give at least one rising edge after READY falls before it
-stops. On wake, READY rises on a falling edge, and the first access is taken
-at the rising edge after it. Inputs may change 0.3 ns after the rising edge,
-because the input latches close on an early tap of CLK.
-
-## 6 Running
+## 4 Running
 
 The project needs the tools below on PATH, as installed on the design
 machine: `tclsh` (8.6), `make`, `git`, `patch`, `ngspice` (45, with XSPICE
-d_cosim), `iverilog` and `vvp` (13), `magic` (8.3), and `signoff`, which runs
-KLayout and Netgen for its layout checks. The SKY130 kit is read from
-`$PDK_ROOT`, and `make plot` uses the KLayout Python module of `$PYTHON_EXE`.
+d_cosim), `iverilog` and `vvp` (13), `magic` (8.3), `yosys` and `openroad`,
+and `signoff`, which runs KLayout and Netgen for its layout checks. The
+SKY130 kit is read from `$PDK_ROOT` and OpenROAD-flow-scripts from
+`$FLOW_HOME`. `make plot` uses the KLayout Python module of `$PYTHON_EXE`,
+and `make plots` uses matplotlib under `python3`.
 
 `signoff` is the project's sign-off command. It runs every bench at every
 corner of `signoff/kamram.toml` and holds each figure to the specification's
@@ -194,19 +149,23 @@ with:
     make test
 
 `make test` regenerates the core netlist and the bench stimuli and checks that
-they equal the committed files, draws the slice, runs the SNM extraction and
-crossing-script tests, prints `signoff/pending` and then runs `signoff run` on
-each configuration in `signoff/`. The targets below run outside CI.
+they equal the committed files, draws the slice, runs the tests of the SNM
+extraction, the crossing scripts, the model bench's measurements, the
+sequencer flow's report readers and the datasheet's butterfly squares,
+prints `signoff/pending` and then runs `signoff run` on each configuration
+in `signoff/`. The targets below run outside CI.
 
 | Target | Runs |
 |---|---|
 | `make function` | macro_rw at tt, about 16 CPU minutes |
 | `make layout`, `make plot` | the slice's GDS, and doc/kamram_slice.png from it |
+| `make flow` | the sequencer through the stock OpenROAD flow, in build/flow |
+| `make plots` | the datasheet's curves, doc/*.png, from fresh runs, about 27 CPU minutes |
 | `make leakage` | the one-cell leakage sweep at ff 85 C 1.98 V |
 | `make crossings` | every short bench at the crossings the corners leave out, recorded in doc/crossings.rst |
 | `make read_split_mismatch` | read_split over 50 mismatch samples at ss and fs, recorded in doc/crossings.rst |
 
-## 7 CI time
+## 5 CI time
 
 The whole of `.ci/run` in a clean clone of commit 8260d35 took 38 min 17 s on
 8 cores, with 215 CPU minutes of user time, while two mismatch runs of
@@ -236,7 +195,7 @@ because many samples fall back on a transient operating point near the
 amplifier's trip. Each whole-macro ngspice run holds about 2 GB, so eight at
 once take about 16 GB of the machine's 24.
 
-## 8 Open items
+## 6 Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints. The design failures met so far, each with its cause and fix, are in
@@ -244,7 +203,7 @@ doc/failures.rst, the review findings with the test or run that covers each
 are in doc/design_review.rst, and the runs at the corner crossings are in
 doc/crossings.rst.
 
-## 9 Layout of the repository
+## 7 Layout of the repository
 
 The folders are listed below.
 
@@ -253,10 +212,14 @@ The folders are listed below.
 | cells | one hand-written SPICE subcircuit a block; kamram_core.spice is generated by scripts/gen_core.tcl |
 | layout | kamram_slice.tcl, the Magic script that draws the column slice |
 | rtl | kamram_seq.sv, the power-down sequencer |
+| model | kamram.sv, the real-number model of the macro |
+| flow | configuration, constraints and run script of the sequencer's stock flow |
 | benches | ngspice testbenches; benches/gen is generated by scripts/gen_core.tcl and scripts/gen_stimulus.tcl |
 | benches/blocks | block benches run one at a time with `signoff sim benches/blocks/blocks.toml` |
 | benches/crossings | the configuration of the mismatch run of read_split |
+| benches/model | block decks that fit the model, and its Icarus read bench |
+| benches/plots | decks and configuration of the datasheet's curves |
 | scripts | Tcl generators, the SNM extraction, the layout and plot drivers and the make targets |
 | signoff | the sign-off configurations, the specification's locked limits and the pending list |
-| tests | SNM extraction and crossing-script tests, their cases and the planted faults |
-| doc | design review, failure notes, crossing runs and the slice plot |
+| tests | script tests, their cases, the planted faults, and tests/seq with the sequencer bench |
+| doc | datasheet and its plots, design review, failure notes and crossing runs |
