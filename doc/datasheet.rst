@@ -157,7 +157,7 @@ edge, which leaves at least 0.18 ns of margin over the hold time.
 -----------------
 
 Read access and wake time at the five corners are listed below, from one
-whole ``signoff run signoff/kamram.toml`` in a clean clone of commit f5385f0,
+whole ``signoff run signoff/kamram.toml`` in a clean clone of commit 2db66ed,
 started by ``.ci/run``. Both are simulated on the whole macro with the
 extracted slice and the rest of the macro on the schematic. Read access runs
 from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
@@ -197,14 +197,14 @@ Worst hold slack, slow and fast             0.25 ns
 Detailed-route violations                   0
 ==========================================  ========
 
-These figures come from ``signoff sim signoff/kamram.toml seq_flow`` in the
-work tree of commit 8df3af6 with the flow added.
+These figures come from the seq_flow bench of the same whole sign-off run of
+commit 2db66ed.
 
 5 Electrical characteristics
 ============================
 
 The electrical figures at the five corners are listed below, from the same
-whole sign-off run of commit f5385f0. The whole-macro rows simulate the
+whole sign-off run of commit 2db66ed. The whole-macro rows simulate the
 extracted slice with the rest of the macro on the schematic, with junction
 areas and estimated wire loads. The noise margins are taken at 1.62 V at
 each corner's process and temperature, over 50 mismatch samples with fixed
@@ -214,10 +214,10 @@ the specification states them.
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
-Power-down current, DC point (uA)     3      0.0030  0.0025       0.0087  0.0064  0.0026  extracted slice
+Power-down current, DC point (nA)     3000   0.054   0.0061       4.83    3.34    0.0025  extracted slice
 Hold current, CLK running (uA)        none   0.058   0.062        0.0089  0.014   0.056   extracted slice
-VSSA lift in power-down (mV)          none   307.1   316.9        342.8   282.5   318.3   extracted slice
-VVDD in power-down (mV)               none   1211.5  1311.5       414.8   551.1   1227.2  extracted slice
+VSSA lift in power-down (mV)          none   260.1   289.0        341.4   280.2   295.6   extracted slice
+VVDD in power-down (mV)               none   392.2   1262.4       267.5   553.5   677.6   extracted slice
 Active current (uA)                   150    170.1                                        extracted slice
 Read SNM, mean - 3 sigma (mV)         60     308.0   349.0        258.7   232.2   363.3   schematic cell
 Hold margin, mean - 3 sigma (mV)      100    490.6   496.5        473.2   434.6   542.4   schematic cell
@@ -237,12 +237,11 @@ the extracted slice, and the row stands open. The same circuit with the
 schematic slice gives 140.8 uA. VVDD stays above 0.2 V in power-down at
 every corner of that run. That level was a design target, not a limit.
 
-The power-down rows of that run were taken with ngspice's default gmin of
-1 pS across every junction, which adds a current of its own at every
-temperature. With gmin at 1e-15 S, as pd_current now sets it, ff at 85 C
-and 1.98 V gives 4.83 nA in place of 8.69 nA and VVDD settles at 267 mV
-(the runs behind the curve in section 7), so the power-down currents in the
-table are upper bounds.
+The power-down DC point is taken with ngspice's gmin at 1e-15 S, because its
+default of 1 pS across every junction passes more current than the macro
+leaks at the cold corners. The hold current of macro_retention still
+carries the default gmin, so it reads high at tt, ss and fs and is an upper
+bound there.
 
 6 Area and layout
 =================
@@ -344,8 +343,8 @@ ACTIVE_UA         one slice and control over a write and a read at 50 MHz,
 The bench then runs the model in Icarus with the read sequence of the
 read_access deck and compares its access time with a fresh transistor run of
 that deck at the same corner, which never enters the fit. The fitted
-parameters and the agreement are listed below, from ``signoff sim
-signoff/kamram.toml model --corner C`` in the work tree of commit 91f28ea.
+parameters and the agreement are listed below, from the model bench of the
+whole sign-off run of commit 2db66ed (section 4.2).
 
 =========================  =======  =======  =======  =======  =======
 Figure                     tt       ss       ff       sf       fs
@@ -365,4 +364,4 @@ The specification holds the access error at 15 % or less at every corner
 the control block and reads 144.1 uA at tt, where the whole-macro
 active_current bench gives 170.1 uA, so it is an estimate only. Its
 power-down current is taken at the same gmin as pd_current and agrees with
-it within 5 % at ff (4.6 against 4.8 nA).
+it within 7 % at ff (4.60 against 4.83 nA).

@@ -170,8 +170,8 @@ mirror's balanced level at every corner. The nominal offset is within
 
 With the drawn slice extracted into the macro, active_current at tt rose to
 318 uA against the specification's 150 uA, which the first circuit met at
-125.6 uA on the schematic. Four attempts were recorded, each a
-``signoff sim signoff/kamram.toml active_current --corner tt`` run:
+125.6 uA on the schematic. Five attempts were recorded, the first four
+each a ``signoff sim signoff/kamram.toml active_current --corner tt`` run:
 
 1. The amplifier's REF preset (XRR) fought the diode XRN whenever SAE was
    low, 35.5 uA an amplifier at tt. SAE-gated switches XSO and XSR now cut
@@ -184,6 +184,12 @@ With the drawn slice extracted into the macro, active_current at tt rose to
    window: 170.1 uA. The bitline swing was a small share.
 4. Half the tail current gave 165.1 uA, but SAOUT then reached only 656 mV
    at fs when the latch closed, so this was not kept.
+5. A write's word line was ended three stages after the replica trip in
+   place of eleven, to stop the half-selected columns discharging. The
+   model's one-slice deck (benches/model/sense_timing.sp under ``signoff
+   sim`` at tt, with the changed control block as its schematic) gave
+   92.68 uA against 92.71 uA unchanged, so the bitlines of a write are not
+   where the current goes, and the change was not kept.
 
 The same circuit with the schematic slice gives 140.8 uA
 (``--schematic``), so the drawn slice's wiring adds about 29 uA. A split of
@@ -194,3 +200,21 @@ largest consumer, about 66 uA, and the extracted slice's amplifier nets
 as the part that grew. The row stays in the pending list with its best kept
 figure. A denser slice, with the amplifier below the data path and shorter
 internal routing, is the remaining lever.
+
+14 Power-down current read through the simulator's gmin
+=======================================================
+
+pd_current took the macro's DC point with ngspice's default gmin, which
+puts 1 pS across every junction. In the whole macro that conductance passed
+more current than the cells and periphery leak: 2.5 nA at ss -20 C, where
+the macro leaks 6 pA, and 8.7 nA at ff 85 C against 4.8 nA. It also pulled
+VVDD up, to 1211 mV at tt and 415 mV at ff. The model's leakage decks, run
+at a gmin of 1e-15 S, gave 50 pA at tt against pd_current's 3.0 nA, which
+showed the error.
+
+Fix: pd_current sets gmin to 1e-15 S. The whole-macro point then gives
+4.83 nA at ff 85 C 1.98 V with VVDD at 267 mV, and 0.0061 nA at ss
+(``signoff sim`` of a copy of the deck with that option, at each corner).
+The pd_current figures of doc/crossings.rst were made before the change with
+the default gmin and are upper bounds. The hold current that
+macro_retention prints still carries the default gmin.

@@ -67,13 +67,14 @@ planted layout fault. Its area is listed below from that configuration's run.
 ## 3 Results
 
 The figures below come from one whole `signoff run signoff/kamram.toml` in a
-clean clone of commit 8260d35, started by `.ci/run` (report in
+clean clone of commit 2db66ed, started by `.ci/run` (report in
 `build/signoff/kamram`). The whole-macro benches and read_split simulate the
 extracted slice with the rest of the macro on the schematic, junction areas
 and estimated wire loads, and the bit-cell and amplifier benches simulate
-their schematic cells. No figure is from the model yet. Each row gives the
-worst corner and the range over the five corners (tt 1.80 V 27 C, ss 1.62 V
--20 C, ff 1.98 V 85 C, sf 1.62 V 85 C, fs 1.62 V -20 C).
+their schematic cells. The model row compares the real-number model with a
+transistor run. Each row gives the worst corner and the range over the five
+corners (tt 1.80 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C, sf 1.62 V 85 C,
+fs 1.62 V -20 C). The datasheet lists every corner.
 
 | Row | Limit | Worst | Corner | Range | View |
 |---|---|---|---|---|---|
@@ -82,50 +83,59 @@ worst corner and the range over the five corners (tt 1.80 V 27 C, ss 1.62 V
 | retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | extracted slice |
 | wake, SLEEP fall to first correct Q | 100 ns | 63.6 ns | ss | 61.8 to 63.6 ns | extracted slice |
 | read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.85 ns | ss | 2.08 to 3.85 ns | extracted slice |
-| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0087 uA | ff | 0.0025 to 0.0087 uA | extracted slice |
+| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0048 uA | ff | 0.0000025 to 0.0048 uA | extracted slice |
 | active_current, write and read at 50 MHz | 150 uA | 170.1 uA, missed | tt | tt only | extracted slice |
-| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 461.9 mV | schematic cell |
-| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 598.8 mV | schematic cell |
+| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic cell |
+| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic cell |
 | bl_split, DL - DLB at SAE 50 % | 50 mV | 297.9 mV | ss | ss only | extracted slice |
 | sa_offset mean, 50 samples | none | -4.0 mV | ss | ss only | schematic amplifier |
 | sa_offset sigma, 50 samples | none | 27.7 mV | ss | ss only | schematic amplifier |
 | goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 183.0 mV | ss | ss only | both |
+| model_access, model against transistors | 15 % | 3.50 % | fs | 1.56 to 3.50 % | model and extracted slice |
+| seq_bench, failed checks | 0 | 0 | | | RTL and model |
+| seq_reset, unknown outputs after reset | 0 | 0 | | | RTL and model |
+| seq_setup_slack, slow and fast, 5 % derate | 0 ns | 3.65 ns | | | routed sequencer |
+| seq_hold_slack, slow and fast, 5 % derate | 0 ns | 0.25 ns | | | routed sequencer |
+| seq_route, routing violations | 0 | 0 | | | routed sequencer |
 
 Active current misses its limit with the extracted slice, and the same
 circuit with the schematic slice gives 140.8 uA (failure note 13). The row is
-listed in the pending list with that figure. signoff notes that some
-sa_offset samples reached their operating point only through ngspice's
-transient fallback.
+listed in the pending list with that figure. The three planted faults (cell
+ratio, SAE from the word-line delay tap, READY raised during wake) were each
+caught. signoff notes that some sa_offset samples reached their operating
+point only through ngspice's transient fallback.
 
 The read timing on the extracted slice is listed below from `signoff sim
-signoff/kamram.toml read_split --corner C` runs of commit 5a917f5. The sense
-margin at ss takes the amplifier's offset from the whole run above, and at
-tt, sf and fs from `signoff sim signoff/kamram.toml sa_offset --corner C
---samples 50` runs of the same commit (offset mean and sigma in the row
-below it). The run at ff had not finished when this was written.
+signoff/kamram.toml read_split --corner C` runs of commit 5a917f5, whose
+circuits are those of 2db66ed. The sense margin at ss takes the amplifier's
+offset from the whole run above, and at the other corners from `signoff sim
+signoff/kamram.toml sa_offset --corner C --samples 50` runs (tt, sf and fs
+of commit 5a917f5, ff of commit 91f28ea), whose offset mean and sigma are
+in the row below it.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Split at SAE, DL - DLB | 363.0 mV | 297.9 mV | 426.0 mV | 362.0 mV | 295.9 mV |
-| Sense margin, split - abs(mean) - 4 sigma | 275.6 mV | 183.0 mV | not run | 272.7 mV | 211.7 mV |
-| Offset mean and sigma, 50 samples | -1.5, 21.5 mV | -4.0, 27.7 mV | not run | -1.3, 22.0 mV | -2.0, 20.6 mV |
+| Sense margin, split - abs(mean) - 4 sigma | 275.6 mV | 183.0 mV | 352.2 mV | 272.7 mV | 211.7 mV |
+| Offset mean and sigma, 50 samples | -1.5, 21.5 mV | -4.0, 27.7 mV | -0.4, 18.3 mV | -1.3, 22.0 mV | -2.0, 20.6 mV |
 | SAE after CLK | 1.32 ns | 1.95 ns | 1.02 ns | 1.66 ns | 1.60 ns |
 | SAE width | 1.18 ns | 1.70 ns | 0.94 ns | 1.54 ns | 1.38 ns |
 | Read word-line width | 0.72 ns | 1.08 ns | 0.55 ns | 0.86 ns | 0.88 ns |
 
 The power-down levels from the whole run are listed below. The hold current
-is the average over the 1 us hold of macro_retention with CLK running.
+is the average over the 1 us hold of macro_retention with CLK running, and
+it still carries ngspice's default gmin of 1 pS a junction, which pd_current
+sets to 1e-15 S (failure note 14), so it reads high at tt, ss and fs.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| VSSA lift, pd_current | 307.1 mV | 316.9 mV | 342.8 mV | 282.5 mV | 318.3 mV |
-| VVDD, pd_current | 1211.5 mV | 1311.5 mV | 414.8 mV | 551.1 mV | 1227.2 mV |
+| VSSA lift, pd_current | 260.1 mV | 289.0 mV | 341.4 mV | 280.2 mV | 295.6 mV |
+| VVDD, pd_current | 392.2 mV | 1262.4 mV | 267.5 mV | 553.5 mV | 677.6 mV |
 | Hold current, macro_retention | 0.058 uA | 0.062 uA | 0.0089 uA | 0.014 uA | 0.056 uA |
 | VVDD at the end of the hold, macro_retention | 1183.4 mV | 1283.8 mV | 416.2 mV | 550.8 mV | 1198.6 mV |
 
 VVDD still does not reach the plan's target of 0.2 V in power-down, which is
-no limit. With the data-line precharge off in sleep it falls to 415 mV at ff,
-where leakage matters, from 1047 mV in the first circuit.
+no limit. It rests at 267 mV at ff, where leakage matters.
 
 ## 4 Running
 
@@ -167,33 +177,35 @@ in `signoff/`. The targets below run outside CI.
 
 ## 5 CI time
 
-The whole of `.ci/run` in a clean clone of commit 8260d35 took 38 min 17 s on
-8 cores, with 215 CPU minutes of user time, while two mismatch runs of
-read_split and part of `make crossings` shared the machine. The elapsed time
-of each ngspice run in that run is listed below, from the time stamps of its
-run folder, so the figures include the load of the other runs.
+The whole of `.ci/run` in a clean clone of commit 2db66ed took 38 min 6 s on
+8 cores, with nothing else running beyond a few short block runs. The time of
+each run is listed below, from the time stamps of its run folder (command
+file to log). Each ngspice run is one thread, so the runs add up to about
+274 CPU minutes, 34 minutes on 8 cores at best.
 
-| Bench | Runs | Elapsed a run | Longest corner |
-|---|---|---|---|
-| macro_rw | 5 | 21.7 to 23.3 min | tt |
-| macro_retention | 5 | 6.0 to 8.4 min | sf |
-| read_access | 5 | 4.0 to 6.9 min | sf |
-| active_current | 1 | 4.9 min | tt |
-| pd_current | 5 | 1.1 to 3.0 min | fs |
-| hold_snm | 250 | 12 to 20 s | ff |
-| sa_offset | 51 | 40 s on average, 1.8 min at most | ss |
-| read_snm | 255, and 255 for the fault | under 1 s | all |
-| read_split | 1 | 20 s | ss |
+| Bench | Runs | Time a run | Longest | Sum |
+|---|---|---|---|---|
+| macro_rw | 5 | 19.2 to 20.7 min | tt | 99.8 min |
+| hold_snm | 250 | 10 to 14 s | fs | 48.6 min |
+| macro_retention | 5 | 5.6 to 7.4 min | tt | 32.8 min |
+| model | 5 | 3.9 to 5.7 min | sf | 23.4 min |
+| sa_offset | 50 | 5 s to 1.2 min | ss | 23.3 min |
+| read_access | 5 | 3.1 to 5.1 min | tt | 21.0 min |
+| pd_current | 5 | 1.0 to 5.0 min | ss | 13.3 min |
+| active_current | 1 | 4.5 min | tt | 4.5 min |
+| read_snm | 250 | under 1 s | | 2.3 min |
+| faults (read_snm at 250 samples, read_split, seq_bench) | 252 | | | 3.7 min |
+| seq_flow | 1 | 53 s | | 0.9 min |
+| read_split, seq_bench | 2 | 14 s, under 1 s | | 0.2 min |
 
-The functional decks (macro_rw, macro_retention, active_current) run with a
-TMAX of 400 ps, where the first circuit's used 100 ps. macro_rw at tt alone
-takes 15.6 minutes in place of 29.6, and macro_retention 5.1 in place of
-10.7, with the same figures (`signoff sim signoff/kamram.toml BENCH --corner
-tt`, commit b55f882). The five macro_rw corners, run side by side, still set
-the length of CI. sa_offset's DC sweep now takes 33 CPU minutes at ss,
-because many samples fall back on a transient operating point near the
-amplifier's trip. Each whole-macro ngspice run holds about 2 GB, so eight at
-once take about 16 GB of the machine's 24.
+CI misses its aim of 30 minutes by about 8. The five macro_rw corners, run
+side by side from the start, set its length, and the whole work is already
+past 30 minutes on 8 cores, so only a shorter macro_rw helps. The
+functional decks run with a TMAX of 400 ps, where the first circuit's used
+100 ps, which took macro_rw at tt from 29.6 to 15.6 minutes alone (`signoff
+sim signoff/kamram.toml macro_rw --corner tt`, commit b55f882). The
+model's runs are mostly its fresh read_access deck. Each whole-macro ngspice
+run holds about 2 GB, so eight at once take about 16 GB of the machine's 24.
 
 ## 6 Open items
 
