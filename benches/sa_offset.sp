@@ -16,6 +16,12 @@ XSA  dl dlb sae saout vdd vdd 0   kamram_senseamp
 XOL  saout sae iso q vdd 0        kamram_outlatch
 C30  q 0 30f
 
+* A 1 pS shunt on every node carries the sweep past the trip in samples
+* where gmin and source stepping fail, and the transient fallback then
+* stops on a time step too small. It is far below every conductance of the
+* amplifier and moves no trip.
+.option rshunt=1e12
+
 * sweep
 * DLB = DL + v(VDIF) runs a little above DL as well, so a negative offset is found too.
 .control

@@ -218,3 +218,18 @@ Fix: pd_current sets gmin to 1e-15 S. The whole-macro point then gives
 The pd_current figures of doc/crossings.rst were made before the change with
 the default gmin and are upper bounds. The hold current that
 macro_retention prints still carries the default gmin.
+
+15 Offset sweep without a figure at sf -20 C
+============================================
+
+In make crossings, one of the 50 sa_offset samples at sf -20 C 1.62 V
+(sample 35) gave no figure. Its DC sweep passed the trip, but 4 mV beyond it
+Newton's method failed, gmin and source stepping failed, and the transient
+fallback stopped on a time step too small, which voids the run.
+
+Fix: the deck puts 1 pS from every node to ground (rshunt). With it every
+sample at sf -20 C runs, at a mean of -3.95 mV and a sigma of 34.1 mV, and
+the offsets of the other 49 samples there and of the 50 at ss are the same
+as without the shunt (``signoff sim signoff/kamram.toml sa_offset --corner
+sf --at temp=-20 --at vdd=1.62 --samples 50``, and at ss, on the work tree
+of commit cbc1ebb).
