@@ -13,6 +13,12 @@ XI1N  PDB   PD    VSS   VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.25 ad=0.29  as=
 XI2P  GATE  PDB   VDD   VDD   sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; header off in about 2 ns
 XI2N  GATE  PDB   VSS   VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; slow fall, 5 ns gate ramp sets the wake inrush
 
+* ----------------------------------------------------------------- discharge
+* Holds VVDD at VSS while the header is off, so the periphery sees no
+* supply and leaks nothing. Its gate is the header's own, so it lets go
+* as the header turns on; long and narrow for a small crossover current.
+XD    VVDD  GATE  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------- switch
 * 72 x 10/0.25: 9 ohm at ss -20 C for 30 mV at 3 mA; l=0.25 keeps the off
 * leakage near 1 pA/um at ff 85 C.
