@@ -14,9 +14,10 @@ XI2P  GATE  PDB   VDD   VDD   sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16  as=
 XI2N  GATE  PDB   VSS   VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.3  ad=0.29  as=0.29  pd=2.58  ps=2.58  ; slow fall, 5 ns gate ramp sets the wake inrush
 
 * ----------------------------------------------------------------- discharge
-* Holds VVDD at VSS while the header is off, so the periphery sees no
-* supply and leaks nothing. Its gate is the header's own, so it lets go
-* as the header turns on; long and narrow for a small crossover current.
+* Holds VVDD at VSS while the header is off, where it would otherwise rest
+* anywhere from 0.3 to 1.3 V. It shares the header's gate, so it lets go as
+* the header turns on, and it is long and narrow for a small crossover
+* current.
 XD    VVDD  GATE  VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------- switch

@@ -271,7 +271,7 @@ Cell pitch area, 5.0 by 4.3 um              21.5 um2
 
 The curves below come from ``make plots`` (scripts/plots.tcl, which runs
 benches/plots/plots.toml with ``signoff sim`` and draws with
-scripts/plot_curves.py) in the work tree of commit 3477b4f. Each is a single
+scripts/plot_curves.py) in the work tree of commit 8fe19b7. Each is a single
 run without mismatch.
 
 .. figure:: read_butterfly.png
@@ -287,8 +287,8 @@ run without mismatch.
 
    Read of word 63 at ss, -20 C and 1.62 V (extracted slice), after a read
    of 0x5, so Q0 falls. The word line reaches 50 % 1.47 ns after CLK, SAE
-   rises at 2.06 ns with DLB 326 mV above DL, and Q0 crosses 50 % at
-   2.78 ns. The slowest bit of the four reads in the run gives the access
+   rises at 2.07 ns with DLB 296 mV above DL, and Q0 crosses 50 % at
+   2.77 ns. The slowest bit of the four reads in the run gives the access
    time of 3.85 ns.
 
 .. figure:: pd_current_temp.png
@@ -296,17 +296,18 @@ run without mismatch.
 
    Power-down supply current against temperature at 1.98 V, ff and tt,
    from the pd_current DC point with gmin at 1e-15 S (extracted slice). The
-   current rises from 0.068 nA (ff) and 0.059 nA (tt) at -20 C to 4.83 nA
-   and 2.40 nA at 85 C.
+   current rises from 0.105 nA (ff) and 0.098 nA (tt) at -20 C to 4.89 nA
+   and 2.46 nA at 85 C.
 
 .. figure:: wake.png
    :width: 80 %
 
    Wake at ss, -20 C and 1.62 V (extracted slice), time from the 50 % fall
    of SLEEP. The edge that samples SLEEP low comes 19.6 ns later, and the
-   footer brings VSSA from 317 mV to below 30 mV by 22.2 ns while VVDD
-   passes 90 % of VDD at 24.8 ns. READY rises at 51.2 ns, and the first
-   read (0xF) brings Q0 through 50 % at 63.6 ns, the wake time.
+   footer brings VSSA from 317 mV to below 30 mV by 22.3 ns while VVDD
+   rises from VSS and passes 90 % of VDD at 25.5 ns. READY rises at
+   51.3 ns, and the first read (0xF) brings Q0 through 50 % at 63.6 ns, the
+   wake time.
 
 8 Model
 =======

@@ -233,3 +233,34 @@ the offsets of the other 49 samples there and of the 50 at ss are the same
 as without the shunt (``signoff sim signoff/kamram.toml sa_offset --corner
 sf --at temp=-20 --at vdd=1.62 --samples 50``, and at ss, on the work tree
 of commit cbc1ebb).
+
+16 VVDD resting above its target in power-down
+==============================================
+
+With the header off, VVDD rested wherever the header's off current balanced
+the periphery's leakage: 267 mV at ff 85 C 1.98 V, 392 mV at tt and
+1262 mV at ss, against the 0.2 V that the plan set so that no gate of the
+gated periphery sits half on. The data-line precharge was already off in
+sleep (note 8), so no single path was left to cut.
+
+Fix: an NMOS of 0.42/1 um on the header's gate pulls VVDD to VSS while the
+header is off and lets go as it turns on. pd_current at ff 85 C 1.98 V gives
+4.89 nA with VVDD at 0.01 mV (4.83 nA before, because the header now sees
+the whole supply), and macro_retention at ss reads back without error, wakes
+in 63.6 ns and holds at 8.1 nA with CLK running, where it held at 62 nA
+(``signoff sim`` with the changed header at each corner, on the work tree
+of commit 7ec160f).
+
+17 Model's periphery leakage point stalled at ss
+================================================
+
+With VVDD held at VSS (note 16), the model bench's periphery leakage deck
+lost its DC operating point at ss: gmin and source stepping failed, and the
+transient fallback ran past the bench's 20 minutes in the whole run of
+commit 8fe19b7. The gated logic's inner nodes then have no path but leakage,
+at a gmin of 1e-15 S.
+
+Fix: the deck puts 1 fS from every node to ground (rshunt), a few
+femtoamperes a node. The point then converges at once, and the periphery
+leaks 9.7 pA at ss against the whole macro's 17.3 pA with the array's
+5.3 pA.

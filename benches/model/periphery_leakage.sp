@@ -144,6 +144,11 @@ cdata3  din3   0 14.76f
 * collapsed VVDD and the output latches are held open by ISO.
 .option gmin=1e-15
 
+* With VVDD held at VSS the gated logic's inner nodes have no path but
+* leakage, and the operating point falls back on a transient that can run
+* for many minutes at ss. 1 fS a node gives them one at a few femtoamperes.
+.option rshunt=1e15
+
 .control
 set num_threads=1
 op
