@@ -157,7 +157,7 @@ edge, which leaves at least 0.18 ns of margin over the hold time.
 -----------------
 
 Read access and wake time at the five corners are listed below, from one
-whole ``signoff run signoff/kamram.toml`` in a clean clone of commit 2db66ed,
+whole ``signoff run signoff/kamram.toml`` in a clean clone of commit 8fe19b7,
 started by ``.ci/run``. Both are simulated on the whole macro with the
 extracted slice and the rest of the macro on the schematic. Read access runs
 from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
@@ -198,13 +198,13 @@ Detailed-route violations                   0
 ==========================================  ========
 
 These figures come from the seq_flow bench of the same whole sign-off run of
-commit 2db66ed.
+commit 8fe19b7.
 
 5 Electrical characteristics
 ============================
 
 The electrical figures at the five corners are listed below, from the same
-whole sign-off run of commit 2db66ed. The whole-macro rows simulate the
+whole sign-off run of commit 8fe19b7. The whole-macro rows simulate the
 extracted slice with the rest of the macro on the schematic, with junction
 areas and estimated wire loads. The noise margins are taken at 1.62 V at
 each corner's process and temperature, over 50 mismatch samples with fixed
@@ -214,10 +214,10 @@ the specification states them.
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
-Power-down current, DC point (nA)     3000   0.054   0.0061       4.83    3.34    0.0025  extracted slice
-Hold current, CLK running (uA)        none   0.058   0.062        0.0089  0.014   0.056   extracted slice
+Power-down current, DC point (nA)     3000   0.066   0.017        4.89    3.33    0.013   extracted slice
+Hold current, CLK running (nA)        none   8.7     8.1          9.4     10.5    7.9     extracted slice
 VSSA lift in power-down (mV)          none   260.1   289.0        341.4   280.2   295.6   extracted slice
-VVDD in power-down (mV)               none   392.2   1262.4       267.5   553.5   677.6   extracted slice
+VVDD in power-down (uV)               none   0.14    0.03         11.1    10.1    0.03    extracted slice
 Active current (uA)                   150    170.1                                        extracted slice
 Read SNM, mean - 3 sigma (mV)         60     308.0   349.0        258.7   232.2   363.3   schematic cell
 Hold margin, mean - 3 sigma (mV)      100    490.6   496.5        473.2   434.6   542.4   schematic cell
@@ -234,14 +234,13 @@ margin is the split at SAE less the offset's magnitude and 4 sigma.
 
 The active current misses the specification's limit of 150 uA at tt with
 the extracted slice, and the row stands open. The same circuit with the
-schematic slice gives 140.8 uA. VVDD stays above 0.2 V in power-down at
-every corner of that run. That level was a design target, not a limit.
+schematic slice gives 140.8 uA. In power-down the header holds VVDD at VSS
+through a small NMOS on its own gate.
 
 The power-down DC point is taken with ngspice's gmin at 1e-15 S, because its
 default of 1 pS across every junction passes more current than the macro
-leaks at the cold corners. The hold current of macro_retention still
-carries the default gmin, so it reads high at tt, ss and fs and is an upper
-bound there.
+leaks at the cold corners. The hold current of macro_retention carries the
+default gmin and is an upper bound.
 
 6 Area and layout
 =================
@@ -345,7 +344,10 @@ The bench then runs the model in Icarus with the read sequence of the
 read_access deck and compares its access time with a fresh transistor run of
 that deck at the same corner, which never enters the fit. The fitted
 parameters and the agreement are listed below, from the model bench of the
-whole sign-off run of commit 2db66ed (section 4.2).
+whole sign-off run of commit 8fe19b7 (section 4.2). At ss that bench stopped
+on a failed operating point of its periphery leakage deck, which was then
+mended, so the ss column comes from ``signoff sim signoff/kamram.toml model
+--corner ss`` on commit 59590b8.
 
 =========================  =======  =======  =======  =======  =======
 Figure                     tt       ss       ff       sf       fs
@@ -356,7 +358,7 @@ SAE_Q_NS (ns)              1.222    1.717    0.975    1.612    1.461
 Model access (ns)          2.597    3.734    2.052    3.334    3.118
 Transistor access (ns)     2.653    3.845    2.085    3.427    3.231
 Access error (%)           2.13     2.89     1.56     2.72     3.50
-WAKE_NS (ns)               3.38     4.39     3.00     4.58     4.05
+WAKE_NS (ns)               3.77     5.02     3.07     4.76     4.63
 ACTIVE_UA (uA)             144.1    121.4    165.4    122.3    120.0
 =========================  =======  =======  =======  =======  =======
 
@@ -364,5 +366,6 @@ The specification holds the access error at 15 % or less at every corner
 (row model_access). The model's active current comes from one slice and
 the control block and reads 144.1 uA at tt, where the whole-macro
 active_current bench gives 170.1 uA, so it is an estimate only. Its
-power-down current is taken at the same gmin as pd_current and agrees with
-it within 7 % at ff (4.60 against 4.83 nA).
+power-down current is taken at the same gmin as pd_current and reads
+4.65 nA at ff and 0.015 nA at ss, against the whole macro's 4.89 and
+0.017 nA.

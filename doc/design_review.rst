@@ -256,10 +256,12 @@ design's own, and every locked limit stays as it was.
      - moderate
      - The data-line precharge has its own gate PCHD_N, high in sleep, and
        every precharge device is at L 0.25 (failure notes 7 and 8).
-     - pd_current at ff: 8.7 nA (extracted slice). The
-       per-block split was read from a copy of the pd_current deck that
-       saves every VDD-fed device's current (failure note 8); it is not a
-       bench figure yet.
+     - pd_current at ff: 4.89 nA with VVDD held at VSS by the header's
+       discharge device (failure notes 14 and 16, whole run of commit
+       8fe19b7). The model bench splits power-down current into its array
+       and periphery DC points at every corner (4.65 nA at ff together),
+       but prints only their sum; the split by block inside the periphery
+       was read once from a copy of the pd_current deck (failure note 8).
    * - R5
      - With the amplifier static and the out latch open, the split at SAE
        did not decide the read.

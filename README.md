@@ -67,14 +67,18 @@ planted layout fault. Its area is listed below from that configuration's run.
 ## 3 Results
 
 The figures below come from one whole `signoff run signoff/kamram.toml` in a
-clean clone of commit 2db66ed, started by `.ci/run` (report in
-`build/signoff/kamram`). The whole-macro benches and read_split simulate the
-extracted slice with the rest of the macro on the schematic, junction areas
-and estimated wire loads, and the bit-cell and amplifier benches simulate
-their schematic cells. The model row compares the real-number model with a
-transistor run. Each row gives the worst corner and the range over the five
-corners (tt 1.80 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C, sf 1.62 V 85 C,
-fs 1.62 V -20 C). The datasheet lists every corner.
+clean clone of commit 8fe19b7, started by `.ci/run` (report in
+`build/signoff/kamram`). In that run the model bench at ss stopped on a failed
+operating point of its periphery leakage deck, which commit 59590b8 mends
+(failure note 17), so the model's figures at ss come from `signoff sim
+signoff/kamram.toml model --corner ss` on the tree of 59590b8, and the planted
+faults were judged in the whole run of commit 2db66ed. The whole-macro benches
+and read_split simulate the extracted slice with the rest of the macro on the
+schematic, junction areas and estimated wire loads, and the bit-cell and
+amplifier benches simulate their schematic cells. The model row compares the
+real-number model with a transistor run. Each row gives the worst corner and
+the range over the five corners (tt 1.80 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85
+C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 
 | Row | Limit | Worst | Corner | Range | View |
 |---|---|---|---|---|---|
@@ -83,7 +87,7 @@ fs 1.62 V -20 C). The datasheet lists every corner.
 | retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | extracted slice |
 | wake, SLEEP fall to first correct Q | 100 ns | 63.6 ns | ss | 61.8 to 63.6 ns | extracted slice |
 | read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.85 ns | ss | 2.08 to 3.85 ns | extracted slice |
-| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0048 uA | ff | 0.0000025 to 0.0048 uA | extracted slice |
+| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0049 uA | ff | 0.000013 to 0.0049 uA | extracted slice |
 | active_current, write and read at 50 MHz | 150 uA | 170.1 uA, missed | tt | tt only | extracted slice |
 | read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic cell |
 | hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic cell |
@@ -123,19 +127,20 @@ in the row below it.
 | Read word-line width | 0.72 ns | 1.08 ns | 0.55 ns | 0.86 ns | 0.88 ns |
 
 The power-down levels from the whole run are listed below. The hold current
-is the average over the 1 us hold of macro_retention with CLK running, and
-it still carries ngspice's default gmin of 1 pS a junction, which pd_current
-sets to 1e-15 S (failure note 14), so it reads high at tt, ss and fs.
+is the average over the 1 us hold of macro_retention with CLK running. It
+carries ngspice's default gmin of 1 pS a junction, which pd_current sets to
+1e-15 S (failure note 14), so it is an upper bound.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
+| Supply current, pd_current | 0.066 nA | 0.017 nA | 4.89 nA | 3.33 nA | 0.013 nA |
 | VSSA lift, pd_current | 260.1 mV | 289.0 mV | 341.4 mV | 280.2 mV | 295.6 mV |
-| VVDD, pd_current | 392.2 mV | 1262.4 mV | 267.5 mV | 553.5 mV | 677.6 mV |
-| Hold current, macro_retention | 0.058 uA | 0.062 uA | 0.0089 uA | 0.014 uA | 0.056 uA |
-| VVDD at the end of the hold, macro_retention | 1183.4 mV | 1283.8 mV | 416.2 mV | 550.8 mV | 1198.6 mV |
+| VVDD, pd_current | 0.14 uV | 0.03 uV | 11.1 uV | 10.1 uV | 0.03 uV |
+| Hold current, macro_retention | 8.7 nA | 8.1 nA | 9.4 nA | 10.5 nA | 7.9 nA |
+| VVDD at the end of the hold, macro_retention | 0.10 mV | 0.09 mV | 0.23 mV | 0.16 mV | 0.07 mV |
 
-VVDD still does not reach the plan's target of 0.2 V in power-down, which is
-no limit. It rests at 267 mV at ff, where leakage matters.
+The header holds VVDD at VSS in power-down through a small NMOS on its own
+gate (failure note 16), where it rested between 267 and 1262 mV before.
 
 ## 4 Running
 
