@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
 # gen_core.tcl : types out the macro netlist and storage seeds
 # ---------------------------------------------------------------------------
-# tclsh scripts/gen_core.tcl writes cells/kamram_core.spice and the storage
-# node files under benches/gen/. Every output says that it is generated.
+# tclsh scripts/gen_core.tcl writes cells/kamram_core.spice, and the storage
+# node files and the periphery-only netlist under benches/gen/. Every output
+# says that it is generated.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -51,26 +52,17 @@ proc storage_node {row col side} {
     return "xdut.xcell${row}_$col.$side"
 }
 
-# ----------------------------------------------------------------- core
-proc core_lines {} {
-    set out [banner kamram_core.spice "whole macro, four slices and periphery"]
-    lappend out ""
-
-    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD_N ISO_N RDYIN"
-    lappend out ".subckt kamram_core $ports"
-    lappend out ""
-
-    lappend out "* power gating"
-    lappend out "xheader PD VVDD VDD VSS kamram_header"
-    lappend out "xfooter PD VSSA VDD VSS kamram_footer"
-    lappend out ""
-
+# ----------------------------------------------------------------- periphery
+# Instance lines shared by the core and the periphery-only leakage deck.
+# The replica's array source is vssa.
+proc control_lines {vssa} {
+    set out {}
     lappend out "* control"
     lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
     lappend out ""
 
     lappend out "* sense timing replica"
-    lappend out "xreplica WLEN RDECN RWL PCH_N RTRIP VVDD VDD VSSA VSS kamram_replica"
+    lappend out "xreplica WLEN RDECN RWL PCH_N RTRIP VVDD VDD $vssa VSS kamram_replica"
     lappend out "xreplica_wordline RDECN ISO RWL VVDD VDD VSS kamram_wldriver"
     lappend out ""
 
@@ -99,6 +91,34 @@ proc core_lines {} {
     lappend out "* column decoder"
     lappend out "xcoldec AL0 ALN0 AL1 ALN1 COLEN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VVDD VDD VSS kamram_coldec"
     lappend out ""
+    return $out
+}
+
+proc output_lines {} {
+    set out {}
+    lappend out "* output latches"
+    for {set bit 0} {$bit < $::bits} {incr bit} {
+        lappend out "xoutput$bit SAOUT$bit SAE ISO Q$bit VDD VSS kamram_outlatch"
+    }
+    lappend out ""
+    return $out
+}
+
+# ----------------------------------------------------------------- core
+proc core_lines {} {
+    set out [banner kamram_core.spice "whole macro, four slices and periphery"]
+    lappend out ""
+
+    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD_N ISO_N RDYIN"
+    lappend out ".subckt kamram_core $ports"
+    lappend out ""
+
+    lappend out "* power gating"
+    lappend out "xheader PD VVDD VDD VSS kamram_header"
+    lappend out "xfooter PD VSSA VDD VSS kamram_footer"
+    lappend out ""
+
+    lappend out {*}[control_lines VSSA]
 
     lappend out "* column slices, rows 0 to [expr {$::slice_rows - 1}]"
     set word_lines {}
@@ -115,11 +135,7 @@ proc core_lines {} {
     }
     lappend out ""
 
-    lappend out "* output latches"
-    for {set bit 0} {$bit < $::bits} {incr bit} {
-        lappend out "xoutput$bit SAOUT$bit SAE ISO Q$bit VDD VSS kamram_outlatch"
-    }
-    lappend out ""
+    lappend out {*}[output_lines]
 
     lappend out "* cells of rows $::slice_rows to [expr {$::rows - 1}]"
     for {set row $::slice_rows} {$row < $::rows} {incr row} {
@@ -160,6 +176,43 @@ proc core_lines {} {
     }
     lappend out ""
     lappend out ".ends kamram_core"
+    return $out
+}
+
+# ----------------------------------------------------------------- periphery alone
+# The macro without its array, footer and wire loads, for the model's DC
+# point in sleep. Each slice keeps its precharge, mux, write driver and
+# sense amplifier as schematic cells.
+proc periphery_lines {} {
+    set out [banner kamram_periphery.inc "periphery without the array, for leakage in sleep"]
+    lappend out ""
+
+    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD_N ISO_N RDYIN"
+    lappend out ".subckt kamram_periphery $ports"
+    lappend out ""
+
+    lappend out "* power gating"
+    lappend out "xheader PD VVDD VDD VSS kamram_header"
+    lappend out ""
+
+    lappend out {*}[control_lines VSS]
+    lappend out {*}[output_lines]
+
+    lappend out "* slice periphery"
+    lappend out "* Bitlines sit at VDD under the held precharge, and the data lines are"
+    lappend out "* left to settle, because their precharge is off in sleep."
+    set bitlines [lrepeat [expr {2 * $::words_per_row}] VDD]
+    for {set bit 0} {$bit < $::bits} {incr bit} {
+        for {set word 0} {$word < $::words_per_row} {incr word} {
+            lappend out "xprecharge[column $bit $word] VDD VDD PCH_N VDD kamram_precharge"
+        }
+        lappend out "xdataline$bit DL$bit DLB$bit PCHD_N VDD kamram_precharge"
+        lappend out "xmux$bit [join $bitlines] DL$bit DLB$bit SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VDD VSS kamram_colmux"
+        lappend out "xwrite$bit DIN$bit WREN WRENN DL$bit DLB$bit VVDD VDD VSS kamram_wdriver"
+        lappend out "xsense$bit DL$bit DLB$bit SAE SAOUT$bit VVDD VDD VSS kamram_senseamp"
+    }
+    lappend out ""
+    lappend out ".ends kamram_periphery"
     return $out
 }
 
@@ -276,3 +329,4 @@ write_lines [file join $root benches gen storage_access.inc] \
 write_lines [file join $root benches gen storage_probe.inc] [probe_lines]
 write_lines [file join $root benches gen hold_array.inc] [hold_array_lines]
 write_lines [file join $root benches gen hold_check.inc] [hold_check_lines]
+write_lines [file join $root benches gen kamram_periphery.inc] [periphery_lines]
