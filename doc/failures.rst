@@ -201,6 +201,37 @@ as the part that grew. The row stays in the pending list with its best kept
 figure. A denser slice, with the amplifier below the data path and shorter
 internal routing, is the remaining lever.
 
+A later breakdown shows why no change to the timing or the control block
+alone reaches the limit. The tt deck of ``signoff sim signoff/kamram.toml
+active_current --corner tt`` on commit 3224b0c (170.1 uA) was rerun by
+ngspice with every bitline and word line saved and with the drain current
+of every device on VDD or VVDD averaged over the measured window. The
+figures are listed below.
+
+- The header passes 87.8 uA to the gated periphery, so 82.3 uA flow from VDD
+  straight into the always-on parts: the bitline and data-line precharge, the
+  clock, precharge and write-enable buffers, the column select drivers and
+  the output latches.
+- At tt a half-selected bitline of 16 cells falls by 1 V in 0.18 ns, and
+  the selected one, which carries its data line, in 0.32 ns. On a read the
+  word line is up 0.77 ns (0.20 ns to the replica trip, then seven gates
+  through WLEN, the row NAND3 and its driver), so the selected column swings
+  1.4 V and the 12 half-selected columns go to 0 V. On a write the word line
+  is up 1.9 ns and every column of the row goes to 0 V on one side. Each
+  access thus discharges one line of all 16 columns by 1.4 to 1.8 V, which at
+  an estimated 25 fF a bitline is about 34 uA of the total. Ending a read's word line at
+  the trip itself would save at most about 7 uA, and a write's word line
+  would have to be shorter than 0.35 ns to save any, which is why attempt 5
+  changed nothing.
+- The largest single drivers are those of PCH_N, 10.3 uA (49 precharge
+  gates), WLEN 6.4 uA, CLKL 6.0 uA and SAE 5.7 uA. The four column select
+  drivers draw 13.7 uA, the twelve input latches 17.0 uA and the four output
+  latches 10.9 uA, of which about 2.7 uA charges the 30 fF loads.
+
+The 20 uA still needed would take a word line gated by the column address,
+so that the half-selected columns stay at VDD. That changes the array and
+the drawn slice.
+
 14 Power-down current read through the simulator's gmin
 =======================================================
 

@@ -103,8 +103,10 @@ C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 | seq_route, routing violations | 0 | 0 | | | routed sequencer |
 
 Active current misses its limit with the extracted slice, and the same
-circuit with the schematic slice gives 140.8 uA (failure note 13). The row is
-listed in the pending list with that figure. The three planted faults (cell
+circuit with the schematic slice gives 140.8 uA. Every access discharges one
+bitline of all 16 columns, the half-selected ones included, which is about a
+fifth of the figure (failure note 13). The row is listed in the pending list
+with that figure. The three planted faults (cell
 ratio, SAE from the word-line delay tap, READY raised during wake) were each
 caught. signoff notes that some sa_offset samples reached their operating
 point only through ngspice's transient fallback.
