@@ -2,6 +2,8 @@
 # crossings.tcl : short benches at corner crossings and under mismatch
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] worst.tcl]
+
 namespace eval crossings {
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:e[-+][0-9]+)?}
     variable samples 50
@@ -171,18 +173,7 @@ proc crossings::view {output netlists} {
 
 # Index of the worst entry: the lowest value, or the highest with "high".
 proc crossings::worst {values {direction low}} {
-    if {[llength $values] == 0} {
-        error "no values to pick a worst from"
-    }
-    set pick 0
-    for {set index 1} {$index < [llength $values]} {incr index} {
-        set value [lindex $values $index]
-        set best [lindex $values $pick]
-        if {($direction eq "low" && $value < $best) || ($direction eq "high" && $value > $best)} {
-            set pick $index
-        }
-    }
-    return $pick
+    return [worst::index $values $direction]
 }
 
 # ----------------------------------------------------------------- run checks

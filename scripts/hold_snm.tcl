@@ -7,6 +7,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts snm.tcl]
+source [file join $root scripts model.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)]} {
@@ -17,40 +18,21 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set folder $::env(SIGNOFF_DIR)
 cd $folder
 
-proc run_deck {name body_path params} {
+# Decks run as the model's block decks do: the corner's header and netlist
+# after the title line, includes expanded, a withheld figure an error.
+proc run_deck {name params} {
     global root folder
-    set handle [open $body_path r]
-    set body [string map [list {$ROOT} $root] [read $handle]]
-    close $handle
-
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle "$name"
-    puts $handle ".include $::env(SIGNOFF_HEADER)"
-    puts $handle ".include $::env(SIGNOFF_NETLIST)"
-    foreach {param value} $params {
-        puts $handle ".param $param=$value"
-    }
-    puts $handle $body
-    close $handle
-
-    set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck >& $log < /dev/null}]} {
-        puts stderr "hold_snm: ngspice failed on $name, see $log"
-        exit 1
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^Error.*$} $text line]} {
-        puts stderr "hold_snm: $name: $line"
+    set deck [file join $root benches $name.sp]
+    if {[catch {model::run_deck $folder $name $deck $root $::env(SIGNOFF_HEADER) \
+            $::env(SIGNOFF_NETLIST) {} $params} text]} {
+        puts stderr "hold_snm: $text"
         exit 1
     }
     return $text
 }
 
 # ----------------------------------------------------------------- lift
-set text [run_deck hold_lift [file join $root benches hold_lift.sp] {}]
+set text [run_deck hold_lift {}]
 if {![regexp -line {^lift_mv = (\S+)$} $text -> lift_mv]} {
     puts stderr "hold_snm: no lift from the array DC point"
     exit 1
@@ -58,8 +40,7 @@ if {![regexp -line {^lift_mv = (\S+)$} $text -> lift_mv]} {
 
 # ----------------------------------------------------------------- butterfly
 file delete [file join $folder butterfly.txt]
-run_deck hold_butterfly [file join $root benches hold_butterfly.sp] \
-    [list lift [expr {$lift_mv / 1000.0}]]
+run_deck hold_butterfly [list lift [expr {$lift_mv / 1000.0}]]
 if {[catch {snm::margin_mv [file join $folder butterfly.txt]} margin]} {
     puts stderr $margin
     exit 1

@@ -5,6 +5,8 @@
 # model, and a fresh run of the read_access deck on the same netlist and
 # corner judges it. No figure of the whole-path run enters the fit.
 
+source [file join [file dirname [file normalize [info script]]] worst.tcl]
+
 namespace eval model {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
@@ -57,18 +59,7 @@ proc model::figures {text names} {
 
 # Index of the worst value: the lowest or the highest.
 proc model::worst {values {direction high}} {
-    if {[llength $values] == 0} {
-        error "no values to choose from"
-    }
-    set best 0
-    for {set index 1} {$index < [llength $values]} {incr index} {
-        set value [lindex $values $index]
-        set held [lindex $values $best]
-        if {($direction eq "high" && $value > $held) || ($direction eq "low" && $value < $held)} {
-            set best $index
-        }
-    }
-    return $best
+    return [worst::index $values $direction]
 }
 
 proc model::worst_value {values {direction high}} {

@@ -55,6 +55,7 @@ check "lowest second" [expr {[model::worst {1.22 0.44} low] == 1}] "picked [mode
 check "lowest first" [expr {[model::worst {0.44 1.22} low] == 0}] "picked [model::worst {0.44 1.22} low]"
 check "worst value" [near [model::worst_value {0.44 1.22} high] 1.22] "got [model::worst_value {0.44 1.22} high]"
 check "worst of nothing" [refused {model::worst {} high}] "returned"
+check "worst of a garbled direction" [refused {model::worst {1.22 0.44} highest}] "returned"
 
 # ----------------------------------------------------------------- fit
 check "positive delay" [near [model::positive 0.35 x] 0.35] "changed the value"
