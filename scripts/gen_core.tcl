@@ -53,6 +53,18 @@ proc storage_node {row col side} {
 }
 
 # ----------------------------------------------------------------- periphery
+# Banner, the macro's pins and its header switch.
+proc macro_head {file description subckt} {
+    set out [banner $file $description]
+    lappend out ""
+    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD_N ISO_N RDYIN"
+    lappend out ".subckt $subckt $ports"
+    lappend out ""
+    lappend out "* power gating"
+    lappend out "xheader PD VVDD VDD VSS kamram_header"
+    return $out
+}
+
 # Instance lines shared by the core and the periphery-only leakage deck.
 # The replica's array source is vssa.
 proc control_lines {vssa} {
@@ -106,15 +118,7 @@ proc output_lines {} {
 
 # ----------------------------------------------------------------- core
 proc core_lines {} {
-    set out [banner kamram_core.spice "whole macro, four slices and periphery"]
-    lappend out ""
-
-    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD_N ISO_N RDYIN"
-    lappend out ".subckt kamram_core $ports"
-    lappend out ""
-
-    lappend out "* power gating"
-    lappend out "xheader PD VVDD VDD VSS kamram_header"
+    set out [macro_head kamram_core.spice "whole macro, four slices and periphery" kamram_core]
     lappend out "xfooter PD VSSA VDD VSS kamram_footer"
     lappend out ""
 
@@ -184,15 +188,7 @@ proc core_lines {} {
 # point in sleep. Each slice keeps its precharge, mux, write driver and
 # sense amplifier as schematic cells.
 proc periphery_lines {} {
-    set out [banner kamram_periphery.inc "periphery without the array, for leakage in sleep"]
-    lappend out ""
-
-    set ports "VDD VSS CLK EN WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 READY PD_N ISO_N RDYIN"
-    lappend out ".subckt kamram_periphery $ports"
-    lappend out ""
-
-    lappend out "* power gating"
-    lappend out "xheader PD VVDD VDD VSS kamram_header"
+    set out [macro_head kamram_periphery.inc "periphery without the array, for leakage in sleep" kamram_periphery]
     lappend out ""
 
     lappend out {*}[control_lines VSS]
