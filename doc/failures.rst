@@ -263,7 +263,10 @@ sample at sf -20 C runs, at a mean of -3.95 mV and a sigma of 34.1 mV, and
 the offsets of the other 49 samples there and of the 50 at ss are the same
 as without the shunt (``signoff sim signoff/kamram.toml sa_offset --corner
 sf --at temp=-20 --at vdd=1.62 --samples 50``, and at ss, on the work tree
-of commit cbc1ebb).
+of commit cbc1ebb). At sf and fs the 50 offsets with and without the shunt
+agree within 0.1 uV, sample by sample (the same runs at ``--corner sf`` and
+``--corner fs`` on commit 3224b0c). At tt and ff only the mean and sigma
+were compared, and they are unchanged.
 
 16 VVDD resting above its target in power-down
 ==============================================
