@@ -295,6 +295,19 @@ proc hold_array_lines {} {
 
 proc hold_check_lines {} {
     set out [banner hold_check.inc "counts undecided nodes of the hold array"]
+    lappend out "* Only the rails and storage nodes are saved. Each v() below searches"
+    lappend out "* the saved vectors one by one, and with every node of 256 cells kept"
+    lappend out "* the 512 lookups took longer than the deck's DC point."
+    set saved {v(vdd) v(vssa)}
+    for {set row 0} {$row < $::rows} {incr row} {
+        for {set col 0} {$col < $::rows} {incr col} {
+            lappend saved "v(xhold${row}_$col.q)" "v(xhold${row}_$col.qb)"
+        }
+    }
+    for {set first 0} {$first < [llength $saved]} {incr first 8} {
+        set prefix [expr {$first == 0 ? ".save" : "+"}]
+        lappend out "$prefix [join [lrange $saved $first [expr {$first + 7}]]]"
+    }
     lappend out ".control"
     for {set row 0} {$row < $::rows} {incr row} {
         for {set col 0} {$col < $::rows} {incr col} {

@@ -19,6 +19,9 @@ xfooter pd vssa vdd 0 kamram_footer
 * The default gmin of 1 pS a node would add nanoamperes at this level.
 .option gmin=1e-15
 
+* hold_check.inc saves the rails and storage nodes only
+.save i(vsupply)
+
 .control
 set num_threads=1
 op
