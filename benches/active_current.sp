@@ -6,7 +6,7 @@ whole-macro average current, alternating write and read
 .include $ROOT/benches/gen/storage_checkerboard.inc
 
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
-+ v(storage_undecided) i(vsupply)
++ i(vsupply)
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
@@ -18,10 +18,10 @@ tran 20p 555n 0 400p
 .include $ROOT/benches/gen/active_current_stimulus.inc
 
 * ----------------------------------------------------------------- figures
+.include $ROOT/benches/gen/storage_check.inc
 .control
-meas tran undecided max v(storage_undecided) from=0 to=2n
-if undecided gt 0.5
-  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+if (undecided gt 0) or (checked ne 512)
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
 else
   echo "errors = $&errors"
   echo "iavg_ua = $&iavg_ua"

@@ -6,7 +6,7 @@ whole-macro retention through power-down
 .include $ROOT/benches/gen/storage_checkerboard.inc
 
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
-+ v(xdut.vvdd) v(storage_undecided) i(vsupply)
++ v(xdut.vvdd) i(vsupply)
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
@@ -18,10 +18,10 @@ tran 20p 1395n 0 400p
 .include $ROOT/benches/gen/macro_retention_stimulus.inc
 
 * ----------------------------------------------------------------- figures
+.include $ROOT/benches/gen/storage_check.inc
 .control
-meas tran undecided max v(storage_undecided) from=0 to=2n
-if undecided gt 0.5
-  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+if (undecided gt 0) or (checked ne 512)
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
 else
   echo "errors = $&errors"
   echo "wake_ns = $&wake_ns"

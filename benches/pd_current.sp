@@ -26,10 +26,9 @@ xdriver_d2    source_low d2    vdrive 0 bench_driver
 xdriver_d3    source_low d3    vdrive 0 bench_driver
 
 * ----------------------------------------------------------------- storage
-.include $ROOT/benches/gen/storage_probe.inc
 .include $ROOT/benches/gen/storage_checkerboard.inc
 
-.save v(storage_undecided) v(xdut.vssa) v(xdut.vvdd) i(vsupply)
+.save v(xdut.vvdd) i(vsupply)
 
 * ngspice's default gmin puts 1 pS across every junction, which at the
 * cold corners passes several hundred times the macro's own leakage, so it
@@ -40,15 +39,18 @@ xdriver_d3    source_low d3    vdrive 0 bench_driver
 * point is taken as the first 20 ns of a transient with nothing moving.
 .control
 tran 100p 20n 0 1n
-meas tran undecided max v(storage_undecided)
+.endc
+
+.include $ROOT/benches/gen/storage_check.inc
+.control
 meas tran idd avg i(vsupply) from=10n to=20n
 meas tran vssa find v(xdut.vssa) at=20n
 meas tran vvdd find v(xdut.vvdd) at=20n
 let idd_ua  = -idd * 1e6
 let vssa_mv = vssa * 1e3
 let vvdd_mv = vvdd * 1e3
-if undecided gt 0.5
-  echo "figures withheld: $&undecided storage nodes undecided"
+if (undecided gt 0) or (checked ne 512)
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
 else
   echo "idd_ua = $&idd_ua"
   echo "vssa_mv = $&vssa_mv"

@@ -6,7 +6,6 @@ whole-macro read access at far addresses
 .include $ROOT/benches/gen/storage_access.inc
 
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
-+ v(storage_undecided)
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
@@ -18,10 +17,10 @@ tran 10p 235n 0 50p
 .include $ROOT/benches/gen/read_access_stimulus.inc
 
 * ----------------------------------------------------------------- figures
+.include $ROOT/benches/gen/storage_check.inc
 .control
-meas tran undecided max v(storage_undecided) from=0 to=2n
-if undecided gt 0.5
-  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+if (undecided gt 0) or (checked ne 512)
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
 else
   echo "errors = $&errors"
   echo "access_ns = $&access_ns"

@@ -21,9 +21,15 @@ current.
 
 Fix: the node that stores 1 is set by ``.ic`` to the supply and the other node
 gets ``.nodeset`` 0, and the decks run a transient from that state instead of
-an operating point. Behavioural probes in ``benches/gen/storage_probe.inc``
-count nodes lying between 20 % and 80 % of VDD - VSSA, and every whole-macro
-deck withholds its figures when that count is above zero in the first 2 ns.
+an operating point. ``benches/gen/storage_check.inc`` counts the storage
+nodes lying between 20 % and 80 % of VDD - VSSA at the transient's first
+point, its DC point, and every whole-macro deck withholds its figures when
+that count is above zero or fewer than 512 nodes were read. The count was
+first taken by behavioural sources inside the circuit, which every time
+step evaluated. Reading it from the saved nodes gives the same figures at
+tt in less time (read_access 2.6534 ns in 209 s against 273 s, by
+``signoff sim signoff/kamram.toml read_access --corner tt`` on the work
+trees of commits eac2751 and 3224b0c).
 
 2 Cell pull-up leakage at minimum length
 ========================================

@@ -250,26 +250,36 @@ proc seed_lines {name description overrides} {
     return $out
 }
 
-# Counts storage nodes between 20 and 80 % of their cell's supply as a
-# probe voltage. A deck that runs d_cosim can run only one analysis, so it
-# takes the probe's largest value over the transient's first 2 ns. The
-# probe drives only its own nodes.
-proc probe_lines {} {
-    set out [banner storage_probe.inc "undecided storage nodes as a probe voltage"]
-    lappend out "bstorage_low  storage_low  0 v = v(xdut.vssa)"
-    lappend out "bstorage_span storage_span 0 v = v(vdd) - v(xdut.vssa)"
-    set rows {}
+# Counts storage nodes between 20 and 80 % of their cell's supply at the
+# transient's first point, which is its DC point. A deck that runs d_cosim
+# can run only one analysis, so the count is read from the transient.
+# Only the rails and storage nodes are saved for it, because each v()
+# searches the saved vectors one by one.
+proc storage_check_lines {} {
+    set out [banner storage_check.inc "undecided storage nodes at the DC point"]
+    set saved {v(vdd) v(xdut.vssa)}
     for {set row 0} {$row < $::rows} {incr row} {
-        lappend out "bstorage_row$row storage_row$row 0 v = 0"
         for {set col 0} {$col < $::rows} {incr col} {
             foreach side {q qb} {
-                set node [storage_node $row $col $side]
-                lappend out "+ + u(v($node) - v(storage_low) - 0.2 * v(storage_span)) * u(v(storage_low) + 0.8 * v(storage_span) - v($node))"
+                lappend saved "v([storage_node $row $col $side])"
             }
         }
-        lappend rows "v(storage_row$row)"
     }
-    lappend out "bstorage_undecided storage_undecided 0 v = [join $rows { + }]"
+    for {set first 0} {$first < [llength $saved]} {incr first 6} {
+        set prefix [expr {$first == 0 ? ".save" : "+"}]
+        lappend out "$prefix [join [lrange $saved $first [expr {$first + 5}]]]"
+    }
+    lappend out ".control"
+    lappend out "let storage_low  = v(xdut.vssa)\[0\]"
+    lappend out "let storage_span = v(vdd)\[0\] - storage_low"
+    lappend out "let undecided = 0"
+    lappend out "let checked = 0"
+    foreach node [lrange $saved 2 end] {
+        lappend out "let level = ($node\[0\] - storage_low) / storage_span"
+        lappend out "let undecided = undecided + ((level gt 0.2) and (level lt 0.8))"
+        lappend out "let checked = checked + 1"
+    }
+    lappend out ".endc"
     return $out
 }
 
@@ -335,7 +345,7 @@ write_lines [file join $root benches gen storage_checkerboard.inc] \
     [seed_lines storage_checkerboard.inc "checkerboard seeds of all cells" {}]
 write_lines [file join $root benches gen storage_access.inc] \
     [seed_lines storage_access.inc "checkerboard with 0x5 and 0xA words" {0 0 5 15 3 10}]
-write_lines [file join $root benches gen storage_probe.inc] [probe_lines]
+write_lines [file join $root benches gen storage_check.inc] [storage_check_lines]
 write_lines [file join $root benches gen hold_array.inc] [hold_array_lines]
 write_lines [file join $root benches gen hold_check.inc] [hold_check_lines]
 write_lines [file join $root benches gen kamram_periphery.inc] [periphery_lines]

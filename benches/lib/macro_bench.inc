@@ -13,6 +13,3 @@
 aseq_in  [clk rst_n sleep] [seq_clk seq_rst_n seq_sleep] seq_in
 aseq     [seq_clk seq_rst_n seq_sleep] [seq_pd_n seq_iso_n seq_rdy] seq_rtl
 aseq_out [seq_pd_n seq_iso_n seq_rdy] [pd_n iso_n rdyin] seq_out
-
-* ----------------------------------------------------------------- storage
-.include $ROOT/benches/gen/storage_probe.inc

@@ -8,7 +8,7 @@ read waveform for the datasheet
 * The read at the 150 ns edge takes word 63 (row 15, column word 3), whose
 * bit 0 is 0, so Q0 falls from the 1 of the read before.
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
-+ v(storage_undecided) v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.dlb)
++ v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.dlb)
 + v(xdut.sae)
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
@@ -24,10 +24,10 @@ wrdata read_waveform.txt v(clk) v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.d
 .include $ROOT/benches/gen/read_access_stimulus.inc
 
 * ----------------------------------------------------------------- figures
+.include $ROOT/benches/gen/storage_check.inc
 .control
-meas tran undecided max v(storage_undecided) from=0 to=2n
-if undecided gt 0.5
-  echo "figures withheld: $&undecided storage nodes undecided after the DC point"
+if (undecided gt 0) or (checked ne 512)
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
 else
   echo "errors = $&errors"
   echo "access_ns = $&access_ns"
