@@ -28,8 +28,8 @@ that count is above zero or fewer than 512 nodes were read. The count was
 first taken by behavioural sources inside the circuit, which every time
 step evaluated. Reading it from the saved nodes gives the same figures at
 tt in less time (read_access 2.6534 ns in 209 s against 273 s, by
-``signoff sim signoff/kamram.toml read_access --corner tt`` on the work
-trees of commits eac2751 and 3224b0c).
+``signoff sim signoff/kamram.toml read_access --corner tt`` on commit
+f1764a1, and on commit 35afc4e with the sources).
 
 2 Cell pull-up leakage at minimum length
 ========================================
