@@ -69,7 +69,9 @@ cq3 q3 0 30f
 * Each cell of the extracted 4 x 4 array loads a bitline with 1.150 fF and a
 * word line with 2.204 fF, wire and devices together (1 MHz small-signal run
 * of the extracted array at tt), so twelve cells give 13.8 fF and 26.4 fF.
-* Control lines carry the three other slices' gates as their wire estimate.
+* The word line also crosses 29.25 um of slice periphery in each of the four
+* slices, 17.6 fF more. Control lines carry the three other slices' gates as
+* their wire estimate.
 cbitline0    bl0  0 13.8f
 cbitlinebar0 blb0 0 13.8f
 cbitline1    bl1  0 13.8f
@@ -78,7 +80,7 @@ cbitline2    bl2  0 13.8f
 cbitlinebar2 blb2 0 13.8f
 cbitline3    bl3  0 13.8f
 cbitlinebar3 blb3 0 13.8f
-cwordline0   wl0  0 26.4f
+cwordline0   wl0  0 44.0f
 cprecharge   pch_n 0 41.4f
 cprechargedl pchd_n 0 7.2f
 csense       sae  0 7.2f

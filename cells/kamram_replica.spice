@@ -43,9 +43,9 @@ XNTR RTRIP RBL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0
 * wire loads
 * The drawn cell carries 0.872 fF of bitline wire and 1.468 fF of word-line
 * wire (extracted 4 x 4 array, wiring alone). The replica runs 16 cells of
-* each, with 1.2 fF more bitline down to the mux and 2.8 fF more word line
-* across the slice gaps.
+* each, with 1.2 fF more bitline down to the mux and 17.6 fF more word line
+* across the slice periphery (29.25 um a slice, as in the core).
 cbitline  RBL VSS 15.2f
-cwordline RWL VSS 26.3f
+cwordline RWL VSS 41.0f
 
 .ends kamram_replica

@@ -304,3 +304,23 @@ Fix: the deck puts 1 fS from every node to ground (rshunt), a few
 femtoamperes a node. The point then converges at once, and the periphery
 leaks 9.7 pA at ss against the whole macro's 17.3 pA with the array's
 5.3 pA.
+
+18 Wire estimates for slices narrower than the drawn one
+========================================================
+
+The core's wire loads placed the four slices 24.6 um apart, the width of
+four cells and a small gap, while the drawn slice is 49.25 um wide because
+its sense amplifier sits beside the cell stack. A word line of rows 0 to 3
+therefore carried 2.8 fF of wire between slices where a tiled layout gives
+17.6 fF, the replica's word line and the word lines of the block benches
+had the same shortfall, and the control lines across the macro (PCH_N,
+PCHD_N, SAE, WREN, WRENN, ISO, SEL, SELN and DIN) carried 14.8 fF where the
+macro's width gives 29.6 fF.
+
+Fix: gen_core.tcl takes the drawn slice's width as the pitch, and the
+hand-typed copies of these loads (the replica, read_split, the model's
+decoder, sense-output and sense-timing decks, inlatch_timing) follow it.
+At tt the active current rises from 170.1 to 181.5 uA, at ss the bitline
+split falls from 297.9 to 281.5 mV and read access rises from 3.85 to
+3.94 ns (``signoff sim signoff/kamram.toml BENCH --corner C`` on the work
+tree of commit 4e58b3b with the change).

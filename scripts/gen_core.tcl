@@ -10,11 +10,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # ----------------------------------------------------------------- geometry
 # The drawn cell's share of bitline and word-line wire comes from the
 # extracted 4 x 4 array (wiring alone, since the cells of rows 4 to 15 bring
-# their own junctions and gates). The slices sit 24.6 um apart, so each word
-# line also crosses 4.6 um of slice periphery a slice.
+# their own junctions and gates). The slices abut at the drawn slice's
+# width (49.25 um, its bounding box in build/gds/kamram_slice.gds), so each
+# word line also crosses 29.25 um of slice periphery a slice.
 set cell_width_um     5.0
 set cell_height_um    4.3
-set slice_pitch_um    24.6
+set slice_pitch_um    49.25
 set bitline_ff_cell   0.872
 set wordline_ff_cell  1.468
 set wire_ff_per_um    0.15

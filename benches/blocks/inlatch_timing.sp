@@ -87,10 +87,10 @@ caln4  aln4   0 10.32f
 cal5   al5    0 10.32f
 caln5  aln5   0 10.32f
 cwlen  wlen   0 10.32f
-cdata0 din0   0 14.76f
-cdata1 din1   0 14.76f
-cdata2 din2   0 14.76f
-cdata3 din3   0 14.76f
+cdata0 din0   0 29.55f
+cdata1 din1   0 29.55f
+cdata2 din2   0 29.55f
+cdata3 din3   0 29.55f
 cdl0   dl0    0 20f
 cdlb0  dlb0   0 20f
 cdl1   dl1    0 20f
@@ -99,12 +99,12 @@ cdl2   dl2    0 20f
 cdlb2  dlb2   0 20f
 cdl3   dl3    0 20f
 cdlb3  dlb3   0 20f
-cpch_n pch_n  0 14.76f
-cpchdn pchd_n 0 14.76f
-csae   sae    0 14.76f
-cwren  wren   0 14.76f
-cwrenn wrenn  0 14.76f
-ciso   iso    0 14.76f
+cpch_n pch_n  0 29.55f
+cpchdn pchd_n 0 29.55f
+csae   sae    0 29.55f
+cwren  wren   0 29.55f
+cwrenn wrenn  0 29.55f
+ciso   iso    0 29.55f
 cready ready  0 30f
 
 * ----------------------------------------------------------------- probes

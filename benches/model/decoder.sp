@@ -179,22 +179,22 @@ xcell15_15 vdd vdd wl15 vdd vssa 0 kamram_bitcell
 
 * ----------------------------------------------------------------- wire loads
 * As in the core
-cwordline0  wl0  0 26.25f
-cwordline15 wl15 0 26.25f
-cpch_n  pch_n  0 14.76f
-cpchd_n pchd_n 0 14.76f
-csae    sae    0 14.76f
-cwren   wren   0 14.76f
-cwrenn  wrenn  0 14.76f
-ciso    iso    0 14.76f
-csel0   sel0   0 14.76f
-csel1   sel1   0 14.76f
-csel2   sel2   0 14.76f
-csel3   sel3   0 14.76f
-cseln0  seln0  0 14.76f
-cseln1  seln1  0 14.76f
-cseln2  seln2  0 14.76f
-cseln3  seln3  0 14.76f
+cwordline0  wl0  0 41.04f
+cwordline15 wl15 0 41.04f
+cpch_n  pch_n  0 29.55f
+cpchd_n pchd_n 0 29.55f
+csae    sae    0 29.55f
+cwren   wren   0 29.55f
+cwrenn  wrenn  0 29.55f
+ciso    iso    0 29.55f
+csel0   sel0   0 29.55f
+csel1   sel1   0 29.55f
+csel2   sel2   0 29.55f
+csel3   sel3   0 29.55f
+cseln0  seln0  0 29.55f
+cseln1  seln1  0 29.55f
+cseln2  seln2  0 29.55f
+cseln3  seln3  0 29.55f
 cal2    al2    0 10.32f
 caln2   aln2   0 10.32f
 cal3    al3    0 10.32f
@@ -204,10 +204,10 @@ caln4   aln4   0 10.32f
 cal5    al5    0 10.32f
 caln5   aln5   0 10.32f
 cwlen   wlen   0 10.32f
-cdata0  din0   0 14.76f
-cdata1  din1   0 14.76f
-cdata2  din2   0 14.76f
-cdata3  din3   0 14.76f
+cdata0  din0   0 29.55f
+cdata1  din1   0 29.55f
+cdata2  din2   0 29.55f
+cdata3  din3   0 29.55f
 
 * ----------------------------------------------------------------- figures
 .control

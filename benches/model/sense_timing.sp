@@ -65,7 +65,8 @@ cq q 0 30f
 * ----------------------------------------------------------------- the three other slices
 * Their amplifiers and output latches load SAE. The other twelve rows load
 * bitlines and the word line as in the bitline-split bench: 1.150 fF a cell
-* on a bitline and 2.204 fF on a word line, from the extracted array.
+* on a bitline and 2.204 fF on a word line, from the extracted array, and
+* 17.6 fF of word line across the four slices' periphery.
 xsense_load1  vdd vdd sae saout1 standin vdd 0 kamram_senseamp
 xsense_load2  vdd vdd sae saout2 standin vdd 0 kamram_senseamp
 xsense_load3  vdd vdd sae saout3 standin vdd 0 kamram_senseamp
@@ -83,7 +84,7 @@ cbitline2    bl2    0 13.8f
 cbitlinebar2 blb2   0 13.8f
 cbitline3    bl3    0 13.8f
 cbitlinebar3 blb3   0 13.8f
-cwordline0   wl0    0 26.4f
+cwordline0   wl0    0 44.0f
 cprecharge   pch_n  0 41.4f
 cprechargedl pchd_n 0 7.2f
 csense       sae    0 7.2f
