@@ -323,4 +323,4 @@ decoder, sense-output and sense-timing decks, inlatch_timing) follow it.
 At tt the active current rises from 170.1 to 181.5 uA, at ss the bitline
 split falls from 297.9 to 281.5 mV and read access rises from 3.85 to
 3.94 ns (``signoff sim signoff/kamram.toml BENCH --corner C`` on the work
-tree of commit 4e58b3b with the change).
+tree of commit 58048e7).
