@@ -39,8 +39,8 @@ replica discharges a bitline with the cell's own devices against the same
 load, so the split at the trip follows the cell's read current and the
 bitline capacitance across process, supply and temperature. A gate chain
 tracks gate delay, which moves differently from the cell current at the
-skewed corners. On the extracted slice the split at SAE runs from 296 mV at
-fs to 426 mV at ff (section 3).
+skewed corners. On the extracted slice the split at SAE runs from 281.5 mV
+at ss to 397.7 mV at ff (section 3).
 
 ## 2 Layout
 
@@ -112,21 +112,19 @@ caught. signoff notes that some sa_offset samples reached their operating
 point only through ngspice's transient fallback.
 
 The read timing on the extracted slice is listed below from `signoff sim
-signoff/kamram.toml read_split --corner C` runs of commit 5a917f5, whose
-circuits are those of 2db66ed. The sense margin at ss takes the amplifier's
-offset from the whole run above, and at the other corners from `signoff sim
-signoff/kamram.toml sa_offset --corner C --samples 50` runs (tt, sf and fs
-of commit 5a917f5, ff of commit 91f28ea), whose offset mean and sigma are
-in the row below it.
+signoff/kamram.toml read_split --corner C` runs of commit 58048e7. The sense
+margin takes the amplifier's offset from `signoff sim signoff/kamram.toml
+sa_offset --corner C --samples 50` runs (ss from the whole run above, tt, sf
+and fs of commit 5a917f5, ff of commit 91f28ea), whose offset mean and sigma are in the row below it.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Split at SAE, DL - DLB | 363.0 mV | 297.9 mV | 426.0 mV | 362.0 mV | 295.9 mV |
-| Sense margin, split - abs(mean) - 4 sigma | 275.6 mV | 183.0 mV | 352.2 mV | 272.7 mV | 211.7 mV |
+| Split at SAE, DL - DLB | 342.6 mV | 281.5 mV | 397.7 mV | 329.6 mV | 287.9 mV |
+| Sense margin, split - abs(mean) - 4 sigma | 255.1 mV | 166.7 mV | 324.1 mV | 240.3 mV | 203.5 mV |
 | Offset mean and sigma, 50 samples | -1.5, 21.5 mV | -4.0, 27.7 mV | -0.4, 18.3 mV | -1.3, 22.0 mV | -2.0, 20.6 mV |
-| SAE after CLK | 1.32 ns | 1.95 ns | 1.02 ns | 1.66 ns | 1.60 ns |
-| SAE width | 1.18 ns | 1.70 ns | 0.94 ns | 1.54 ns | 1.38 ns |
-| Read word-line width | 0.72 ns | 1.08 ns | 0.55 ns | 0.86 ns | 0.88 ns |
+| SAE after CLK | 1.36 ns | 2.02 ns | 1.05 ns | 1.70 ns | 1.65 ns |
+| SAE width | 1.18 ns | 1.69 ns | 0.93 ns | 1.54 ns | 1.38 ns |
+| Read word-line width | 0.77 ns | 1.15 ns | 0.59 ns | 0.90 ns | 0.94 ns |
 
 The power-down levels from the whole run are listed below. The hold current
 is the average over the 1 us hold of macro_retention with CLK running. It
