@@ -138,9 +138,9 @@ the same clock tap (CLKL), and EN reaches its latch through the ENG gate
 (EN and READY).
 
 The input figures are listed below. They come from ``signoff sim
-benches/blocks/blocks.toml inlatch_timing --corner C`` in the work tree of
-commit 8df3af6, on the schematic latches, control block, decoders and write
-drivers. CLK to WLEN is the reference delay of the setup criterion.
+benches/blocks/blocks.toml inlatch_timing --corner C`` on commit 58048e7,
+on the schematic latches, control block, decoders and write drivers. They
+equal those of commit 8df3af6 to the last digit shown. CLK to WLEN is the reference delay of the setup criterion.
 
 =====================  ========  ========  ========  ========  ========
 Figure                 tt        ss        ff        sf        fs
@@ -157,7 +157,7 @@ edge, which leaves at least 0.18 ns of margin over the hold time.
 -----------------
 
 Read access and wake time at the five corners are listed below, from one
-whole ``signoff run signoff/kamram.toml`` in a clean clone of commit 8fe19b7,
+whole ``signoff run signoff/kamram.toml`` in a clean clone of commit eb49576,
 started by ``.ci/run``. Both are simulated on the whole macro with the
 extracted slice and the rest of the macro on the schematic. Read access runs
 from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
@@ -167,8 +167,8 @@ to the 50 % rise of Q on the first read, with a 20 ns CLK period.
 ===============================  ========  =======  =======  =======  =======  =======
 Figure                           Limit     tt       ss       ff       sf       fs
 ===============================  ========  =======  =======  =======  =======  =======
-Read access, CLK to Q, 30 fF     8 ns      2.65 ns  3.85 ns  2.08 ns  3.43 ns  3.23 ns
-Wake, SLEEP fall to first Q      100 ns    62.4 ns  63.6 ns  61.8 ns  63.2 ns  63.0 ns
+Read access, CLK to Q, 30 fF     8 ns      2.71 ns  3.94 ns  2.14 ns  3.50 ns  3.31 ns
+Wake, SLEEP fall to first Q      100 ns    62.5 ns  63.8 ns  61.9 ns  63.3 ns  63.1 ns
 ===============================  ========  =======  =======  =======  =======  =======
 
 The specification also sets a stretch limit of 5 ns on read access, which is
@@ -198,13 +198,13 @@ Detailed-route violations                   0
 ==========================================  ========
 
 These figures come from the seq_flow bench of the same whole sign-off run of
-commit 8fe19b7.
+commit eb49576.
 
 5 Electrical characteristics
 ============================
 
 The electrical figures at the five corners are listed below, from the same
-whole sign-off run of commit 8fe19b7. The whole-macro rows simulate the
+whole sign-off run of commit eb49576. The whole-macro rows simulate the
 extracted slice with the rest of the macro on the schematic, with junction
 areas and estimated wire loads. The noise margins are taken at 1.62 V at
 each corner's process and temperature, over 50 mismatch samples with fixed
@@ -215,15 +215,15 @@ the specification states them.
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Power-down current, DC point (nA)     3000   0.066   0.017        4.89    3.33    0.013   extracted slice
-Hold current, CLK running (nA)        none   8.7     8.1          9.4     10.5    7.9     extracted slice
+Hold current, CLK running (nA)        none   8.7     8.1          9.4     10.5    7.8     extracted slice
 VSSA lift in power-down (mV)          none   260.1   289.0        341.4   280.2   295.6   extracted slice
 VVDD in power-down (uV)               none   0.14    0.03         11.1    10.1    0.03    extracted slice
-Active current (uA)                   150    170.1                                        extracted slice
+Active current (uA)                   150    181.5                                        extracted slice
 Read SNM, mean - 3 sigma (mV)         60     308.0   349.0        258.7   232.2   363.3   schematic cell
 Hold margin, mean - 3 sigma (mV)      100    490.6   496.5        473.2   434.6   542.4   schematic cell
-Split at SAE, DL - DLB (mV)           50             297.9                                extracted slice
+Split at SAE, DL - DLB (mV)           50             281.5                                extracted slice
 Offset, mean and sigma (mV)           none           -4.0 / 27.7                          schematic amplifier
-Sense margin (mV)                     50             183.0                                extracted and schematic
+Sense margin (mV)                     50             166.6                                extracted and schematic
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 
 The power-down current is taken from the DC point with CLK low and every
@@ -233,8 +233,8 @@ with CLK running. The active current alternates a write and a read at
 margin is the split at SAE less the offset's magnitude and 4 sigma.
 
 The active current misses the specification's limit of 150 uA at tt with
-the extracted slice, and the row stands open. The same circuit with the
-schematic slice gives 140.8 uA. In power-down the header holds VVDD at VSS
+the extracted slice, and the row stands open. Every access discharges one
+bitline of all 16 columns, the half-selected ones included. In power-down the header holds VVDD at VSS
 through a small NMOS on its own gate.
 
 The power-down DC point is taken with ngspice's gmin at 1e-15 S, because its
@@ -344,28 +344,25 @@ The bench then runs the model in Icarus with the read sequence of the
 read_access deck and compares its access time with a fresh transistor run of
 that deck at the same corner, which never enters the fit. The fitted
 parameters and the agreement are listed below, from the model bench of the
-whole sign-off run of commit 8fe19b7 (section 4.2). At ss that bench stopped
-on a failed operating point of its periphery leakage deck, which was then
-mended, so the ss column comes from ``signoff sim signoff/kamram.toml model
---corner ss`` on commit 59590b8.
+whole sign-off run of commit eb49576 (section 4.2).
 
 =========================  =======  =======  =======  =======  =======
 Figure                     tt       ss       ff       sf       fs
 =========================  =======  =======  =======  =======  =======
-CLK_WL_NS (ns)             1.018    1.476    0.808    1.301    1.208
-WL_SAE_NS (ns)             0.356    0.541    0.269    0.422    0.449
-SAE_Q_NS (ns)              1.222    1.717    0.975    1.612    1.461
-Model access (ns)          2.597    3.734    2.052    3.334    3.118
-Transistor access (ns)     2.653    3.845    2.085    3.427    3.231
-Access error (%)           2.13     2.89     1.56     2.72     3.50
+CLK_WL_NS (ns)             1.044    1.517    0.831    1.335    1.237
+WL_SAE_NS (ns)             0.368    0.565    0.281    0.429    0.469
+SAE_Q_NS (ns)              1.230    1.730    0.980    1.621    1.472
+Model access (ns)          2.642    3.811    2.092    3.385    3.178
+Transistor access (ns)     2.709    3.939    2.136    3.496    3.309
+Access error (%)           2.47     3.24     2.06     3.18     3.96
 WAKE_NS (ns)               3.77     5.02     3.07     4.76     4.63
-ACTIVE_UA (uA)             144.1    121.4    165.4    122.3    120.0
+ACTIVE_UA (uA)             146.7    123.6    168.5    124.5    122.2
 =========================  =======  =======  =======  =======  =======
 
 The specification holds the access error at 15 % or less at every corner
 (row model_access). The model's active current comes from one slice and
-the control block and reads 144.1 uA at tt, where the whole-macro
-active_current bench gives 170.1 uA, so it is an estimate only. Its
+the control block and reads 146.7 uA at tt, where the whole-macro
+active_current bench gives 181.5 uA, so it is an estimate only. Its
 power-down current is taken at the same gmin as pd_current and reads
 4.65 nA at ff and 0.015 nA at ss, against the whole macro's 4.89 and
 0.017 nA.

@@ -226,11 +226,11 @@ design's own, and every locked limit stays as it was.
        read's word line ends at the trip and a write's two stages after the
        window.
      - read_split at the five corners, read_access and active_current. On
-       the extracted slice the split at SAE is 298 mV at ss and the read
-       word line is 1.09 ns wide (``signoff sim signoff/kamram.toml
-       read_split --corner ss``). Read access at ss is 3.85 ns, which misses
-       the aim of 3.0 ns, and active current misses its limit (failure note
-       13).
+       the extracted slice the split at SAE is 281.5 mV at ss and the read
+       word line is 1.15 ns wide (``signoff sim signoff/kamram.toml
+       read_split --corner ss`` on commit 58048e7). Read access at ss misses
+       the aim of 3.0 ns (README section 3), and active current misses
+       its limit (failure note 13).
    * - R2
      - The SAE driver was sized for 40 fF and drove about 280 fF, so SAE
        took 0.89 ns from 10 to 90 % at ss.
@@ -278,8 +278,11 @@ design's own, and every locked limit stays as it was.
      - The functional decks (macro_rw, macro_retention, active_current) run
        with a TMAX of 400 ps in place of 100 ps, where a truncation-error
        step is kept anyway. read_access keeps 50 ps, because 250 ps moved
-       its figure by 1.6 %.
+       its figure by 1.6 %. The storage check of the whole-macro decks reads
+       saved nodes instead of behavioural sources, hold_snm saves only the
+       nodes its check reads, and the model bench starts beside macro_rw.
      - The README's CI table. At tt macro_rw fell from 29.6 to 15.6 minutes
        with 0 errors, macro_retention from 10.7 to 5.1 minutes, and
        active_current from 6.1 to 4.5 minutes with the same figure within
-       0.1 % (``signoff sim signoff/kamram.toml BENCH --corner tt``).
+       0.1 % (``signoff sim signoff/kamram.toml BENCH --corner tt``). The
+       whole .ci/run of commit eb49576 took 30 min 2 s and 206 CPU minutes.

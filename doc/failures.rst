@@ -197,8 +197,9 @@ each a ``signoff sim signoff/kamram.toml active_current --corner tt`` run:
    92.68 uA against 92.71 uA unchanged, so the bitlines of a write are not
    where the current goes, and the change was not kept.
 
-The same circuit with the schematic slice gives 140.8 uA
-(``--schematic``), so the drawn slice's wiring adds about 29 uA. A split of
+The same circuit with the schematic slice gave 140.8 uA
+(``--schematic``, with the wire estimates of the time), so the drawn slice's
+wiring added about 29 uA. A split of
 the supply charge by device current over the measured window (a copy of the
 deck saving every VDD- and VVDD-fed device) shows the control block as the
 largest consumer, about 66 uA, and the extracted slice's amplifier nets
@@ -224,19 +225,21 @@ figures are listed below.
   through WLEN, the row NAND3 and its driver), so the selected column swings
   1.4 V and the 12 half-selected columns go to 0 V. On a write the word line
   is up 1.9 ns and every column of the row goes to 0 V on one side. Each
-  access thus discharges one line of all 16 columns by 1.4 to 1.8 V, which at
-  an estimated 25 fF a bitline is about 34 uA of the total. Ending a read's word line at
-  the trip itself would save at most about 7 uA, and a write's word line
-  would have to be shorter than 0.35 ns to save any, which is why attempt 5
-  changed nothing.
+  access thus discharges one line of all 16 columns by 1.4 to 1.8 V, which
+  at an estimated 25 fF a bitline is about 34 uA of the total. Ending a
+  read's word line at the trip itself would save at most about 7 uA, and a
+  write's word line would have to be shorter than 0.35 ns to save any,
+  which is why attempt 5 changed nothing.
 - The largest single drivers are those of PCH_N, 10.3 uA (49 precharge
   gates), WLEN 6.4 uA, CLKL 6.0 uA and SAE 5.7 uA. The four column select
   drivers draw 13.7 uA, the twelve input latches 17.0 uA and the four output
   latches 10.9 uA, of which about 2.7 uA charges the 30 fF loads.
 
-The 20 uA still needed would take a word line gated by the column address,
-so that the half-selected columns stay at VDD. That changes the array and
-the drawn slice.
+Reaching the limit would take a word line gated by the column address, so
+that the half-selected columns stay at VDD. That changes the array and the
+drawn slice. With the wire estimates at the drawn slice's width (note 18)
+the figure is 181.5 uA in the whole run of commit eb49576, the best kept
+figure.
 
 14 Power-down current read through the simulator's gmin
 =======================================================

@@ -67,15 +67,11 @@ planted layout fault. Its area is listed below from that configuration's run.
 ## 3 Results
 
 The figures below come from one whole `signoff run signoff/kamram.toml` in a
-clean clone of commit 8fe19b7, started by `.ci/run` (report in
-`build/signoff/kamram`). In that run the model bench at ss stopped on a failed
-operating point of its periphery leakage deck, which commit 59590b8 mends
-(failure note 17), so the model's figures at ss come from `signoff sim
-signoff/kamram.toml model --corner ss` on the tree of 59590b8, and the planted
-faults were judged in the whole run of commit 2db66ed. The whole-macro benches
-and read_split simulate the extracted slice with the rest of the macro on the
-schematic, junction areas and estimated wire loads, and the bit-cell and
-amplifier benches simulate their schematic cells. The model row compares the
+clean clone of commit eb49576, started by `.ci/run` (report in
+`build/signoff/kamram`). The whole-macro benches and read_split simulate the
+extracted slice with the rest of the macro on the schematic, junction areas
+and estimated wire loads, and the bit-cell and amplifier benches simulate
+their schematic cells. The model row compares the
 real-number model with a transistor run. Each row gives the worst corner and
 the range over the five corners (tt 1.80 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85
 C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
@@ -85,28 +81,28 @@ C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 | function_tt, macro_rw bit errors | 0 | 0 | tt | 0 | extracted slice |
 | function, macro_rw bit errors | 0 | 0 | all | 0 | extracted slice |
 | retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | extracted slice |
-| wake, SLEEP fall to first correct Q | 100 ns | 63.6 ns | ss | 61.8 to 63.6 ns | extracted slice |
-| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.85 ns | ss | 2.08 to 3.85 ns | extracted slice |
+| wake, SLEEP fall to first correct Q | 100 ns | 63.8 ns | ss | 61.9 to 63.8 ns | extracted slice |
+| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.94 ns | ss | 2.14 to 3.94 ns | extracted slice |
 | pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0049 uA | ff | 0.000013 to 0.0049 uA | extracted slice |
-| active_current, write and read at 50 MHz | 150 uA | 170.1 uA, missed | tt | tt only | extracted slice |
+| active_current, write and read at 50 MHz | 150 uA | 181.5 uA, missed | tt | tt only | extracted slice |
 | read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic cell |
 | hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic cell |
-| bl_split, DL - DLB at SAE 50 % | 50 mV | 297.9 mV | ss | ss only | extracted slice |
+| bl_split, DL - DLB at SAE 50 % | 50 mV | 281.5 mV | ss | ss only | extracted slice |
 | sa_offset mean, 50 samples | none | -4.0 mV | ss | ss only | schematic amplifier |
 | sa_offset sigma, 50 samples | none | 27.7 mV | ss | ss only | schematic amplifier |
-| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 183.0 mV | ss | ss only | both |
-| model_access, model against transistors | 15 % | 3.50 % | fs | 1.56 to 3.50 % | model and extracted slice |
+| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 166.6 mV | ss | ss only | both |
+| model_access, model against transistors | 15 % | 3.96 % | fs | 2.06 to 3.96 % | model and extracted slice |
 | seq_bench, failed checks | 0 | 0 | | | RTL and model |
 | seq_reset, unknown outputs after reset | 0 | 0 | | | RTL and model |
 | seq_setup_slack, slow and fast, 5 % derate | 0 ns | 3.65 ns | | | routed sequencer |
 | seq_hold_slack, slow and fast, 5 % derate | 0 ns | 0.25 ns | | | routed sequencer |
 | seq_route, routing violations | 0 | 0 | | | routed sequencer |
 
-Active current misses its limit with the extracted slice, and the same
-circuit with the schematic slice gives 140.8 uA. Every access discharges one
-bitline of all 16 columns, the half-selected ones included, which is about a
-fifth of the figure (failure note 13). The row is listed in the pending list
-with that figure. The three planted faults (cell
+Active current misses its limit. Every access discharges one bitline of all
+16 columns, the half-selected ones included, which is about a fifth of the
+figure (failure note 13), and the wire estimates at the drawn slice's width
+(failure note 18) raised it from 170.1 to 181.5 uA. The row is listed in the
+pending list with that figure. The three planted faults (cell
 ratio, SAE from the word-line delay tap, READY raised during wake) were each
 caught. signoff notes that some sa_offset samples reached their operating
 point only through ngspice's transient fallback.
@@ -136,7 +132,7 @@ carries ngspice's default gmin of 1 pS a junction, which pd_current sets to
 | Supply current, pd_current | 0.066 nA | 0.017 nA | 4.89 nA | 3.33 nA | 0.013 nA |
 | VSSA lift, pd_current | 260.1 mV | 289.0 mV | 341.4 mV | 280.2 mV | 295.6 mV |
 | VVDD, pd_current | 0.14 uV | 0.03 uV | 11.1 uV | 10.1 uV | 0.03 uV |
-| Hold current, macro_retention | 8.7 nA | 8.1 nA | 9.4 nA | 10.5 nA | 7.9 nA |
+| Hold current, macro_retention | 8.7 nA | 8.1 nA | 9.4 nA | 10.5 nA | 7.8 nA |
 | VVDD at the end of the hold, macro_retention | 0.10 mV | 0.09 mV | 0.23 mV | 0.16 mV | 0.07 mV |
 
 The header holds VVDD at VSS in power-down through a small NMOS on its own
@@ -182,35 +178,42 @@ in `signoff/`. The targets below run outside CI.
 
 ## 5 CI time
 
-The whole of `.ci/run` in a clean clone of commit 2db66ed took 38 min 6 s on
-8 cores, with nothing else running beyond a few short block runs. The time of
-each run is listed below, from the time stamps of its run folder (command
-file to log). Each ngspice run is one thread, so the runs add up to about
-274 CPU minutes, 34 minutes on 8 cores at best.
+The whole of `.ci/run` in a clean clone of commit eb49576 took 30 min 2 s on
+8 cores, with nothing else running. The time of each run is listed below,
+from the time stamps of its run folder (command file to log). Each ngspice
+run is one thread, so the runs add up to about 206 CPU minutes, 26 minutes
+on 8 cores at best.
 
 | Bench | Runs | Time a run | Longest | Sum |
 |---|---|---|---|---|
-| macro_rw | 5 | 19.2 to 20.7 min | tt | 99.8 min |
-| hold_snm | 250 | 10 to 14 s | fs | 48.6 min |
-| macro_retention | 5 | 5.6 to 7.4 min | tt | 32.8 min |
-| model | 5 | 3.9 to 5.7 min | sf | 23.4 min |
-| sa_offset | 50 | 5 s to 1.2 min | ss | 23.3 min |
-| read_access | 5 | 3.1 to 5.1 min | tt | 21.0 min |
-| pd_current | 5 | 1.0 to 5.0 min | ss | 13.3 min |
-| active_current | 1 | 4.5 min | tt | 4.5 min |
-| read_snm | 250 | under 1 s | | 2.3 min |
-| faults (read_snm at 250 samples, read_split, seq_bench) | 252 | | | 3.7 min |
-| seq_flow | 1 | 53 s | | 0.9 min |
-| read_split, seq_bench | 2 | 14 s, under 1 s | | 0.2 min |
+| macro_rw | 5 | 13.5 to 17.1 min | fs | 77.0 min |
+| macro_retention | 5 | 4.3 to 7.1 min | fs | 26.5 min |
+| sa_offset | 50 | 5 s to 2.7 min | ss | 24.2 min |
+| model | 5 | 3.6 to 6.2 min | fs | 22.8 min |
+| hold_snm | 250 | 5 to 6 s | ss | 21.7 min |
+| read_access | 5 | 3.0 to 5.4 min | fs | 20.0 min |
+| pd_current | 5 | 0.7 to 2.9 min | ss | 5.9 min |
+| active_current | 1 | 3.5 min | tt | 3.5 min |
+| read_snm | 250 | under 1 s | | 2.1 min |
+| faults (read_snm at 250 samples, read_split, seq_bench) | 252 | | | 1.3 min |
+| seq_flow | 1 | 56 s | | 0.9 min |
+| read_split, seq_bench | 2 | 13 s, under 1 s | | 0.2 min |
 
-CI misses its aim of 30 minutes by about 8. The five macro_rw corners, run
-side by side from the start, set its length, and the whole work is already
-past 30 minutes on 8 cores, so only a shorter macro_rw helps. The
-functional decks run with a TMAX of 400 ps, where the first circuit's used
-100 ps, which took macro_rw at tt from 29.6 to 15.6 minutes alone (`signoff
-sim signoff/kamram.toml macro_rw --corner tt`, commit b55f882). The
-model's runs are mostly its fresh read_access deck. Each whole-macro ngspice
-run holds about 2 GB, so eight at once take about 16 GB of the machine's 24.
+CI runs at its aim of 30 minutes, 2 s over it in this run. The five macro_rw
+corners, run side by side from the start, set its length, and the model
+bench is listed before the shorter benches so that its runs fill the cores
+beside them instead of trailing at the end. Two changes of the deck
+structure took the runs from 274 CPU minutes in the whole run of 2db66ed to
+206, and neither moved a figure in the runs that compared them. The storage
+check of every whole-macro deck reads the saved storage nodes at the
+transient's first point, in place of behavioural sources that were evaluated
+at every step (failure note 1). hold_snm's DC point saves only the nodes
+that its check reads, which took a sample from 11 to 5 s between the whole
+runs of 59590b8 and eb49576. The functional decks already ran with a TMAX of
+400 ps, where the first circuit's used 100 ps. read_access keeps 50 ps,
+because 400 ps moves its figure by 51 ps at tt (`signoff sim` of a copy of
+the deck with each TMAX, commit 671b490). Each whole-macro ngspice run holds
+about 2 GB, so eight at once take about 16 GB of the machine's 24.
 
 ## 6 Open items
 
