@@ -270,8 +270,9 @@ Cell pitch area, 5.0 by 4.3 um              21.5 um2
 
 The curves below come from ``make plots`` (scripts/plots.tcl, which runs
 benches/plots/plots.toml with ``signoff sim`` and draws with
-scripts/plot_curves.py) in the work tree of commit 8fe19b7. Each is a single
-run without mismatch.
+scripts/plot_curves.py) in the work tree of commit eb49576, where the read
+butterfly came out as at commit 8fe19b7. Each is a single run without
+mismatch.
 
 .. figure:: read_butterfly.png
    :width: 80 %
@@ -285,10 +286,10 @@ run without mismatch.
    :width: 80 %
 
    Read of word 63 at ss, -20 C and 1.62 V (extracted slice), after a read
-   of 0x5, so Q0 falls. The word line reaches 50 % 1.47 ns after CLK, SAE
-   rises at 2.07 ns with DLB 296 mV above DL, and Q0 crosses 50 % at
-   2.77 ns. The slowest bit of the four reads in the run gives the access
-   time of 3.85 ns.
+   of 0x5, so Q0 falls. The word line reaches 50 % 1.51 ns after CLK, SAE
+   rises at 2.16 ns with DLB 254 mV above DL, and Q0 crosses 50 % at
+   2.88 ns. The slowest bit of the four reads in the run gives the access
+   time of 3.94 ns.
 
 .. figure:: pd_current_temp.png
    :width: 80 %
@@ -302,10 +303,10 @@ run without mismatch.
    :width: 80 %
 
    Wake at ss, -20 C and 1.62 V (extracted slice), time from the 50 % fall
-   of SLEEP. The edge that samples SLEEP low comes 19.6 ns later, and the
-   footer brings VSSA from 317 mV to below 30 mV by 22.3 ns while VVDD
-   rises from VSS and passes 90 % of VDD at 25.5 ns. READY rises at
-   51.3 ns, and the first read (0xF) brings Q0 through 50 % at 63.6 ns, the
+   of SLEEP. The edge that samples SLEEP low comes 19.7 ns later, and the
+   footer brings VSSA from 317 mV to below 30 mV by 22.2 ns while VVDD
+   rises from VSS and passes 90 % of VDD at 25.7 ns. READY rises at
+   51.2 ns, and the first read (0xF) brings Q0 through 50 % at 63.8 ns, the
    wake time.
 
 8 Model
