@@ -8,6 +8,10 @@ whole-macro retention through power-down
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
 + v(xdut.vvdd) i(vsupply)
 
+* ngspice's default gmin of 1 pS a junction adds nanoamperes to the hold
+* current, so it is set far below it, as in pd_current.
+.option gmin=1e-15
+
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
 .control
