@@ -255,8 +255,8 @@ showed the error.
 Fix: pd_current sets gmin to 1e-15 S. The whole-macro point then gives
 4.83 nA at ff 85 C 1.98 V with VVDD at 267 mV, and 0.0061 nA at ss
 (``signoff sim`` of a copy of the deck with that option, at each corner).
-The pd_current figures of doc/crossings.rst were made before the change with
-the default gmin and are upper bounds. macro_retention took its hold
+The pd_current rows of doc/crossings.rst have been rerun with it since.
+macro_retention took its hold
 current with the default gmin as well, 8.7 nA at tt where 1e-15 S gives
 4.8 nA, and now sets the same gmin (``signoff sim`` of the changed deck at
 the five corners on commit b94fcea, with the same wake times and no read
