@@ -8,6 +8,9 @@ wake from power-down for the datasheet
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
 + v(xdut.vvdd) v(xdut.vssa) i(vsupply)
 
+* as in macro_retention
+.option gmin=1e-15
+
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
 .control
