@@ -157,7 +157,7 @@ edge, which leaves at least 0.18 ns of margin over the hold time.
 -----------------
 
 Read access and wake time at the five corners are listed below, from one
-whole ``signoff run signoff/kamram.toml`` in a clean clone of commit eb49576,
+whole ``signoff run signoff/kamram.toml`` in a clean clone of commit 52d2b3a,
 started by ``.ci/run``. Both are simulated on the whole macro with the
 extracted slice and the rest of the macro on the schematic. Read access runs
 from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
@@ -198,13 +198,13 @@ Detailed-route violations                   0
 ==========================================  ========
 
 These figures come from the seq_flow bench of the same whole sign-off run of
-commit eb49576.
+commit 52d2b3a.
 
 5 Electrical characteristics
 ============================
 
 The electrical figures at the five corners are listed below, from the same
-whole sign-off run of commit eb49576. The whole-macro rows simulate the
+whole sign-off run of commit 52d2b3a. The whole-macro rows simulate the
 extracted slice with the rest of the macro on the schematic, with junction
 areas and estimated wire loads. The noise margins are taken at 1.62 V at
 each corner's process and temperature, over 50 mismatch samples with fixed
@@ -215,7 +215,7 @@ the specification states them.
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Power-down current, DC point (nA)     3000   0.066   0.017        4.89    3.33    0.013   extracted slice
-Hold current, CLK running (nA)        none   8.7     8.1          9.4     10.5    7.8     extracted slice
+Hold current, CLK running (nA)        none   4.8     4.7          5.2     7.1     4.4     extracted slice
 VSSA lift in power-down (mV)          none   260.1   289.0        341.4   280.2   295.6   extracted slice
 VVDD in power-down (uV)               none   0.14    0.03         11.1    10.1    0.03    extracted slice
 Active current (uA)                   150    181.5                                        extracted slice
@@ -237,10 +237,9 @@ the extracted slice, and the row stands open. Every access discharges one
 bitline of all 16 columns, the half-selected ones included. In power-down the header holds VVDD at VSS
 through a small NMOS on its own gate.
 
-The power-down DC point is taken with ngspice's gmin at 1e-15 S, because its
-default of 1 pS across every junction passes more current than the macro
-leaks at the cold corners. The hold current of macro_retention carries the
-default gmin and is an upper bound.
+The power-down DC point and the hold are taken with ngspice's gmin at
+1e-15 S, because its default of 1 pS across every junction passes more
+current than the macro leaks at the cold corners.
 
 6 Area and layout
 =================
@@ -345,7 +344,7 @@ The bench then runs the model in Icarus with the read sequence of the
 read_access deck and compares its access time with a fresh transistor run of
 that deck at the same corner, which never enters the fit. The fitted
 parameters and the agreement are listed below, from the model bench of the
-whole sign-off run of commit eb49576 (section 4.2).
+whole sign-off run of commit 52d2b3a (section 4.2).
 
 =========================  =======  =======  =======  =======  =======
 Figure                     tt       ss       ff       sf       fs

@@ -285,4 +285,4 @@ design's own, and every locked limit stays as it was.
        with 0 errors, macro_retention from 10.7 to 5.1 minutes, and
        active_current from 6.1 to 4.5 minutes with the same figure within
        0.1 % (``signoff sim signoff/kamram.toml BENCH --corner tt``). The
-       whole .ci/run of commit eb49576 took 30 min 2 s and 206 CPU minutes.
+       whole .ci/run of commit 52d2b3a took 28 min 43 s and 197 CPU minutes.

@@ -67,7 +67,7 @@ planted layout fault. Its area is listed below from that configuration's run.
 ## 3 Results
 
 The figures below come from one whole `signoff run signoff/kamram.toml` in a
-clean clone of commit eb49576, started by `.ci/run` (report in
+clean clone of commit 52d2b3a, started by `.ci/run` (report in
 `build/signoff/kamram`). The whole-macro benches and read_split simulate the
 extracted slice with the rest of the macro on the schematic, junction areas
 and estimated wire loads, and the bit-cell and amplifier benches simulate
@@ -123,17 +123,17 @@ and fs of commit 5a917f5, ff of commit 91f28ea), whose offset mean and sigma are
 | Read word-line width | 0.77 ns | 1.15 ns | 0.59 ns | 0.90 ns | 0.94 ns |
 
 The power-down levels from the whole run are listed below. The hold current
-is the average over the 1 us hold of macro_retention with CLK running. It
-carries ngspice's default gmin of 1 pS a junction, which pd_current sets to
-1e-15 S (failure note 14), so it is an upper bound.
+is the average over the 1 us hold of macro_retention with CLK running. Both
+benches set ngspice's gmin to 1e-15 S, far below the macro's own leakage
+(failure note 14).
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | Supply current, pd_current | 0.066 nA | 0.017 nA | 4.89 nA | 3.33 nA | 0.013 nA |
 | VSSA lift, pd_current | 260.1 mV | 289.0 mV | 341.4 mV | 280.2 mV | 295.6 mV |
 | VVDD, pd_current | 0.14 uV | 0.03 uV | 11.1 uV | 10.1 uV | 0.03 uV |
-| Hold current, macro_retention | 8.7 nA | 8.1 nA | 9.4 nA | 10.5 nA | 7.8 nA |
-| VVDD at the end of the hold, macro_retention | 0.10 mV | 0.09 mV | 0.23 mV | 0.16 mV | 0.07 mV |
+| Hold current, macro_retention | 4.8 nA | 4.7 nA | 5.2 nA | 7.1 nA | 4.4 nA |
+| VVDD at the end of the hold, macro_retention | 0.08 mV | 0.08 mV | 0.21 mV | 0.14 mV | 0.06 mV |
 
 The header holds VVDD at VSS in power-down through a small NMOS on its own
 gate (failure note 16), where it rested between 267 and 1262 mV before.
@@ -171,49 +171,51 @@ in `signoff/`. The targets below run outside CI.
 | `make function` | macro_rw at tt, about 16 CPU minutes |
 | `make layout`, `make plot` | the slice's GDS, and doc/kamram_slice.png from it |
 | `make flow` | the sequencer through the stock OpenROAD flow, in build/flow |
-| `make plots` | the datasheet's curves, doc/*.png, from fresh runs, about 27 CPU minutes |
+| `make plots` | the datasheet's curves, doc/*.png, from fresh runs, about 16 CPU minutes |
 | `make leakage` | the one-cell leakage sweep at ff 85 C 1.98 V |
 | `make crossings` | every short bench at the crossings the corners leave out, recorded in doc/crossings.rst |
 | `make read_split_mismatch` | read_split over 50 mismatch samples at ss and fs, recorded in doc/crossings.rst |
 
 ## 5 CI time
 
-The whole of `.ci/run` in a clean clone of commit eb49576 took 30 min 2 s on
+The whole of `.ci/run` in a clean clone of commit 52d2b3a took 28 min 43 s on
 8 cores, with nothing else running. The time of each run is listed below,
 from the time stamps of its run folder (command file to log). Each ngspice
-run is one thread, so the runs add up to about 206 CPU minutes, 26 minutes
+run is one thread, so the runs add up to about 197 CPU minutes, 25 minutes
 on 8 cores at best.
 
 | Bench | Runs | Time a run | Longest | Sum |
 |---|---|---|---|---|
-| macro_rw | 5 | 13.5 to 17.1 min | fs | 77.0 min |
-| macro_retention | 5 | 4.3 to 7.1 min | fs | 26.5 min |
-| sa_offset | 50 | 5 s to 2.7 min | ss | 24.2 min |
-| model | 5 | 3.6 to 6.2 min | fs | 22.8 min |
-| hold_snm | 250 | 5 to 6 s | ss | 21.7 min |
-| read_access | 5 | 3.0 to 5.4 min | fs | 20.0 min |
-| pd_current | 5 | 0.7 to 2.9 min | ss | 5.9 min |
-| active_current | 1 | 3.5 min | tt | 3.5 min |
+| macro_rw | 5 | 13.3 to 15.6 min | fs | 70.9 min |
+| macro_retention | 5 | 3.9 to 9.4 min | ss | 25.6 min |
+| sa_offset | 50 | 5 s to 2.8 min | ss | 24.3 min |
+| model | 5 | 3.7 to 6.1 min | fs | 22.8 min |
+| hold_snm | 250 | 5 to 6 s | fs | 21.2 min |
+| read_access | 5 | 2.9 to 4.9 min | fs | 18.4 min |
+| pd_current | 5 | 0.7 to 2.9 min | ss | 5.8 min |
+| active_current | 1 | 3.0 min | tt | 3.0 min |
 | read_snm | 250 | under 1 s | | 2.1 min |
 | faults (read_snm at 250 samples, read_split, seq_bench) | 252 | | | 1.3 min |
-| seq_flow | 1 | 56 s | | 0.9 min |
+| seq_flow | 1 | 54 s | | 0.9 min |
 | read_split, seq_bench | 2 | 13 s, under 1 s | | 0.2 min |
 
-CI runs at its aim of 30 minutes, 2 s over it in this run. The five macro_rw
-corners, run side by side from the start, set its length, and the model
-bench is listed before the shorter benches so that its runs fill the cores
-beside them instead of trailing at the end. Two changes of the deck
-structure took the runs from 274 CPU minutes in the whole run of 2db66ed to
-206, and neither moved a figure in the runs that compared them. The storage
-check of every whole-macro deck reads the saved storage nodes at the
-transient's first point, in place of behavioural sources that were evaluated
-at every step (failure note 1). hold_snm's DC point saves only the nodes
-that its check reads, which took a sample from 11 to 5 s between the whole
-runs of 59590b8 and eb49576. The functional decks already ran with a TMAX of
-400 ps, where the first circuit's used 100 ps. read_access keeps 50 ps,
-because 400 ps moves its figure by 51 ps at tt (`signoff sim` of a copy of
-the deck with each TMAX, commit 671b490). Each whole-macro ngspice run holds
-about 2 GB, so eight at once take about 16 GB of the machine's 24.
+CI runs within its aim of 30 minutes, and the whole run of eb49576 took 30
+min 2 s. The run is bound by its total work more than by its longest run.
+The five macro_rw corners take 13 to 16 minutes side by side from the start,
+and the model bench is listed before the shorter benches so that its runs
+fill the cores beside them instead of trailing at the end. Two changes of
+the deck structure took the runs from 274 CPU minutes in the whole run of
+2db66ed to about 200, and neither moved a figure in the runs that compared
+them. The storage check of every whole-macro deck reads the saved storage
+nodes at the transient's first point, in place of behavioural sources that
+were evaluated at every step (failure note 1). hold_snm's DC point saves
+only the nodes that its check reads, which took a sample from 11 to 5 s
+between the whole runs of 59590b8 and eb49576. The functional decks already
+ran with a TMAX of 400 ps, where the first circuit's used 100 ps.
+read_access keeps 50 ps, because 400 ps moves its figure by 51 ps at tt
+(`signoff sim` of a copy of the deck with each TMAX, commit 671b490). Each
+whole-macro ngspice run holds about 2 GB, so eight at once take about 16 GB
+of the machine's 24.
 
 ## 6 Open items
 
