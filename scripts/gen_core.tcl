@@ -251,6 +251,16 @@ proc seed_lines {name description overrides} {
     return $out
 }
 
+# A .save card over vectors, a given number to a line
+proc save_lines {vectors per_line} {
+    set out {}
+    for {set first 0} {$first < [llength $vectors]} {incr first $per_line} {
+        set prefix [expr {$first == 0 ? ".save" : "+"}]
+        lappend out "$prefix [join [lrange $vectors $first [expr {$first + $per_line - 1}]]]"
+    }
+    return $out
+}
+
 # Counts storage nodes between 20 and 80 % of their cell's supply at the
 # transient's first point, which is its DC point. A deck that runs d_cosim
 # can run only one analysis, so the count is read from the transient.
@@ -266,10 +276,7 @@ proc storage_check_lines {} {
             }
         }
     }
-    for {set first 0} {$first < [llength $saved]} {incr first 6} {
-        set prefix [expr {$first == 0 ? ".save" : "+"}]
-        lappend out "$prefix [join [lrange $saved $first [expr {$first + 5}]]]"
-    }
+    lappend out {*}[save_lines $saved 6]
     lappend out ".control"
     lappend out "let storage_low  = v(xdut.vssa)\[0\]"
     lappend out "let storage_span = v(vdd)\[0\] - storage_low"
@@ -315,10 +322,7 @@ proc hold_check_lines {} {
             lappend saved "v(xhold${row}_$col.q)" "v(xhold${row}_$col.qb)"
         }
     }
-    for {set first 0} {$first < [llength $saved]} {incr first 8} {
-        set prefix [expr {$first == 0 ? ".save" : "+"}]
-        lappend out "$prefix [join [lrange $saved $first [expr {$first + 7}]]]"
-    }
+    lappend out {*}[save_lines $saved 8]
     lappend out ".control"
     for {set row 0} {$row < $::rows} {incr row} {
         for {set col 0} {$col < $::rows} {incr col} {
