@@ -269,9 +269,8 @@ Cell pitch area, 5.0 by 4.3 um              21.5 um2
 
 The curves below come from ``make plots`` (scripts/plots.tcl, which runs
 benches/plots/plots.toml with ``signoff sim`` and draws with
-scripts/plot_curves.py) in the work tree of commit eb49576, where the read
-butterfly came out as at commit 8fe19b7. Each is a single run without
-mismatch.
+scripts/plot_curves.py) on commit adbf595, where the read butterfly came
+out as at commit 8fe19b7. Each is a single run without mismatch.
 
 .. figure:: read_butterfly.png
    :width: 80 %
@@ -303,7 +302,7 @@ mismatch.
 
    Wake at ss, -20 C and 1.62 V (extracted slice), time from the 50 % fall
    of SLEEP. The edge that samples SLEEP low comes 19.7 ns later, and the
-   footer brings VSSA from 317 mV to below 30 mV by 22.2 ns while VVDD
+   footer brings VSSA from 289 mV to below 30 mV by 22.2 ns while VVDD
    rises from VSS and passes 90 % of VDD at 25.7 ns. READY rises at
    51.2 ns, and the first read (0xF) brings Q0 through 50 % at 63.8 ns, the
    wake time.
