@@ -324,14 +324,10 @@ proc hold_check_lines {} {
     }
     lappend out {*}[save_lines $saved 8]
     lappend out ".control"
-    for {set row 0} {$row < $::rows} {incr row} {
-        for {set col 0} {$col < $::rows} {incr col} {
-            foreach side {q qb} {
-                lappend out "let level = (v(xhold${row}_$col.$side) - v(vssa)) / cell_span"
-                lappend out "let undecided = undecided + ((level gt 0.2) and (level lt 0.8))"
-                lappend out "let checked = checked + 1"
-            }
-        }
+    foreach node [lrange $saved 2 end] {
+        lappend out "let level = ($node - v(vssa)) / cell_span"
+        lappend out "let undecided = undecided + ((level gt 0.2) and (level lt 0.8))"
+        lappend out "let checked = checked + 1"
     }
     lappend out ".endc"
     return $out
