@@ -17,6 +17,7 @@ whole-macro retention through power-down
 .control
 set xtrtol=7
 tran 20p 1395n 0 400p
+let storage_time = 0
 .endc
 
 .include $ROOT/benches/gen/macro_retention_stimulus.inc
@@ -25,7 +26,7 @@ tran 20p 1395n 0 400p
 .include $ROOT/benches/gen/storage_check.inc
 .control
 if (undecided gt 0) or (checked ne 512)
-  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided at the storage check"
 else
   echo "errors = $&errors"
   echo "wake_ns = $&wake_ns"

@@ -39,6 +39,7 @@ xdriver_d3    source_low d3    vdrive 0 bench_driver
 * point is taken as the first 20 ns of a transient with nothing moving.
 .control
 tran 100p 20n 0 1n
+let storage_time = 0
 .endc
 
 .include $ROOT/benches/gen/storage_check.inc
@@ -50,7 +51,7 @@ let idd_ua  = -idd * 1e6
 let vssa_mv = vssa * 1e3
 let vvdd_mv = vvdd * 1e3
 if (undecided gt 0) or (checked ne 512)
-  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided at the storage check"
 else
   echo "idd_ua = $&idd_ua"
   echo "vssa_mv = $&vssa_mv"

@@ -9,9 +9,14 @@ whole-macro read access at far addresses
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
+* The run starts from the storage seeds with uic. The sleeping macro's DC
+* point took about 300 gmin steps at 0.5 s each, and nothing in this deck
+* needs it, so the storage check reads the cells at 20 ns, in reset and
+* before the first wake.
 .control
 set xtrtol=7
-tran 10p 235n 0 50p
+tran 10p 235n 0 50p uic
+let storage_time = 20n
 .endc
 
 .include $ROOT/benches/gen/read_access_stimulus.inc
@@ -20,7 +25,7 @@ tran 10p 235n 0 50p
 .include $ROOT/benches/gen/storage_check.inc
 .control
 if (undecided gt 0) or (checked ne 512)
-  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided at the storage check"
 else
   echo "errors = $&errors"
   echo "access_ns = $&access_ns"

@@ -22,10 +22,22 @@ C30  q 0 30f
 * amplifier and moves no trip.
 .option rshunt=1e12
 
+* Sparse 1.3 in place of KLU. On this small circuit KLU's pivoting failed
+* the operating point at many sweep points of cold samples, which then
+* converged only through gmin, source and transient stepping.
+.option sparse
+
 * sweep
 * DLB = DL + v(VDIF) runs a little above DL as well, so a negative offset is found too.
+* A 5 mV sweep finds the trip and a 0.1 mV sweep over 10 mV around it
+* places it. One 0.5 mV sweep of the whole range fell back on gmin and
+* source stepping at up to 150 of its 1800 points in cold samples.
 .control
-dc VDIF -0.6 0.3 0.5m
+dc VDIF -0.6 0.3 5m
+meas dc coarse_trip when v(saout)=v(half) fall=1
+let fine_from = coarse_trip - 5m
+let fine_to   = coarse_trip + 5m
+dc VDIF $&fine_from $&fine_to 0.1m
 meas dc dif_trip when v(saout)=v(half) fall=1
 let offset_mv = -dif_trip * 1000
 echo "offset_mv = $&offset_mv"

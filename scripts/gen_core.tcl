@@ -262,12 +262,14 @@ proc save_lines {vectors per_line} {
 }
 
 # Counts storage nodes between 20 and 80 % of their cell's supply at the
-# transient's first point, which is its DC point. A deck that runs d_cosim
-# can run only one analysis, so the count is read from the transient.
-# Only the rails and storage nodes are saved for it, because each v()
-# searches the saved vectors one by one.
+# first time point at or after storage_time, which the deck sets: 0 for a
+# deck whose transient starts from its DC point, a settled time before
+# the first wake for a deck that starts from its seeds with uic. A deck
+# that runs d_cosim can run only one analysis, so the count is read from
+# the transient. Only the rails and storage nodes are saved for it,
+# because each v() searches the saved vectors one by one.
 proc storage_check_lines {} {
-    set out [banner storage_check.inc "undecided storage nodes at the DC point"]
+    set out [banner storage_check.inc "undecided storage nodes at the check time"]
     set saved {v(vdd) v(xdut.vssa)}
     for {set row 0} {$row < $::rows} {incr row} {
         for {set col 0} {$col < $::rows} {incr col} {
@@ -278,12 +280,13 @@ proc storage_check_lines {} {
     }
     lappend out {*}[save_lines $saved 6]
     lappend out ".control"
-    lappend out "let storage_low  = v(xdut.vssa)\[0\]"
-    lappend out "let storage_span = v(vdd)\[0\] - storage_low"
+    lappend out "let storage_index = length(time) - mean(time ge storage_time) * length(time)"
+    lappend out "let storage_low  = v(xdut.vssa)\[storage_index\]"
+    lappend out "let storage_span = v(vdd)\[storage_index\] - storage_low"
     lappend out "let undecided = 0"
     lappend out "let checked = 0"
     foreach node [lrange $saved 2 end] {
-        lappend out "let level = ($node\[0\] - storage_low) / storage_span"
+        lappend out "let level = ($node\[storage_index\] - storage_low) / storage_span"
         lappend out "let undecided = undecided + ((level gt 0.2) and (level lt 0.8))"
         lappend out "let checked = checked + 1"
     }

@@ -13,9 +13,11 @@ read waveform for the datasheet
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
+* As in read_access, the run starts from the storage seeds with uic.
 .control
 set xtrtol=7
-tran 10p 235n 0 50p
+tran 10p 235n 0 50p uic
+let storage_time = 20n
 set wr_singlescale
 set wr_vecnames
 wrdata read_waveform.txt v(clk) v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.dlb) v(xdut.sae) v(q0)
@@ -27,7 +29,7 @@ wrdata read_waveform.txt v(clk) v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.d
 .include $ROOT/benches/gen/storage_check.inc
 .control
 if (undecided gt 0) or (checked ne 512)
-  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided at the storage check"
 else
   echo "errors = $&errors"
   echo "access_ns = $&access_ns"

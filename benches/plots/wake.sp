@@ -16,6 +16,7 @@ wake from power-down for the datasheet
 .control
 set xtrtol=7
 tran 20p 1395n 0 400p
+let storage_time = 0
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(clk) v(sleep) v(xdut.vvdd) v(xdut.vssa) v(ready) v(q0)
@@ -27,7 +28,7 @@ wrdata wake.txt v(clk) v(sleep) v(xdut.vvdd) v(xdut.vssa) v(ready) v(q0)
 .include $ROOT/benches/gen/storage_check.inc
 .control
 if (undecided gt 0) or (checked ne 512)
-  echo "figures withheld: $&undecided of $&checked storage nodes undecided after the DC point"
+  echo "figures withheld: $&undecided of $&checked storage nodes undecided at the storage check"
 else
   echo "errors = $&errors"
   echo "wake_ns = $&wake_ns"
