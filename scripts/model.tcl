@@ -84,10 +84,36 @@ proc model::macro_current {deck_ua slice_ua slices} {
     return [expr {$deck_ua + ($slices - 1) * $slice_ua}]
 }
 
+proc model::error_pct {model transistor what} {
+    positive $transistor "transistor $what"
+    positive $model "model $what"
+    return [expr {abs($model - $transistor) / $transistor * 100.0}]
+}
+
 proc model::access_error_pct {model_ns transistor_ns} {
-    positive $transistor_ns "transistor access"
-    positive $model_ns "model access"
-    return [expr {abs($model_ns - $transistor_ns) / $transistor_ns * 100.0}]
+    return [error_pct $model_ns $transistor_ns access]
+}
+
+# The measuring window of active_current, read from its generated stimulus,
+# so that the model's charge deck averages over the same cycles.
+proc model::active_window {path} {
+    variable number
+    if {![file readable $path]} {
+        error "no stimulus $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set pattern "meas tran idd_active avg i\\(vsupply\\) from=($number)n to=($number)n"
+    set found [regexp -all -inline -line $pattern $text]
+    if {[llength $found] != 3} {
+        error "$path: no single measuring window of idd_active"
+    }
+    lassign $found -> from to
+    if {!($to > $from)} {
+        error "$path: window from $from to $to ns is empty"
+    }
+    return [list [expr {double($from)}] [expr {double($to)}]]
 }
 
 # ----------------------------------------------------------------- model trace
@@ -290,7 +316,7 @@ proc model::main {} {
     variable read_windows
     variable slices
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
         }
@@ -318,18 +344,24 @@ proc model::main {} {
 
     # word line to sense enable, and the split that the amplifier sees
     set text [{*}$run sense_timing [file join $decks sense_timing.sp] {*}$tail]
-    set timing [figures $text {wl_sae_ns split_mv written_ok deck_active_ua slice_active_ua deck_idle_ua slice_idle_ua}]
+    set timing [figures $text {wl_sae_ns split_mv written_ok deck_idle_ua slice_idle_ua}]
     set wl_sae [positive [dict get $timing wl_sae_ns] "word line to sense enable"]
     set split_mv [positive [dict get $timing split_mv] "split at sense enable"]
     if {[dict get $timing written_ok] != 1} {
         error "sense_timing: the written 0 did not read back"
     }
 
-    # Active current is the sense-timing deck's average over a write and a
-    # read cycle at 50 MHz, with the metered slice counted for the three
-    # slices that the deck leaves out. The idle figure is its EN-low cycle.
-    set active_ua [macro_current [dict get $timing deck_active_ua] [dict get $timing slice_active_ua] $slices]
+    # The idle figure is the sense-timing deck's EN-low cycle, with the
+    # metered slice counted for the three slices that the deck leaves out.
     set idle_ua [macro_current [dict get $timing deck_idle_ua] [dict get $timing slice_idle_ua] $slices]
+
+    # Active current from one slice toggled as active_current toggles the
+    # macro, over the same window, counted the same way.
+    lassign [active_window [file join $root benches gen active_current_stimulus.inc]] from to
+    set text [{*}$run active_charge [file join $decks active_charge.sp] {*}$tail \
+        [list window_from ${from}n window_to ${to}n]]
+    set charge [figures $text {deck_active_ua slice_active_ua}]
+    set active_ua [macro_current [dict get $charge deck_active_ua] [dict get $charge slice_active_ua] $slices]
 
     # sense enable to Q, the slower of a rising and a falling Q
     set text [{*}$run sense_output [file join $decks sense_output.sp] {*}$tail \
@@ -360,6 +392,18 @@ proc model::main {} {
     }
     set transistor_ns [figure $text access_ns]
 
+    # The specification states active current at the typical corner, so the
+    # whole-macro active_current run that checks the model's figure is made
+    # there alone.
+    set active_check [expr {$::env(SIGNOFF_CORNER) eq "tt"}]
+    if {$active_check} {
+        set text [{*}$run active_current [file join $root benches active_current.sp] {*}$tail]
+        if {[figure $text errors] != 0} {
+            error "active_current read wrong data"
+        }
+        set transistor_ua [figure $text iavg_ua]
+    }
+
     foreach {name value} $parts {
         puts "$name = $value"
     }
@@ -370,6 +414,10 @@ proc model::main {} {
     puts [format "model_access_ns = %.4f" $model_ns]
     puts [format "transistor_access_ns = %.4f" $transistor_ns]
     puts [format "access_error_pct = %.2f" [access_error_pct $model_ns $transistor_ns]]
+    if {$active_check} {
+        puts [format "transistor_active_ua = %.2f" $transistor_ua]
+        puts [format "active_error_pct = %.2f" [error_pct $active_ua $transistor_ua "active current"]]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -75,6 +75,28 @@ check "against the transistors" [near [model::access_error_pct 2.0 4.0] 50.0] "g
 check "no transistor access" [refused {model::access_error_pct 2.0 0}] "divided by zero"
 check "negative model access" [refused {model::access_error_pct -2.0 2.0}] "took a negative access"
 
+check "active current high" [near [model::error_pct 165.0 150.0 current] 10.0] "got [model::error_pct 165.0 150.0 current]"
+check "active current at half" [near [model::error_pct 75.0 150.0 current] 50.0] "got [model::error_pct 75.0 150.0 current]"
+check "no transistor current" [refused {model::error_pct 150.0 0 current}] "divided by zero"
+
+# ----------------------------------------------------------------- active window
+proc stimulus_file {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+set window_line "meas tran idd_active avg i(vsupply) from=130.000n to=530.000n"
+set window [attempt {model::active_window [stimulus_file window.inc "* stimulus\n$window_line\nlet iavg_ua = -idd_active * 1e6"]}]
+check "active window" [expr {[llength $window] == 2 && [near [lindex $window 0] 130.0] && [near [lindex $window 1] 530.0]}] "got $window"
+check "generated active window" [expr {[llength [attempt {model::active_window [file join $root benches gen active_current_stimulus.inc]}]] == 2}] "no window in the generated stimulus"
+check "no window" [refused {model::active_window [stimulus_file none.inc "* stimulus\nlet iavg_ua = 0"]}] "read a window that is not there"
+check "two windows" [refused {model::active_window [stimulus_file two.inc "$window_line\n$window_line"]}] "read one of two windows"
+check "swapped window" [refused {model::active_window [stimulus_file swapped.inc "meas tran idd_active avg i(vsupply) from=530.000n to=130.000n"]}] "took an empty window"
+check "garbled window" [refused {model::active_window [stimulus_file garbled.inc "meas tran idd_active avg i(vsupply) from=13x0n to=530.000n"]}] "read a garbled window"
+check "missing stimulus" [refused {model::active_window [file join $scratch nothing.inc]}] "read a missing file"
+
 # ----------------------------------------------------------------- trace
 # Two windows: 0x5 from 0 at 2.10 ns, then 0xA at 2.40 ns on q1.
 set windows {{9.0 29.0 0x5} {29.0 49.0 0xA}}

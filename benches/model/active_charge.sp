@@ -1,0 +1,157 @@
+model fit: active supply charge of alternating write and read
+* ---------------------------------------------------------------------------
+* active_charge.sp : one slice toggled as in active_current
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/lib/bench_driver.inc
+
+* ----------------------------------------------------------------- supplies
+* The slice and the three stand-in amplifiers draw through their own
+* meters, so that the charge of one slice can be told from the rest.
+vsupply      vdd       0          {vdd}
+vdrive       vdrive    0          {vdd}
+vslice_vdd   vdd       slice_vdd  0
+vslice_vvdd  vvdd      slice_vvdd 0
+vstandin     vvdd      standin    0
+
+* ----------------------------------------------------------------- pins
+* The pins of active_current's stimulus, awake from the start. A5 and A4
+* are held low, so its rows fall on rows 0 to 3 of the drawn slice with
+* the same A3:A2, column words and data. Its sleep, reset and D3:D1
+* drivers load nothing.
+vhigh source_high 0 0
+vlow  source_low  0 {vdd}
+xdriver_row   source_low  row_high vdrive 0 bench_driver
+xdriver_pd_n  source_high pd_n  vdrive 0 bench_driver
+xdriver_iso_n source_high iso_n vdrive 0 bench_driver
+xdriver_rdyin source_high rdyin vdrive 0 bench_driver
+
+* measuring window of active_current, from the model bench
+vwindow_from window_from 0 {window_from}
+vwindow_to   window_to   0 {window_to}
+
+* ----------------------------------------------------------------- power gating
+xheader pd vvdd vdd 0 kamram_header
+xfooter pd vssa vdd 0 kamram_footer
+
+* ----------------------------------------------------------------- control and one decoder path
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
+xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
+xlatch_a0 a0   clkl al0 aln0 vvdd vdd 0 kamram_inlatch
+xlatch_a1 a1   clkl al1 aln1 vvdd vdd 0 kamram_inlatch
+xlatch_a2 a2   clkl al2 aln2 vvdd vdd 0 kamram_inlatch
+xlatch_a3 a3   clkl al3 aln3 vvdd vdd 0 kamram_inlatch
+xlatch_a4 row_high clkl al4 aln4 vvdd vdd 0 kamram_inlatch
+xlatch_a5 row_high clkl al5 aln5 vvdd vdd 0 kamram_inlatch
+xlatch_d0 d0   clkl din dinn vvdd vdd 0 kamram_inlatch
+xlatch_d1 d1   clkl din1 dinn1 vvdd vdd 0 kamram_inlatch
+xlatch_d2 d2   clkl din2 dinn2 vvdd vdd 0 kamram_inlatch
+xlatch_d3 d3   clkl din3 dinn3 vvdd vdd 0 kamram_inlatch
+xlatch_we we   clkl wel weln vvdd vdd 0 kamram_inlatch
+xlatch_en eng  clkl enl enln vvdd vdd 0 kamram_inlatch
+xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
++ decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7 decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15
++ vvdd vdd 0 kamram_rowdec
+xwordline0 decn0 iso wl0 vvdd vdd 0 kamram_wldriver
+xwordline1 decn1 iso wl1 vvdd vdd 0 kamram_wldriver
+xwordline2 decn2 iso wl2 vvdd vdd 0 kamram_wldriver
+xwordline3 decn3 iso wl3 vvdd vdd 0 kamram_wldriver
+xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
+
+* ----------------------------------------------------------------- slice
+xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3
++ pch_n pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
++ slice_vvdd slice_vdd vssa 0 kamram_slice
+xoutput saout sae iso q0 vdd 0 kamram_outlatch
+cq0 q0 0 30f
+
+* ----------------------------------------------------------------- the three other slices
+* Their amplifiers and output latches load SAE, and their data latches
+* CLKL. The output latches take this slice's SAOUT, because the 0x5 and
+* 0xA words of the stimulus turn every bit over on every read. The other
+* twelve rows load
+* bitlines and the word line as in the bitline-split bench: 1.150 fF a cell
+* on a bitline and 2.204 fF on a word line, from the extracted array, and
+* 17.6 fF of word line across the four slices' periphery.
+xsense_load1  vdd vdd sae saout1 standin vdd 0 kamram_senseamp
+xsense_load2  vdd vdd sae saout2 standin vdd 0 kamram_senseamp
+xsense_load3  vdd vdd sae saout3 standin vdd 0 kamram_senseamp
+xoutput_load1 saout sae iso q1 vdd 0 kamram_outlatch
+xoutput_load2 saout sae iso q2 vdd 0 kamram_outlatch
+xoutput_load3 saout sae iso q3 vdd 0 kamram_outlatch
+cq1 q1 0 30f
+cq2 q2 0 30f
+cq3 q3 0 30f
+cbitline0    bl0    0 13.8f
+cbitlinebar0 blb0   0 13.8f
+cbitline1    bl1    0 13.8f
+cbitlinebar1 blb1   0 13.8f
+cbitline2    bl2    0 13.8f
+cbitlinebar2 blb2   0 13.8f
+cbitline3    bl3    0 13.8f
+cbitlinebar3 blb3   0 13.8f
+cwordline0   wl0    0 44.0f
+cwordline1   wl1    0 44.0f
+cwordline2   wl2    0 44.0f
+cwordline3   wl3    0 44.0f
+cprecharge   pch_n  0 41.4f
+cprechargedl pchd_n 0 7.2f
+csense       sae    0 7.2f
+cselect0     sel0   0 11.1f
+cselect1     sel1   0 11.1f
+cselect2     sel2   0 11.1f
+cselect3     sel3   0 11.1f
+cselectbar0  seln0  0 20.9f
+cselectbar1  seln1  0 20.9f
+cselectbar2  seln2  0 20.9f
+cselectbar3  seln3  0 20.9f
+cdata0       din    0 29.55f
+cdata1       din1   0 29.55f
+cdata2       din2   0 29.55f
+cdata3       din3   0 29.55f
+
+* ----------------------------------------------------------------- stored data
+* A checkerboard to start from; every access writes before it reads.
+.ic v(xslice.xcell0_0_q)={vdd} v(xslice.xcell0_0_qb)=0
+.ic v(xslice.xcell0_1_q)=0 v(xslice.xcell0_1_qb)={vdd}
+.ic v(xslice.xcell0_2_q)={vdd} v(xslice.xcell0_2_qb)=0
+.ic v(xslice.xcell0_3_q)=0 v(xslice.xcell0_3_qb)={vdd}
+.ic v(xslice.xcell1_0_q)=0 v(xslice.xcell1_0_qb)={vdd}
+.ic v(xslice.xcell1_1_q)={vdd} v(xslice.xcell1_1_qb)=0
+.ic v(xslice.xcell1_2_q)=0 v(xslice.xcell1_2_qb)={vdd}
+.ic v(xslice.xcell1_3_q)={vdd} v(xslice.xcell1_3_qb)=0
+.ic v(xslice.xcell2_0_q)={vdd} v(xslice.xcell2_0_qb)=0
+.ic v(xslice.xcell2_1_q)=0 v(xslice.xcell2_1_qb)={vdd}
+.ic v(xslice.xcell2_2_q)={vdd} v(xslice.xcell2_2_qb)=0
+.ic v(xslice.xcell2_3_q)=0 v(xslice.xcell2_3_qb)={vdd}
+.ic v(xslice.xcell3_0_q)=0 v(xslice.xcell3_0_qb)={vdd}
+.ic v(xslice.xcell3_1_q)={vdd} v(xslice.xcell3_1_qb)=0
+.ic v(xslice.xcell3_2_q)=0 v(xslice.xcell3_2_qb)={vdd}
+.ic v(xslice.xcell3_3_q)={vdd} v(xslice.xcell3_3_qb)=0
+
+* ----------------------------------------------------------------- run
+.control
+set num_threads=1
+save v(vdd) v(q0) v(q1) v(q2) v(q3) v(window_from) v(window_to)
++ i(vsupply) i(vslice_vdd) i(vslice_vvdd) i(vstandin)
+tran 20p 555n 0 400p
+.endc
+
+* The stimulus also checks the read data on Q3:Q0. Only Q0 comes from a
+* real slice here, so its error count is not a figure of this deck.
+.include $ROOT/benches/gen/active_current_stimulus.inc
+
+* ----------------------------------------------------------------- figures
+.control
+let from = v(window_from)[0]
+let to   = v(window_to)[0]
+meas tran total_active  avg i(vsupply)     from=$&from to=$&to
+meas tran slice_vdd_a   avg i(vslice_vdd)  from=$&from to=$&to
+meas tran slice_vvdd_a  avg i(vslice_vvdd) from=$&from to=$&to
+meas tran standin_a     avg i(vstandin)    from=$&from to=$&to
+let deck_active_ua  = -1e6 * (total_active + standin_a)
+let slice_active_ua = 1e6 * (slice_vdd_a + slice_vvdd_a)
+echo "deck_active_ua = $&deck_active_ua"
+echo "slice_active_ua = $&slice_active_ua"
+.endc
+.end
