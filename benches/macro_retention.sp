@@ -12,11 +12,6 @@ whole-macro retention through power-down
 * current, so it is set far below it, as in pd_current.
 .option gmin=1e-15
 
-* The DC point goes straight to gmin stepping. Direct Newton iteration
-* from the seeds fails on the sleeping macro after its 100 iterations, each
-* a full load of every device, and the stepping then finds the same point.
-.option noopiter
-
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
 .control

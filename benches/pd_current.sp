@@ -35,11 +35,6 @@ xdriver_d3    source_low d3    vdrive 0 bench_driver
 * is set far below it.
 .option gmin=1e-15
 
-* The DC point goes straight to gmin stepping. Direct Newton iteration
-* from the seeds fails on the sleeping macro after its 100 iterations, each
-* a full load of every device, and the stepping then finds the same point.
-.option noopiter
-
 * The storage seeds need .ic, which only a transient honours, so the DC
 * point is taken as the first 20 ns of a transient with nothing moving.
 .control

@@ -11,11 +11,6 @@ wake from power-down for the datasheet
 * as in macro_retention
 .option gmin=1e-15
 
-* The DC point goes straight to gmin stepping. Direct Newton iteration
-* from the seeds fails on the sleeping macro after its 100 iterations, each
-* a full load of every device, and the stepping then finds the same point.
-.option noopiter
-
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
 .control
