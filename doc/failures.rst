@@ -330,3 +330,49 @@ At tt the active current rises from 170.1 to 181.5 uA, at ss the bitline
 split falls from 297.9 to 281.5 mV and read access rises from 3.85 to
 3.94 ns (``signoff sim signoff/kamram.toml BENCH --corner C`` on the work
 tree of commit 58048e7).
+
+19 Whole-macro runs spent minutes on the sleeping macro's DC point
+==================================================================
+
+A whole-macro run took two to four minutes before its transient moved. The
+time was not the reading of the deck (about 9 s of netlist loading and
+subcircuit expansion at tt) but the DC point of the sleeping macro: direct
+Newton iteration failed within its 100 iterations and dynamic gmin
+stepping brought the point to 326 iterations, each of which evaluated every
+device in full, about 0.5 s an iteration, where a transient iteration takes
+a few milliseconds (ngspice's ``rusage all`` after a 40 ps
+transient of the active_current deck at tt, 210 s of matrix load in the DC
+point, on commit 9020ec8). The 512 storage seeds were not the cause: with
+every seed a ``.nodeset`` the point took as many iterations.
+
+Fix: macro_rw, read_access and active_current start from their storage
+seeds with ``uic`` and take no DC point, because none of their figures
+needs one. The storage check reads the cells at 20 ns, in reset and before
+the first wake, where the decks that start from their DC point
+(pd_current, macro_retention) read it at 0. read_access at tt gives
+2.709 ns and active_current 181.519 uA, as before (``signoff sim
+signoff/kamram.toml BENCH --corner tt`` on the work tree of commit
+9020ec8). Two other cuts were tried and not kept: skipping direct Newton
+(``noopiter``) halved the DC iterations of pd_current at tt with the same
+figure, but at ss dynamic gmin stepping then failed and true gmin stepping
+ran past ten minutes; read_access with a TMAX of 100 ps in place of 50 ps
+ran 1.6 times faster but moved its figure from 2.709 to 2.761 ns, where
+25 ps gives 2.694 ns (standalone ngspice runs of the tt deck).
+
+20 Offset sweep falling back on gmin and transient stepping
+===========================================================
+
+sa_offset took up to 2.8 minutes a sample where most took seconds, and
+signoff noted that some samples reached their operating point only through
+ngspice's transient fallback. In the cold samples KLU lost the operating
+point at up to 150 of the sweep's 1800 points, each of which then went
+through gmin, source and sometimes transient stepping. The shunt of note 15
+kept the sweep going but did not remove the stepping.
+
+Fix: the deck solves with Sparse 1.3 in place of KLU and finds the trip in
+two sweeps, 5 mV steps over the whole range and 0.1 mV steps over 10 mV
+around the first crossing. At ss and fs the 50 samples take about a second
+each with no transient stepping, and give the same offsets sample by sample
+within 0.1 uV at ss (mean -3.99 mV, sigma 27.74 mV) and the same mean and
+sigma at fs (-1.96 mV, 20.56 mV) (``signoff sim signoff/kamram.toml
+sa_offset --corner C --samples 50`` on the work tree of commit 9020ec8).

@@ -148,6 +148,11 @@ SKY130 kit is read from `$PDK_ROOT` and OpenROAD-flow-scripts from
 `$FLOW_HOME`. `make plot` uses the KLayout Python module of `$PYTHON_EXE`,
 and `make plots` uses matplotlib under `python3`.
 
+A single bench is run at one corner with `signoff sim signoff/kamram.toml
+BENCH --corner tt`. Run `make build` first, not only `make layout`, because
+the whole-macro benches need the sequencer's compiled image in build/seq as
+well as the slice's GDS.
+
 `signoff` is the project's sign-off command. It runs every bench at every
 corner of `signoff/kamram.toml` and holds each figure to the specification's
 limits, and `signoff/kamram_slice.toml` judges the drawn slice alone. Only a
