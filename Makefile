@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 TCLSH ?= tclsh
 
-.PHONY: all generate seq layout plot build check-generated test signoff function flow plots leakage crossings read_split_mismatch clean
+.PHONY: all generate seq layout plot build check-generated test signoff function flow plots leakage crossings read_split_mismatch power clean
 
 all: build
 
@@ -31,6 +31,7 @@ test: build check-generated
 	$(TCLSH) tests/snm_test.tcl
 	$(TCLSH) tests/crossings_test.tcl
 	$(TCLSH) tests/model_test.tcl
+	$(TCLSH) tests/power_test.tcl
 	$(TCLSH) tests/seq/readers_test.tcl
 	$(TCLSH) tests/plots_test.tcl
 	$(TCLSH) scripts/signoff_all.tcl
@@ -53,6 +54,9 @@ crossings: build
 
 read_split_mismatch: build
 	$(TCLSH) scripts/crossings.tcl mismatch
+
+power: build
+	signoff sim benches/power/power.toml power --corner tt
 
 clean:
 	rm -rf build

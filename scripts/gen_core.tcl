@@ -213,6 +213,94 @@ proc periphery_lines {} {
     return $out
 }
 
+# ----------------------------------------------------------------- metered core
+# The core with a supply net for each block group, for scripts/power.tcl,
+# which meters each net. Instances take VDD_GROUP and VVDD_GROUP in place
+# of VDD and VVDD. The header keeps VVDD as its output, which becomes a
+# port. A cell whose devices fall in several groups takes the listed nets
+# in place of VDD and VVDD, appended after its other nodes, and power.tcl
+# writes the matching split cell CELL_power at run time.
+set power_groups {
+    {^xheader$}          HEADER
+    {^xfooter$}          FOOTER
+    {^xreplica}          REPLICA
+    {^xlatch_}           INLATCH
+    {^xrowdec$}          DECODE
+    {^xwordline[0-9]+$}  DECODE
+    {^xcoldec$}          COLDEC
+    {^xoutput[0-9]+$}    OUTLATCH
+    {^xcell[0-9]+_[0-9]+$} CELLS
+}
+set power_split_nets {
+    kamram_slice {VDD_BITLINE VDD_DATALINE VDD_MUX VVDD_WRITE VDD_WRITE VVDD_SENSE VDD_SENSE VDD_CELLS VVDD_SLICEWIRE VDD_SLICEWIRE}
+    kamram_ctrl  {VDD_CLOCK VVDD_CONTROL VDD_CONTROL}
+}
+
+proc power_group {instance} {
+    foreach {pattern group} $::power_groups {
+        if {[regexp $pattern $instance]} {
+            return $group
+        }
+    }
+    error "metered core: no supply group for $instance"
+}
+
+proc power_instance {line} {
+    set tokens [regexp -all -inline {\S+} $line]
+    set instance [lindex $tokens 0]
+    set cell [lindex $tokens end]
+    set nodes [lrange $tokens 1 end-1]
+    if {[dict exists $::power_split_nets $cell]} {
+        set kept {}
+        foreach node $nodes {
+            if {$node ni {VDD VVDD}} {
+                lappend kept $node
+            }
+        }
+        return [join [list $instance {*}$kept {*}[dict get $::power_split_nets $cell] ${cell}_power]]
+    }
+    set group [power_group $instance]
+    set map [dict create VDD VDD_$group VVDD VVDD_$group]
+    if {$group eq "HEADER"} {
+        dict set map VVDD VVDD
+    }
+    set out $instance
+    foreach node $nodes {
+        if {[dict exists $map $node]} {
+            set node [dict get $map $node]
+        }
+        lappend out $node
+    }
+    return [join [list {*}$out $cell]]
+}
+
+proc power_core_lines {} {
+    set body {}
+    set nets {}
+    set ports {}
+    foreach line [lrange [core_lines] 4 end] {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> names]} {
+            set ports [lsearch -all -inline -not -exact $names VDD]
+            lappend body ".subckt kamram_core_power"
+            continue
+        }
+        if {[string match x* $line]} {
+            set line [power_instance $line]
+        } elseif {[regexp {(^|\s)V?VDD(\s|$)} $line] && ![string match {\**} $line]} {
+            error "metered core: a supply on a line that is not an instance: $line"
+        }
+        foreach node [regexp -all -inline {\mV?VDD_[A-Z]+\M} $line] {
+            if {$node ni $nets} {
+                lappend nets $node
+            }
+        }
+        lappend body [string map {".ends kamram_core" ".ends kamram_core_power"} $line]
+    }
+    set subckt [lsearch -exact $body ".subckt kamram_core_power"]
+    lset body $subckt ".subckt kamram_core_power [join $ports] VVDD [join $nets]"
+    return [list {*}[banner kamram_core_power.inc "whole macro with a supply net a block group"] {*}$body]
+}
+
 # ----------------------------------------------------------------- storage
 # Physical checkerboard: (row + column) mod 2 in every cell. Extra words
 # can be overridden as {row word value}.
@@ -350,3 +438,4 @@ write_lines [file join $root benches gen storage_check.inc] [storage_check_lines
 write_lines [file join $root benches gen hold_array.inc] [hold_array_lines]
 write_lines [file join $root benches gen hold_check.inc] [hold_check_lines]
 write_lines [file join $root benches gen kamram_periphery.inc] [periphery_lines]
+write_lines [file join $root benches gen kamram_core_power.inc] [power_core_lines]
