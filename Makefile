@@ -57,6 +57,7 @@ read_split_mismatch: build
 
 power: build
 	signoff sim benches/power/power.toml power --corner tt
+	@cat build/signoff/power.sim.power/spec/power/tt/power_table.txt
 
 clean:
 	rm -rf build

@@ -546,9 +546,9 @@ proc power::group_currents {rows} {
     return $out
 }
 
-proc power::table {title rows total} {
+proc power::table {title heading rows total} {
     set out [list "" $title ""]
-    lappend out [format "| %-38s | %12s | %12s | %12s | %7s |" Group "Write uA" "Read uA" "Average uA" Share]
+    lappend out [format "| %-38s | %12s | %12s | %12s | %7s |" $heading "Write uA" "Read uA" "Average uA" Share]
     lappend out "|[string repeat - 40]|[string repeat - 14]|[string repeat - 14]|[string repeat - 14]|[string repeat - 9]|"
     set sum_write 0.0
     set sum_read 0.0
@@ -751,13 +751,11 @@ proc power::main {} {
     puts $handle [join $split_text "\n\n"]
     close $handle
 
-    puts "Extracted slice devices by group, against the schematic blocks:"
+    set checks [list "Extracted slice devices by group, against the schematic blocks:"]
     set schematic [slice_schematic [read_text [file join $root cells kamram_slice.spice]] $cells_text]
-    foreach line [check_devices [dict get $members kamram_slice] $schematic] {
-        puts $line
-    }
+    lappend checks {*}[check_devices [dict get $members kamram_slice] $schematic]
     foreach group [lsort [dict keys [dict get $members kamram_ctrl]]] {
-        puts [format "  ctrl %-9s %3d schematic devices" $group [llength [dict get $members kamram_ctrl $group]]]
+        lappend checks [format "  ctrl %-9s %3d schematic devices" $group [llength [dict get $members kamram_ctrl $group]]]
     }
 
     # the two decks
@@ -792,19 +790,19 @@ proc power::main {} {
         set sum [expr {$sum + ([lindex $row 2] + [lindex $row 3]) / 2.0}]
     }
 
-    foreach line [table "Active current by block group, $cycles cycles from $start_ns ns, write first" \
-            [group_currents $parts] $total] {
-        puts $line
-    }
-    foreach line [table "Active current by part" $parts $total] {
-        puts $line
-    }
-
     set error_pct [expr {100.0 * ($sum - $active_ua) / $active_ua}]
-    puts ""
-    puts [format "Sum of the groups %.2f uA, metered deck's supply %.2f uA (its iavg_ua %.2f uA)" $sum $total $deck_ua]
-    puts [format "active_current iavg_ua %.2f uA from the plain deck: the sum differs by %+.2f %%, %s the 2 %% allowed" \
-        $active_ua $error_pct [expr {abs($error_pct) <= 2.0 ? "within" : "OUTSIDE"}]]
+    set report $checks
+    lappend report {*}[table "Active current by block group, $cycles cycles from $start_ns ns, write first" \
+        Group [group_currents $parts] $total]
+    lappend report {*}[table "Active current by part" Part $parts $total]
+    lappend report "" \
+        [format "Sum of the groups %.2f uA, metered deck's supply %.2f uA (its iavg_ua %.2f uA)" $sum $total $deck_ua] \
+        [format "active_current iavg_ua %.2f uA from the plain deck: the sum differs by %+.2f %%, %s the 2 %% allowed" \
+            $active_ua $error_pct [expr {abs($error_pct) <= 2.0 ? "within" : "OUTSIDE"}]]
+    set handle [open [file join $folder power_table.txt] w]
+    puts $handle [join $report "\n"]
+    close $handle
+    puts [join $report "\n"]
     puts ""
     foreach row $parts {
         puts [format "%s_ua = %.3f" [lindex $row 0] [expr {([lindex $row 2] + [lindex $row 3]) / 2.0}]]
