@@ -10,7 +10,6 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 namespace eval power {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable period_ns 20.0
-    variable supplies {VDD VVDD}
     variable rails {VDD VVDD VSS VSSA}
 
     # Split cells: the group of each device, tried in order on its drain,
@@ -196,7 +195,6 @@ proc power::device_group {cell device} {
 }
 
 proc power::supply_net {cell net group supplies} {
-    variable split_rules
     if {$net ni {VDD VVDD}} {
         return $net
     }
