@@ -4,7 +4,7 @@
 * Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29), single contact each.
 
 .subckt kamram_ctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N
-+ COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS
++ COLEN WLEN SAE WREN WRENN ISO ISON READY RD VVDD VDD VSS
 
 * ---------------------------------------------------------------------------
 * Always-on buffers (VDD)
@@ -78,8 +78,8 @@ XPRDA  RDN   ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XPRDB  RDN   WELB  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNRDA  RDN   ENL   RDS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNRDB  RDS   WELB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XPRD   RD    RDN   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNRD   RD    RDN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPRD   RD    RDN   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; 1.26/0.64: replica row gate, SAE gate and wire
+XNRD   RD    RDN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 XPWRA  WRN   ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XPWRB  WRN   WEL   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNWRA  WRN   ENL   WRS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -114,6 +114,32 @@ XND4   DLY4  DLY3  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0
 XPT1   T1    DLY4  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; sharpens the slow chain edge
 XNT1   T1    DLY4  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* Write timer
+* The replica fires on reads only, so a write's word line and drivers end
+* six long-L stages after T1 (WEB falls). That holds WREN about 0.9 ns at
+* fs, where a cell flips slowest (0.31 ns after WREN, wdriver_write).
+* WEB stays high through a read.
+XPWTA  WGO   T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPWTB  WGO   WR    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPWTC  WGO   CLKL  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWTA  WGO   T1    WTS1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNWTB  WTS1  WR    WTS2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNWTC  WTS2  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XPWGB  WGOB  WGO   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWGB  WGOB  WGO   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPW1   WT1   WGO   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
+XNW1   WT1   WGO   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPW2   WT2   WT1   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNW2   WT2   WT1   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPW3   WT3   WT2   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNW3   WT3   WT2   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPW4   WT4   WT3   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNW4   WT4   WT3   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPW5   WT5   WT4   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNW5   WT5   WT4   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPW6   WEB   WT5   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNW6   WEB   WT5   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * SAE window from the replica bitline
 * SAE rises when the replica trips (RTRIP) and falls nine long-L stages
 * later, 1.4 to 1.7 ns at fs, sf and ss, where the extracted amplifier
@@ -137,17 +163,16 @@ XNS8   SD8   SD7   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0
 XPS9   T3B   SD8   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNS9   T3B   SD8   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* A write's WLEN ends two stages after the SAE window, a read's at the trip
-XPT4I  T4I   T3B   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.3 ns from SAE fall to WL fall at ss
+* A write's WLEN ends at the write timer, a read's at the trip
+XPT4I  T4I   WEB   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XPT4R  T4I   RDEN  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNT4I  T4I   T3B   T4S  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNT4I  T4I   WEB   T4S  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNT4R  T4S   RDEN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XPT4B  T4B   T4I   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 XNT4B  T4B   T4I   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * RDEN = not (RD and RTRIP) ends a read's word line once the replica has
-* tripped, so the bitlines stop short of a full swing. Writes keep the
-* whole window.
+* tripped, so the bitlines stop short of a full swing.
 XPRE1  RDEN  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XPRE2  RDEN  RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNRE1  RDEN  RTRIP RES  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -157,13 +182,19 @@ XNRE2  RES   RD    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * Access pulses
 * ---------------------------------------------------------------------------
 
-* WLEN = ENL and T1 and not T4, on VVDD
-XPWLA  WLENB T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5/2.0: f = 3.4 into the WLEN driver
+* WLEN = ENL and T1 and CLKL and not T4, on VVDD
+* T1 falls about 0.8 ns after CLKL at ss, while the input latches are
+* already open, so CLKL ends every pulse at the clock fall. Without it a
+* new EN or WE after an idle or read cycle fired a word line or WREN
+* during precharge.
+XPWLA  WLENB T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5/2.5: f = 3.4 into the WLEN driver
 XPWLB  WLENB ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XPWLC  WLENB T4B   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XNWLA  WLENB T1    WLS1 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XNWLB  WLS1  ENL   WLS2 VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XNWLC  WLS2  T4B   VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XPWLD  WLENB CLKL  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XNWLA  WLENB T1    WLS1 VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+XNWLB  WLS1  ENL   WLS2 VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+XNWLC  WLS2  T4B   WLS3 VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+XNWLD  WLS3  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 XPWLEN WLEN  WLENB VVDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 8/4: 16 NAND3 inputs (34 um) plus wire, ~65 fF
 XNWLEN WLEN  WLENB VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
@@ -177,13 +208,11 @@ XNSEC  SES2  T3B   VSS  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0
 XPSAE  SAE   SAEB  VVDD VDD sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 ; 6/3: four amplifiers at 8.9 fF, four out latches and wire, ~50 fF
 XNSAE  SAE   SAEB  VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* write pulse on VVDD, same window as WLEN
-XPWGA  WRPN  T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XPWGB  WRPN  WR    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XPWGC  WRPN  T4B   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNWGA  WRPN  T1    WES1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XNWGB  WES1  WR    WES2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XNWGC  WES2  T4B   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+* write pulse on VVDD, the write timer's window
+XPWGA  WRPN  WGOB  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPWGC  WRPN  WEB   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWGA  WRPN  WGOB  WES1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNWGC  WES1  WEB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XPWGO  WRP   WRPN  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 XNWGO  WRP   WRPN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 

@@ -8,14 +8,14 @@
 * Loads that carry no signal are merged into one device of the summed
 * width, with the summed junctions of the devices they stand for.
 
-.subckt kamram_replica WLEN RDECN RWL PCH_N RTRIP VVDD VDD VSSA VSS
+.subckt kamram_replica WLEN RD RDECN RWL PCH_N RTRIP VVDD VDD VSSA VSS
 
-* replica row gate, a row NAND3 with its predecoded inputs held true
+* replica row gate, a row NAND3 enabled on reads only
 XPDW RDECN WLEN  VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XPDA RDECN VVDD  VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XPDA RDECN RD    VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XPDB RDECN VVDD  VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNDW RDECN WLEN  RS1   VSS sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XNDA RS1   VVDD  RS2   VSS sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNDA RS1   RD    RS2   VSS sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 XNDB RS2   VVDD  VSS   VSS sky130_fd_pr__nfet_01v8 w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
 * active replica cells, an access device on a pull-down held on

@@ -74,9 +74,9 @@ XLD3 d3  clkl ld3 ld3n vvdd vdd 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vdd 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vdd 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready rd
 + vvdd vdd 0 kamram_ctrl
-XREP wlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
+XREP wlen rd rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vdd 0 kamram_wldriver
 
 XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen
