@@ -43,9 +43,15 @@ XNCKB  CKS   ISON  VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0
 XPCKL  CLKL  CLKLN VDD  VDD sky130_fd_pr__pfet_01v8 w=10   l=0.25 ad=2.9    as=2.9    pd=20.58 ps=20.58 ; 10/3: 12 latches and ctrl, ~60 fF
 XNCKL  CLKL  CLKLN VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* PCH_N, low (precharge on) whenever CLKL is low
-XPPC1  PCHB  CLKL  VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/1.0: f = 4 into the driver
+* PCH_N, low (precharge on) while CLKL is low and HOLD is not
+* PCHB = not (CLKL or (HOLD and ISON)). HOLD comes from VVDD, so ISON keeps
+* it out in sleep, where PCH_N stays low.
+XPPC1  PCHP  CLKL  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 4.0/1.0: series pair, f = 4 into the driver
+XPPCH  PCHB  HOLD  PCHP VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XPPCI  PCHB  ISON  PCHP VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XNPC1  PCHB  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XNPCH  PCHB  HOLD  PCHS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86  ; holds PCHB low, never switches it
+XNPCI  PCHS  ISON  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 XPPC2  PCH_N PCHB  VDD  VDD sky130_fd_pr__pfet_01v8 w=12   l=0.25 ad=3.48   as=3.48   pd=24.58 ps=24.58 ; 12/4: 60 precharge pfet gates plus wire, ~120 fF
 XNPC2  PCH_N PCHB  VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
@@ -181,6 +187,23 @@ XNRE2  RES   RD    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * ---------------------------------------------------------------------------
 * Access pulses
 * ---------------------------------------------------------------------------
+
+* Precharge hold
+* HOLD is high while WLEN, its copy WLD two long-L stages later, or WREN is
+* high. WLD outlasts the row NAND3 and word-line driver, so every word line
+* is down before the precharge may turn on.
+XPH1   WLH1  WLEN  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; 0.84/0.42, 0.42: about 0.2 ns a stage at ss
+XNH1   WLH1  WLEN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPH2   WLD   WLH1  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNH2   WLD   WLH1  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPHA   HS1   WLEN  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XPHB   HS2   WLD   HS1  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XPHC   HOLDN WREN  HS2  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XNHA   HOLDN WLEN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XNHB   HOLDN WLD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XNHC   HOLDN WREN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPHO   HOLD  HOLDN VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XNHO   HOLD  HOLDN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * WLEN = ENL and T1 and CLKL and not T4, on VVDD
 * T1 falls about 0.8 ns after CLKL at ss, while the input latches are

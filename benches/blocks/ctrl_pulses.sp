@@ -4,7 +4,11 @@ ctrl_pulses: latches, control and decoders through one read, one write and one i
 * ---------------------------------------------------------------------------
 * Cycle 1 (edge at 5 ns) reads row 5, word 2. Every address bit flips 0.3 ns
 * after that edge, so a late latch shows up as a second word line. Cycle 2
-* (25 ns) writes row 10, word 1. Cycle 3 (45 ns) has EN low.
+* (25 ns) writes row 10, word 1. Cycle 3 (45 ns) has EN low. Cycles 4 to 7
+* (65, 85, 105 and 125 ns) write, read, write and read row 5 with CLK high
+* for only 1.0 ns (4, 5) and 1.9 ns (6, 7), so CLK falls while the word
+* line or WREN is still up, at ff in the first pair and at ss in the second.
+* The precharge must wait for them.
 * Wire and gate loads are kit MIM capacitors and kit MOS gates.
 
 .subckt benchinv in out vs
@@ -24,7 +28,13 @@ VDRV vdrv 0 {vdd}
 * ---------------------------------------------------------------------------
 * tchg is when the inputs change after the first edge (source at 4.95 ns).
 .param tchg=5.3n
-VSCLK sclk 0 PULSE({vdd} 0 4.95n 0.1n 0.1n 9.9n 20n)
+VSCLK sclk 0 PWL(0 {vdd} 4.95n {vdd} 5.05n 0 14.95n 0 15.05n {vdd}
++ 24.95n {vdd} 25.05n 0 34.95n 0 35.05n {vdd}
++ 44.95n {vdd} 45.05n 0 54.95n 0 55.05n {vdd}
++ 64.95n {vdd} 65.05n 0 65.95n 0 66.05n {vdd}
++ 84.95n {vdd} 85.05n 0 85.95n 0 86.05n {vdd}
++ 104.95n {vdd} 105.05n 0 106.85n 0 106.95n {vdd}
++ 124.95n {vdd} 125.05n 0 126.85n 0 126.95n {vdd})
 VSISO siso 0 {vdd}
 VSRDY srdy 0 0
 VSA0 sa0 0 PWL(0 {vdd} {tchg} {vdd} {tchg+0.1n} 0 25.3n 0 25.4n {vdd})
@@ -37,8 +47,9 @@ VSD0 sd0 0 PWL(0 {vdd} {tchg} {vdd} {tchg+0.1n} 0 25.3n 0 25.4n {vdd})
 VSD1 sd1 0 PWL(0 0 {tchg} 0 {tchg+0.1n} {vdd} 25.3n {vdd} 25.4n 0)
 VSD2 sd2 0 PWL(0 {vdd} {tchg} {vdd} {tchg+0.1n} 0 25.3n 0 25.4n {vdd})
 VSD3 sd3 0 PWL(0 0 {tchg} 0 {tchg+0.1n} {vdd} 25.3n {vdd} 25.4n 0)
-VSWE swe 0 PWL(0 {vdd} {tchg} {vdd} {tchg+0.1n} 0 25.3n 0 25.4n {vdd})
-VSEN sen 0 PWL(0 0 25.3n 0 25.4n {vdd})
+VSWE swe 0 PWL(0 {vdd} {tchg} {vdd} {tchg+0.1n} 0 25.3n 0 25.4n {vdd} 55.3n {vdd} 55.4n 0
++ 75n 0 75.1n {vdd} 95n {vdd} 95.1n 0 115n 0 115.1n {vdd})
+VSEN sen 0 PWL(0 0 25.3n 0 25.4n {vdd} 55.3n {vdd} 55.4n 0)
 
 XBCLK sclk clk   vdrv benchinv
 XBISO siso isoin vdrv benchinv
@@ -227,7 +238,7 @@ XCRDY ready 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 .control
 save vdd clk clkl pch_n colen sel2 seln2 sel1 wlen sae wren wrenn ready wl5 wl10 wl0 wl15 wl7 wl13
 + eng enl wel xla2.ckn xla2.x la2 saout0 rtrip
-tran 5p 60n
+tran 5p 140n
 let vh = v(vdd)[0]/2
 meas tran t_clk    when v(clk)=vh   rise=1
 meas tran t_clkl   when v(clkl)=vh  rise=1
@@ -280,6 +291,7 @@ let wl_width_wr   = (t_wl2_f  - t_wl2_r) * 1e9
 let clk_to_wren   = (t_wren_r - t_clk2) * 1e9
 let wren_width    = (t_wren_f - t_wren_r) * 1e9
 let clk_to_wrenn  = (t_wrenn_f - t_clk2) * 1e9
+
 echo "clk_to_clkl_ns = $&clk_to_clkl"
 echo "clk_to_latch_close_ns = $&clk_to_close"
 echo "clk_to_pch_n_ns = $&clk_to_pch"
@@ -306,5 +318,54 @@ echo "wl10_in_cycle1_v = $&wl10_c1"
 echo "wl5_in_cycle2_v = $&wl5_c2"
 echo "wl_in_idle_cycle_v = $&wl_c3"
 echo "other_wl_max_v = $&wlx_max $&wl13_max $&wl7_max"
+
+* precharge interlock, cycles 4 to 7
+* PCH_N is taken at 80 % of VDD falling, where the precharge starts to
+* conduct. The word line and WREN must be down by then. The word line at
+* the CLK fall shows whether a cycle had CLK fall during its pulse.
+let v80 = 0.8 * v(vdd)[0]
+meas tran t_clk_f4  when v(clk)=vh    fall=1 from=65n
+meas tran t_pch_on4 when v(pch_n)=v80 fall=1 from=65n
+meas tran wl_clk_f4 find v(wl5)  when v(clk)=vh    fall=1 from=65n
+meas tran wl_pch4   find v(wl5)  when v(pch_n)=v80 fall=1 from=65n
+meas tran wren_pch4 find v(wren) when v(pch_n)=v80 fall=1 from=65n
+let clk_f_to_pch4 = (t_pch_on4 - t_clk_f4) * 1e9
+echo "cycle4_wl_at_clk_fall_v = $&wl_clk_f4"
+echo "cycle4_wl_at_pch_on_v = $&wl_pch4"
+echo "cycle4_wren_at_pch_on_v = $&wren_pch4"
+echo "cycle4_clk_fall_to_pch_on_ns = $&clk_f_to_pch4"
+
+meas tran t_clk_f5  when v(clk)=vh    fall=1 from=85n
+meas tran t_pch_on5 when v(pch_n)=v80 fall=1 from=85n
+meas tran wl_clk_f5 find v(wl5)  when v(clk)=vh    fall=1 from=85n
+meas tran wl_pch5   find v(wl5)  when v(pch_n)=v80 fall=1 from=85n
+meas tran wren_pch5 find v(wren) when v(pch_n)=v80 fall=1 from=85n
+let clk_f_to_pch5 = (t_pch_on5 - t_clk_f5) * 1e9
+echo "cycle5_wl_at_clk_fall_v = $&wl_clk_f5"
+echo "cycle5_wl_at_pch_on_v = $&wl_pch5"
+echo "cycle5_wren_at_pch_on_v = $&wren_pch5"
+echo "cycle5_clk_fall_to_pch_on_ns = $&clk_f_to_pch5"
+
+meas tran t_clk_f6  when v(clk)=vh    fall=1 from=105n
+meas tran t_pch_on6 when v(pch_n)=v80 fall=1 from=105n
+meas tran wl_clk_f6 find v(wl5)  when v(clk)=vh    fall=1 from=105n
+meas tran wl_pch6   find v(wl5)  when v(pch_n)=v80 fall=1 from=105n
+meas tran wren_pch6 find v(wren) when v(pch_n)=v80 fall=1 from=105n
+let clk_f_to_pch6 = (t_pch_on6 - t_clk_f6) * 1e9
+echo "cycle6_wl_at_clk_fall_v = $&wl_clk_f6"
+echo "cycle6_wl_at_pch_on_v = $&wl_pch6"
+echo "cycle6_wren_at_pch_on_v = $&wren_pch6"
+echo "cycle6_clk_fall_to_pch_on_ns = $&clk_f_to_pch6"
+
+meas tran t_clk_f7  when v(clk)=vh    fall=1 from=125n
+meas tran t_pch_on7 when v(pch_n)=v80 fall=1 from=125n
+meas tran wl_clk_f7 find v(wl5)  when v(clk)=vh    fall=1 from=125n
+meas tran wl_pch7   find v(wl5)  when v(pch_n)=v80 fall=1 from=125n
+meas tran wren_pch7 find v(wren) when v(pch_n)=v80 fall=1 from=125n
+let clk_f_to_pch7 = (t_pch_on7 - t_clk_f7) * 1e9
+echo "cycle7_wl_at_clk_fall_v = $&wl_clk_f7"
+echo "cycle7_wl_at_pch_on_v = $&wl_pch7"
+echo "cycle7_wren_at_pch_on_v = $&wren_pch7"
+echo "cycle7_clk_fall_to_pch_on_ns = $&clk_f_to_pch7"
 .endc
 .end
