@@ -169,21 +169,6 @@ XNS8   SD8   SD7   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0
 XPS9   T3B   SD8   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNS9   T3B   SD8   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* A write's WLEN ends at the write timer, a read's at the trip
-XPT4I  T4I   WEB   VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XPT4R  T4I   RDEN  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNT4I  T4I   WEB   T4S  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNT4R  T4S   RDEN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XPT4B  T4B   T4I   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-XNT4B  T4B   T4I   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-
-* RDEN = not (RD and RTRIP) ends a read's word line once the replica has
-* tripped, so the bitlines stop short of a full swing.
-XPRE1  RDEN  RD    VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XPRE2  RDEN  RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNRE1  RDEN  RTRIP RES  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XNRE2  RES   RD    VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-
 * ---------------------------------------------------------------------------
 * Access pulses
 * ---------------------------------------------------------------------------
@@ -205,21 +190,26 @@ XNHC   HOLDN WREN  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XPHO   HOLD  HOLDN VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XNHO   HOLD  HOLDN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* WLEN = ENL and T1 and CLKL and not T4, on VVDD
+* WLEN = ENL and T1 and CLKL and WEB and not RTRIP, on VVDD
 * T1 falls about 0.8 ns after CLKL at ss, while the input latches are
 * already open, so CLKL ends every pulse at the clock fall. Without it a
 * new EN or WE after an idle or read cycle fired a word line or WREN
 * during precharge.
 XPWLA  WLENB T1    VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5/2.5: f = 3.4 into the WLEN driver
 XPWLB  WLENB ENL   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
-XPWLC  WLENB T4B   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+XPWLC  WLENB WEB   VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XPWLD  WLENB CLKL  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 XNWLA  WLENB T1    WLS1 VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 XNWLB  WLS1  ENL   WLS2 VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
-XNWLC  WLS2  T4B   WLS3 VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+XNWLC  WLS2  WEB   WLS3 VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 XNWLD  WLS3  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
-XPWLEN WLEN  WLENB VVDD VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 ; 8/4: 16 NAND3 inputs (34 um) plus wire, ~65 fF
+
+* A read's WLEN falls with the replica trip itself. RTRIP stays low
+* through a write, because the replica fires on reads only.
+XPWLT  WLT   RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58 ; 10/4: series pair, 16 NAND3 inputs (34 um) plus wire, ~65 fF
+XPWLEN WLEN  WLENB WLT  VDD sky130_fd_pr__pfet_01v8 w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58
 XNWLEN WLEN  WLENB VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XNWLT  WLEN  RTRIP VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 * SAE = RD and RTRIP and not T3, on VVDD
 XPSEA  SAEB  RTRIP VVDD VDD sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  ; 1.5/2.0: f = 2.6 into the SAE driver

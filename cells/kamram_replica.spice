@@ -37,8 +37,8 @@ XMXN RBL   VSS   RBL   VSS sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0
 XMXP RBL   VDD   RBL   VDD sky130_fd_pr__pfet_01v8 w=1.5   l=0.25 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * trip detector
-XPTR RTRIP RBL   VVDD  VDD sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  ; 4:1 skew trips high, early in the fall
-XNTR RTRIP RBL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XPTR RTRIP RBL   VVDD  VDD sky130_fd_pr__pfet_01v8 w=3.36  l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3   ; 4:1 skew trips high, early in the fall; drives the WLEN NOR
+XNTR RTRIP RBL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * wire loads
 * The drawn cell carries 0.872 fF of bitline wire and 1.468 fF of word-line
