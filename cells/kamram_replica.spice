@@ -8,7 +8,7 @@
 * Loads that carry no signal are merged into one device of the summed
 * width, with the summed junctions of the devices they stand for.
 
-.subckt kamram_replica WLEN RD SAE RDECN RWL PCH_N RTRIP RDONE VVDD VDD VSSA VSS
+.subckt kamram_replica WLEN RD RDECN RWL PCH_N RTRIP VVDD VDD VSSA VSS
 
 * replica row gate, a row NAND3 enabled on reads only
 XPDW RDECN WLEN  VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -47,52 +47,5 @@ XNTR RTRIP RBL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0
 * across the slice periphery (29.25 um a slice, as in the core).
 cbitline  RBL VSS 15.2f
 cwordline RWL VSS 41.0f
-
-* ---------------------------------------------------------------------------
-* Replica amplifier
-* ---------------------------------------------------------------------------
-
-* A read's data lines split by S at SAE, and an amplifier four sigma of
-* offset off reads as if they split by about 0.6 S (ss, 50 samples). The
-* dummy line below is one replica cell on 1.67 times the load of a bitline
-* and its data line, so it splits by 0.6 S at every corner, and a
-* half-size amplifier with the drawn slice's wire, halved, reads it.
-
-* dummy line
-XDA  DLR   RWL   DQ    VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XDP  DQ    VDD   VSSA  VSS sky130_fd_pr__nfet_01v8 w=1.0   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XDPR DLR   PCH_N VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84  l=0.25 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XDJN DLR   VSS   DLR   VSS sky130_fd_pr__nfet_01v8 w=5.83  l=0.15 ad=1.691  as=1.691  pd=12.24 ps=12.24 ; 15 access, 4 mux and a write-driver drain, split over both sides
-XDJP DLR   VDD   DLR   VDD sky130_fd_pr__pfet_01v8 w=5.09  l=0.15 ad=1.476  as=1.476  pd=10.76 ps=10.76 ; precharge, equaliser, 5 mux and a write-driver drain, split over both sides
-cdummyline DLR VSS 86f
-
-* half-size copy of kamram_senseamp, DL held at VDD
-XRT  RTAIL SAE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XRM1 ROUTN VDD   RTAIL VSS sky130_fd_pr__nfet_01v8 w=1.0   l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRM2 RMIR  DLR   RTAIL VSS sky130_fd_pr__nfet_01v8 w=1.0   l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRL1 ROUTN RMIR  VVDD  VDD sky130_fd_pr__pfet_01v8 w=12.0  l=0.25 ad=3.48   as=3.48   pd=24.58 ps=24.58
-XRL2 RMIR  RMIR  VVDD  VDD sky130_fd_pr__pfet_01v8 w=12.0  l=0.25 ad=3.48   as=3.48   pd=24.58 ps=24.58
-XRR1 ROUTN SAE   VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XRR2 RMIR  SAE   VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XRRR RREF  SAE   VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XROP RDONE ROUTN VVDD  VDD sky130_fd_pr__pfet_01v8 w=4.0   l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XRRP RREF  RMIR  VVDD  VDD sky130_fd_pr__pfet_01v8 w=4.0   l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
-XRON RDONE RREF  RONS  VSS sky130_fd_pr__nfet_01v8 w=0.5   l=2.0  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XRRN RREF  RREF  RRNS  VSS sky130_fd_pr__nfet_01v8 w=0.5   l=2.0  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XRSO RONS  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.0   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRSR RRNS  SAE   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.0   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XRPS RSAEN SAE   VVDD  VDD sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XRNS RSAEN SAE   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XROR RDONE RSAEN VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-
-* half the drawn amplifier's wire; RDONE adds half an out-latch gate
-cmirror    RMIR  VSS 15.6f
-coutn      ROUTN VSS 13.7f
-creference RREF  VSS 8.3f
-cdone      RDONE VSS 11.2f
-ctail      RTAIL VSS 4.9f
-coutsource RONS  VSS 2.5f
-crefsource RRNS  VSS 2.4f
-csaen      RSAEN VSS 4.9f
 
 .ends kamram_replica

@@ -71,11 +71,11 @@ proc macro_head {file description subckt} {
 proc control_lines {vssa} {
     set out {}
     lappend out "* control"
-    lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP RDONE PD ENL WEL CLKL ENG PCH_N PCHD_N COLEN WLEN SAE WREN WRENN ISO ISON READY RD VVDD VDD VSS kamram_ctrl"
+    lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N COLEN WLEN SAE WREN WRENN ISO ISON READY RD VVDD VDD VSS kamram_ctrl"
     lappend out ""
 
     lappend out "* sense timing replica"
-    lappend out "xreplica WLEN RD SAE RDECN RWL PCH_N RTRIP RDONE VVDD VDD $vssa VSS kamram_replica"
+    lappend out "xreplica WLEN RD RDECN RWL PCH_N RTRIP VVDD VDD $vssa VSS kamram_replica"
     lappend out "xreplica_wordline RDECN ISO RWL VVDD VDD VSS kamram_wldriver"
     lappend out ""
 

@@ -53,9 +53,9 @@ XLA5 a5  clkl la5 la5n vvdd vddl 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vddl 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vddl 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin rtrip rdone pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready rd
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready rd
 + vvdd vddc 0 kamram_ctrl
-XREP wlen rd sae rdecn rwl pch_n rtrip rdone vvdd vddc 0 0 kamram_replica
+XREP wlen rd rdecn rwl pch_n rtrip vvdd vddc 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vddw 0 kamram_wldriver
 
 XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen

@@ -85,9 +85,9 @@ XLD3 d3  clkl ld3 ld3n vvdd vdd 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vdd 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vdd 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin rtrip rdone pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready rd
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready rd
 + vvdd vdd 0 kamram_ctrl
-XREP wlen rd sae rdecn rwl pch_n rtrip rdone vvdd vdd 0 0 kamram_replica
+XREP wlen rd rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vdd 0 kamram_wldriver
 
 XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen
@@ -237,7 +237,7 @@ XCRDY ready 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * ---------------------------------------------------------------------------
 .control
 save vdd clk clkl pch_n colen sel2 seln2 sel1 wlen sae wren wrenn ready wl5 wl10 wl0 wl15 wl7 wl13
-+ eng enl wel xla2.ckn xla2.x la2 saout0 rtrip rdone xrep.dlr
++ eng enl wel xla2.ckn xla2.x la2 saout0 rtrip
 tran 5p 140n
 let vh = v(vdd)[0]/2
 meas tran t_clk    when v(clk)=vh   rise=1
@@ -254,8 +254,6 @@ meas tran t_sae_f  when v(sae)=vh   fall=1
 meas tran t_sae_10 when v(sae)='0.1*vh*2' rise=1
 meas tran t_sae_90 when v(sae)='0.9*vh*2' rise=1
 meas tran t_saout  when v(saout0)=vh rise=1
-meas tran t_rdone  when v(rdone)=vh  rise=1
-meas tran dlr_sae  find v(xrep.dlr) when v(sae)=vh rise=1
 meas tran t_wlen_f when v(wlen)=vh  fall=1
 meas tran t_wl_f   when v(wl5)=vh   fall=1
 meas tran t_clk_f  when v(clk)=vh   fall=1
@@ -285,8 +283,6 @@ let wl_to_sae     = (t_sae_r  - t_wl_r) * 1e9
 let sae_width     = (t_sae_f  - t_sae_r) * 1e9
 let sae_slew      = (t_sae_90 - t_sae_10) * 1e9
 let sae_to_saout  = (t_saout  - t_sae_r) * 1e9
-let sae_to_rdone  = (t_rdone  - t_sae_r) * 1e9
-let dummy_split   = (v(vdd)[0] - dlr_sae) * 1e3
 let sae_to_wl_f   = (t_wl_f   - t_sae_f) * 1e9
 let wl_width      = (t_wl_f   - t_wl_r) * 1e9
 let wl_f_to_clk_f = (t_clk_f  - t_wl_f) * 1e9
@@ -308,8 +304,6 @@ echo "wl_to_sae_ns = $&wl_to_sae"
 echo "sae_width_ns = $&sae_width"
 echo "sae_slew_ns = $&sae_slew"
 echo "sae_to_saout_ns = $&sae_to_saout"
-echo "sae_to_rdone_ns = $&sae_to_rdone"
-echo "dummy_split_at_sae_mv = $&dummy_split"
 echo "sae_fall_to_wl_fall_ns = $&sae_to_wl_f"
 echo "wl_width_ns = $&wl_width"
 echo "wl_fall_to_clk_fall_ns = $&wl_f_to_clk_f"

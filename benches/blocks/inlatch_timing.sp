@@ -42,7 +42,7 @@ xdriver_en step   en vdrive 0 bench_driver
 * ----------------------------------------------------------------- latches
 * Every input latch closes on CLKL, the early tap that kamram_ctrl makes
 * from CLK. EN reaches its latch through the ENG gate (EN and READY).
-xctrl clk en pd_n iso_n rdyin rtrip rdone pd enl wel clkl eng pch_n pchd_n colen wlen sae
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae
 + wren wrenn iso ison ready rd vvdd vdd 0 kamram_ctrl
 
 xlatch_a0 a0  clkl al0  aln0  vvdd vdd 0 kamram_inlatch
@@ -59,7 +59,7 @@ xlatch_we we  clkl wel  weln  vvdd vdd 0 kamram_inlatch
 xlatch_en eng clkl enl  enln  vvdd vdd 0 kamram_inlatch
 
 * ----------------------------------------------------------------- next stages
-xreplica          wlen rd sae rdecn rwl pch_n rtrip rdone vvdd vdd 0 0 kamram_replica
+xreplica          wlen rd rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 
 xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
