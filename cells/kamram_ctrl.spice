@@ -46,9 +46,9 @@ XNCKL  CLKL  CLKLN VSS  VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0
 * PCH_N, low (precharge on) while CLKL is low and HOLD is not
 * PCHB = not (CLKL or (HOLD and ISON)). HOLD comes from VVDD, so ISON keeps
 * it out in sleep, where PCH_N stays low.
-XPPC1  PCHP  CLKL  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 4.0/1.0: series pair, f = 4 into the driver
-XPPCH  PCHB  HOLD  PCHP VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-XPPCI  PCHB  ISON  PCHP VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XPPC1  PCHP  CLKL  VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0 series pair: precharge turn-on has the whole low phase
+XPPCH  PCHB  HOLD  PCHP VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XPPCI  PCHB  ISON  PCHP VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XNPC1  PCHB  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XNPCH  PCHB  HOLD  PCHS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86  ; holds PCHB low, never switches it
 XNPCI  PCHS  ISON  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
