@@ -34,8 +34,8 @@ xheader pd vvdd vdd 0 kamram_header
 xfooter pd vssa vdd 0 kamram_footer
 
 * ----------------------------------------------------------------- control and one decoder path
-xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
-xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready rd vvdd vdd 0 kamram_ctrl
+xreplica wlen rd rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 xlatch_a0 a0   clkl al0 aln0 vvdd vdd 0 kamram_inlatch
 xlatch_a1 a1   clkl al1 aln1 vvdd vdd 0 kamram_inlatch
