@@ -71,7 +71,7 @@ proc macro_head {file description subckt} {
 proc control_lines {vssa} {
     set out {}
     lappend out "* control"
-    lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N COLEN WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
+    lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
     lappend out ""
 
     lappend out "* sense timing replica"
@@ -102,7 +102,7 @@ proc control_lines {vssa} {
     lappend out ""
 
     lappend out "* column decoder"
-    lappend out "xcoldec AL0 ALN0 AL1 ALN1 COLEN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VVDD VDD VSS kamram_coldec"
+    lappend out "xcoldec AL0 ALN0 AL1 ALN1 ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VVDD VDD VSS kamram_coldec"
     lappend out ""
     return $out
 }

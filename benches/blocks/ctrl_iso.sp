@@ -53,7 +53,7 @@ XLA5 a5  clkl la5 la5n vvdd vddl 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vddl 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vddl 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae wren wrenn iso ison ready
 + vvdd vddc 0 kamram_ctrl
 XREP wlen rdecn rwl pch_n rtrip vvdd vddc 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vddw 0 kamram_wldriver
@@ -79,7 +79,7 @@ XWL13 decn13 iso wl13 vvdd vddw 0 kamram_wldriver
 XWL14 decn14 iso wl14 vvdd vddw 0 kamram_wldriver
 XWL15 decn15 iso wl15 vvdd vddw 0 kamram_wldriver
 
-XCOL la0 la0n la1 la1n colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
+XCOL la0 la0n la1 la1n iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
 + vvdd vddk 0 kamram_coldec
 
 * ---------------------------------------------------------------------------

@@ -4,7 +4,8 @@ ctrl_pulses: latches, control and decoders through one read, one write and one i
 * ---------------------------------------------------------------------------
 * Cycle 1 (edge at 5 ns) reads row 5, word 2. Every address bit flips 0.3 ns
 * after that edge, so a late latch shows up as a second word line. Cycle 2
-* (25 ns) writes row 10, word 1. Cycle 3 (45 ns) has EN low.
+* (25 ns) writes row 10, word 1. Cycle 3 (45 ns) has EN low. The column
+* select moves from word 2 to word 1 when the latches open at 15 ns.
 * Wire and gate loads are kit MIM capacitors and kit MOS gates.
 
 .subckt benchinv in out vs
@@ -74,7 +75,7 @@ XLD3 d3  clkl ld3 ld3n vvdd vdd 0 kamram_inlatch
 XLWE we  clkl wel weln vvdd vdd 0 kamram_inlatch
 XLEN eng clkl enl enln vvdd vdd 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae wren wrenn iso ison ready
 + vvdd vdd 0 kamram_ctrl
 XREP wlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vdd 0 kamram_wldriver
@@ -100,7 +101,7 @@ XWL13 decn13 iso wl13 vvdd vdd 0 kamram_wldriver
 XWL14 decn14 iso wl14 vvdd vdd 0 kamram_wldriver
 XWL15 decn15 iso wl15 vvdd vdd 0 kamram_wldriver
 
-XCOL la0 la0n la1 la1n colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
+XCOL la0 la0n la1 la1n iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
 + vvdd vdd 0 kamram_coldec
 
 * ---------------------------------------------------------------------------
@@ -225,17 +226,14 @@ XCRDY ready 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * Measurements
 * ---------------------------------------------------------------------------
 .control
-save vdd clk clkl pch_n colen sel2 seln2 sel1 wlen sae wren wrenn ready wl5 wl10 wl0 wl15 wl7 wl13
-+ eng enl wel xla2.ckn xla2.x la2 saout0 rtrip
+save vdd clk clkl pch_n sel2 seln2 sel1 wlen sae wren wrenn ready wl5 wl10 wl0 wl15 wl7 wl13
++ seln1 eng enl wel xla2.ckn xla2.x la2 saout0 rtrip
 tran 5p 60n
 let vh = v(vdd)[0]/2
 meas tran t_clk    when v(clk)=vh   rise=1
 meas tran t_clkl   when v(clkl)=vh  rise=1
 meas tran t_ckn    when v(xla2.ckn)=vh fall=1
 meas tran t_pch    when v(pch_n)=vh rise=1
-meas tran t_colen  when v(colen)=vh rise=1
-meas tran t_sel    when v(sel2)=vh  rise=1
-meas tran t_seln   when v(seln2)=vh fall=1
 meas tran t_wlen_r when v(wlen)=vh  rise=1
 meas tran t_wl_r   when v(wl5)=vh   rise=1
 meas tran t_sae_r  when v(sae)=vh   rise=1
@@ -246,6 +244,9 @@ meas tran t_saout  when v(saout0)=vh rise=1
 meas tran t_wlen_f when v(wlen)=vh  fall=1
 meas tran t_wl_f   when v(wl5)=vh   fall=1
 meas tran t_clk_f  when v(clk)=vh   fall=1
+meas tran t_sel    when v(sel1)=vh  rise=1
+meas tran t_seln   when v(seln1)=vh fall=1
+meas tran t_sel_off when v(sel2)=vh fall=1
 meas tran t_clk2   when v(clk)=vh   rise=2
 meas tran t_wl2_r  when v(wl10)=vh  rise=1
 meas tran t_wl2_f  when v(wl10)=vh  fall=1
@@ -263,9 +264,6 @@ meas tran wren_c1  max v(wren) from=5n  to=24n
 let clk_to_clkl   = (t_clkl   - t_clk) * 1e9
 let clk_to_close  = (t_ckn    - t_clk) * 1e9
 let clk_to_pch    = (t_pch    - t_clk) * 1e9
-let clk_to_colen  = (t_colen  - t_clk) * 1e9
-let clk_to_sel    = (t_sel    - t_clk) * 1e9
-let clk_to_seln   = (t_seln   - t_clk) * 1e9
 let clk_to_wlen   = (t_wlen_r - t_clk) * 1e9
 let clk_to_wl     = (t_wl_r   - t_clk) * 1e9
 let wl_to_sae     = (t_sae_r  - t_wl_r) * 1e9
@@ -275,6 +273,9 @@ let sae_to_saout  = (t_saout  - t_sae_r) * 1e9
 let sae_to_wl_f   = (t_wl_f   - t_sae_f) * 1e9
 let wl_width      = (t_wl_f   - t_wl_r) * 1e9
 let wl_f_to_clk_f = (t_clk_f  - t_wl_f) * 1e9
+let clk_f_to_sel  = (t_sel    - t_clk_f) * 1e9
+let clk_f_to_seln = (t_seln   - t_clk_f) * 1e9
+let clk_f_to_sel_off = (t_sel_off - t_clk_f) * 1e9
 let clk_to_wl_wr  = (t_wl2_r  - t_clk2) * 1e9
 let wl_width_wr   = (t_wl2_f  - t_wl2_r) * 1e9
 let clk_to_wren   = (t_wren_r - t_clk2) * 1e9
@@ -283,9 +284,6 @@ let clk_to_wrenn  = (t_wrenn_f - t_clk2) * 1e9
 echo "clk_to_clkl_ns = $&clk_to_clkl"
 echo "clk_to_latch_close_ns = $&clk_to_close"
 echo "clk_to_pch_n_ns = $&clk_to_pch"
-echo "clk_to_colen_ns = $&clk_to_colen"
-echo "clk_to_sel_ns = $&clk_to_sel"
-echo "clk_to_seln_ns = $&clk_to_seln"
 echo "clk_to_wlen_ns = $&clk_to_wlen"
 echo "clk_to_wl_ns = $&clk_to_wl"
 echo "wl_to_sae_ns = $&wl_to_sae"
@@ -295,6 +293,9 @@ echo "sae_to_saout_ns = $&sae_to_saout"
 echo "sae_fall_to_wl_fall_ns = $&sae_to_wl_f"
 echo "wl_width_ns = $&wl_width"
 echo "wl_fall_to_clk_fall_ns = $&wl_f_to_clk_f"
+echo "clk_fall_to_sel_ns = $&clk_f_to_sel"
+echo "clk_fall_to_seln_ns = $&clk_f_to_seln"
+echo "clk_fall_to_sel_off_ns = $&clk_f_to_sel_off"
 echo "clk_to_wl_write_ns = $&clk_to_wl_wr"
 echo "wl_width_write_ns = $&wl_width_wr"
 echo "clk_to_wren_ns = $&clk_to_wren"

@@ -42,7 +42,7 @@ xdriver_en step   en vdrive 0 bench_driver
 * ----------------------------------------------------------------- latches
 * Every input latch closes on CLKL, the early tap that kamram_ctrl makes
 * from CLK. EN reaches its latch through the ENG gate (EN and READY).
-xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae
 + wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
 
 xlatch_a0 a0  clkl al0  aln0  vvdd vdd 0 kamram_inlatch
@@ -65,7 +65,7 @@ xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
 + decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7
 + decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15 vvdd vdd 0 kamram_rowdec
-xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
+xcoldec al0 aln0 al1 aln1 iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
 + vvdd vdd 0 kamram_coldec
 
 xwrite0 din0 wren wrenn dl0 dlb0 vvdd vdd 0 kamram_wdriver

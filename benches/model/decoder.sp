@@ -30,7 +30,7 @@ xheader pd vvdd vdd 0 kamram_header
 xfooter pd vssa vdd 0 kamram_footer
 
 * ----------------------------------------------------------------- control and decoders
-xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
 xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
@@ -64,7 +64,7 @@ xwordline12 decn12 iso wl12 vvdd vdd 0 kamram_wldriver
 xwordline13 decn13 iso wl13 vvdd vdd 0 kamram_wldriver
 xwordline14 decn14 iso wl14 vvdd vdd 0 kamram_wldriver
 xwordline15 decn15 iso wl15 vvdd vdd 0 kamram_wldriver
-xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
+xcoldec al0 aln0 al1 aln1 iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
 
 * ----------------------------------------------------------------- next stages
 * The slices' periphery as schematic cells on bitlines and data lines held

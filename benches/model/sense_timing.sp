@@ -34,7 +34,7 @@ xheader pd vvdd vdd 0 kamram_header
 xfooter pd vssa vdd 0 kamram_footer
 
 * ----------------------------------------------------------------- control and one decoder path
-xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
 xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
@@ -53,7 +53,7 @@ xwordline0 decn0 iso wl0 vvdd vdd 0 kamram_wldriver
 xwordline1 vvdd  iso wl1 vvdd vdd 0 kamram_wldriver
 xwordline2 vvdd  iso wl2 vvdd vdd 0 kamram_wldriver
 xwordline3 vvdd  iso wl3 vvdd vdd 0 kamram_wldriver
-xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
+xcoldec al0 aln0 al1 aln1 iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
 
 * ----------------------------------------------------------------- slice
 xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3
