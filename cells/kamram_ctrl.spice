@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29), single contact each.
 
-.subckt kamram_ctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N
+.subckt kamram_ctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL CLKLB ENG PCH_N PCHD_N
 + WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS
 
 * ---------------------------------------------------------------------------
@@ -88,6 +88,10 @@ XNWR   WR    WRN   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * internal clock
 XPCKI  CLKB  CLKL  VVDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; 1.26/0.64: the delay chain was timed with this edge
 XNCKI  CLKB  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+
+* input latch clock complement
+XPCLB  CLKLB CLKL  VVDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  ; 2.0/4.0: CKN of 12 latches, 12.7 um of gate, ~20 fF
+XNCLB  CLKLB CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; the fall closes the latches' nfet side, so it is the strong edge
 
 * ---------------------------------------------------------------------------
 * Delay chain (VVDD)

@@ -3,11 +3,10 @@
 * ---------------------------------------------------------------------------
 * Diffusions: ad = as = 0.29 w, pd = ps = 2 (w + 0.29), single contact each.
 
-.subckt kamram_inlatch D CK Q QN VVDD VDD VSS
+.subckt kamram_inlatch D CK CKN Q QN VVDD VDD VSS
 
-* local clock complement
-XPCK  CKN CK  VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 0.84/0.84: a fast CKN fall sets the hold time
-XNCK  CKN CK  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* CKN comes from one inverter in kamram_ctrl shared by all twelve latches.
+* Its fall closes the nfet side and sets the hold time.
 
 * D only reaches gates, so a pin held high cannot feed a collapsed VVDD
 * the way a pass gate would.

@@ -71,7 +71,7 @@ proc macro_head {file description subckt} {
 proc control_lines {vssa} {
     set out {}
     lappend out "* control"
-    lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL ENG PCH_N PCHD_N WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
+    lappend out "xctrl CLK EN PD_N ISO_N RDYIN RTRIP PD ENL WEL CLKL CLKLB ENG PCH_N PCHD_N WLEN SAE WREN WRENN ISO ISON READY VVDD VDD VSS kamram_ctrl"
     lappend out ""
 
     lappend out "* sense timing replica"
@@ -81,13 +81,13 @@ proc control_lines {vssa} {
 
     lappend out "* input latches"
     for {set bit 0} {$bit < 6} {incr bit} {
-        lappend out "xlatch_a$bit A$bit CLKL AL$bit ALN$bit VVDD VDD VSS kamram_inlatch"
+        lappend out "xlatch_a$bit A$bit CLKL CLKLB AL$bit ALN$bit VVDD VDD VSS kamram_inlatch"
     }
     for {set bit 0} {$bit < $::bits} {incr bit} {
-        lappend out "xlatch_d$bit D$bit CLKL DIN$bit DINN$bit VVDD VDD VSS kamram_inlatch"
+        lappend out "xlatch_d$bit D$bit CLKL CLKLB DIN$bit DINN$bit VVDD VDD VSS kamram_inlatch"
     }
-    lappend out "xlatch_we WE CLKL WEL WELN VVDD VDD VSS kamram_inlatch"
-    lappend out "xlatch_en ENG CLKL ENL ENLN VVDD VDD VSS kamram_inlatch"
+    lappend out "xlatch_we WE CLKL CLKLB WEL WELN VVDD VDD VSS kamram_inlatch"
+    lappend out "xlatch_en ENG CLKL CLKLB ENL ENLN VVDD VDD VSS kamram_inlatch"
     lappend out ""
 
     lappend out "* row decoder and word-line drivers"

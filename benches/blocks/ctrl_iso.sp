@@ -44,16 +44,16 @@ XBWE  shi we    vdrv benchinv
 * ---------------------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------------------
-XLA0 a0  clkl la0 la0n vvdd vddl 0 kamram_inlatch
-XLA1 a1  clkl la1 la1n vvdd vddl 0 kamram_inlatch
-XLA2 a2  clkl la2 la2n vvdd vddl 0 kamram_inlatch
-XLA3 a3  clkl la3 la3n vvdd vddl 0 kamram_inlatch
-XLA4 a4  clkl la4 la4n vvdd vddl 0 kamram_inlatch
-XLA5 a5  clkl la5 la5n vvdd vddl 0 kamram_inlatch
-XLWE we  clkl wel weln vvdd vddl 0 kamram_inlatch
-XLEN eng clkl enl enln vvdd vddl 0 kamram_inlatch
+XLA0 a0  clkl clklb la0 la0n vvdd vddl 0 kamram_inlatch
+XLA1 a1  clkl clklb la1 la1n vvdd vddl 0 kamram_inlatch
+XLA2 a2  clkl clklb la2 la2n vvdd vddl 0 kamram_inlatch
+XLA3 a3  clkl clklb la3 la3n vvdd vddl 0 kamram_inlatch
+XLA4 a4  clkl clklb la4 la4n vvdd vddl 0 kamram_inlatch
+XLA5 a5  clkl clklb la5 la5n vvdd vddl 0 kamram_inlatch
+XLWE we  clkl clklb wel weln vvdd vddl 0 kamram_inlatch
+XLEN eng clkl clklb enl enln vvdd vddl 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl clklb eng pch_n pchd_n wlen sae wren wrenn iso ison ready
 + vvdd vddc 0 kamram_ctrl
 XREP wlen rdecn rwl pch_n rtrip vvdd vddc 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vddw 0 kamram_wldriver

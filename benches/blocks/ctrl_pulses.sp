@@ -62,20 +62,20 @@ XBEN  sen  en    vdrv benchinv
 * ---------------------------------------------------------------------------
 * Macro periphery under test
 * ---------------------------------------------------------------------------
-XLA0 a0  clkl la0 la0n vvdd vdd 0 kamram_inlatch
-XLA1 a1  clkl la1 la1n vvdd vdd 0 kamram_inlatch
-XLA2 a2  clkl la2 la2n vvdd vdd 0 kamram_inlatch
-XLA3 a3  clkl la3 la3n vvdd vdd 0 kamram_inlatch
-XLA4 a4  clkl la4 la4n vvdd vdd 0 kamram_inlatch
-XLA5 a5  clkl la5 la5n vvdd vdd 0 kamram_inlatch
-XLD0 d0  clkl ld0 ld0n vvdd vdd 0 kamram_inlatch
-XLD1 d1  clkl ld1 ld1n vvdd vdd 0 kamram_inlatch
-XLD2 d2  clkl ld2 ld2n vvdd vdd 0 kamram_inlatch
-XLD3 d3  clkl ld3 ld3n vvdd vdd 0 kamram_inlatch
-XLWE we  clkl wel weln vvdd vdd 0 kamram_inlatch
-XLEN eng clkl enl enln vvdd vdd 0 kamram_inlatch
+XLA0 a0  clkl clklb la0 la0n vvdd vdd 0 kamram_inlatch
+XLA1 a1  clkl clklb la1 la1n vvdd vdd 0 kamram_inlatch
+XLA2 a2  clkl clklb la2 la2n vvdd vdd 0 kamram_inlatch
+XLA3 a3  clkl clklb la3 la3n vvdd vdd 0 kamram_inlatch
+XLA4 a4  clkl clklb la4 la4n vvdd vdd 0 kamram_inlatch
+XLA5 a5  clkl clklb la5 la5n vvdd vdd 0 kamram_inlatch
+XLD0 d0  clkl clklb ld0 ld0n vvdd vdd 0 kamram_inlatch
+XLD1 d1  clkl clklb ld1 ld1n vvdd vdd 0 kamram_inlatch
+XLD2 d2  clkl clklb ld2 ld2n vvdd vdd 0 kamram_inlatch
+XLD3 d3  clkl clklb ld3 ld3n vvdd vdd 0 kamram_inlatch
+XLWE we  clkl clklb wel weln vvdd vdd 0 kamram_inlatch
+XLEN eng clkl clklb enl enln vvdd vdd 0 kamram_inlatch
 
-XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae wren wrenn iso ison ready
+XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl clklb eng pch_n pchd_n wlen sae wren wrenn iso ison ready
 + vvdd vdd 0 kamram_ctrl
 XREP wlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vdd 0 kamram_wldriver
@@ -227,12 +227,12 @@ XCRDY ready 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * ---------------------------------------------------------------------------
 .control
 save vdd clk clkl pch_n sel2 seln2 sel1 wlen sae wren wrenn ready wl5 wl10 wl0 wl15 wl7 wl13
-+ seln1 eng enl wel xla2.ckn xla2.x la2 saout0 rtrip
++ seln1 eng enl wel clklb xla2.x la2 saout0 rtrip
 tran 5p 60n
 let vh = v(vdd)[0]/2
 meas tran t_clk    when v(clk)=vh   rise=1
 meas tran t_clkl   when v(clkl)=vh  rise=1
-meas tran t_ckn    when v(xla2.ckn)=vh fall=1
+meas tran t_ckn    when v(clklb)=vh fall=1
 meas tran t_pch    when v(pch_n)=vh rise=1
 meas tran t_wlen_r when v(wlen)=vh  rise=1
 meas tran t_wl_r   when v(wl5)=vh   rise=1

@@ -41,22 +41,23 @@ xdriver_en step   en vdrive 0 bench_driver
 
 * ----------------------------------------------------------------- latches
 * Every input latch closes on CLKL, the early tap that kamram_ctrl makes
-* from CLK. EN reaches its latch through the ENG gate (EN and READY).
-xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae
+* from CLK, and on its complement CLKLB. EN reaches its latch through the
+* ENG gate (EN and READY).
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl clklb eng pch_n pchd_n wlen sae
 + wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
 
-xlatch_a0 a0  clkl al0  aln0  vvdd vdd 0 kamram_inlatch
-xlatch_a1 a1  clkl al1  aln1  vvdd vdd 0 kamram_inlatch
-xlatch_a2 a2  clkl al2  aln2  vvdd vdd 0 kamram_inlatch
-xlatch_a3 a3  clkl al3  aln3  vvdd vdd 0 kamram_inlatch
-xlatch_a4 a4  clkl al4  aln4  vvdd vdd 0 kamram_inlatch
-xlatch_a5 a5  clkl al5  aln5  vvdd vdd 0 kamram_inlatch
-xlatch_d0 d0  clkl din0 dinn0 vvdd vdd 0 kamram_inlatch
-xlatch_d1 d1  clkl din1 dinn1 vvdd vdd 0 kamram_inlatch
-xlatch_d2 d2  clkl din2 dinn2 vvdd vdd 0 kamram_inlatch
-xlatch_d3 d3  clkl din3 dinn3 vvdd vdd 0 kamram_inlatch
-xlatch_we we  clkl wel  weln  vvdd vdd 0 kamram_inlatch
-xlatch_en eng clkl enl  enln  vvdd vdd 0 kamram_inlatch
+xlatch_a0 a0  clkl clklb al0  aln0  vvdd vdd 0 kamram_inlatch
+xlatch_a1 a1  clkl clklb al1  aln1  vvdd vdd 0 kamram_inlatch
+xlatch_a2 a2  clkl clklb al2  aln2  vvdd vdd 0 kamram_inlatch
+xlatch_a3 a3  clkl clklb al3  aln3  vvdd vdd 0 kamram_inlatch
+xlatch_a4 a4  clkl clklb al4  aln4  vvdd vdd 0 kamram_inlatch
+xlatch_a5 a5  clkl clklb al5  aln5  vvdd vdd 0 kamram_inlatch
+xlatch_d0 d0  clkl clklb din0 dinn0 vvdd vdd 0 kamram_inlatch
+xlatch_d1 d1  clkl clklb din1 dinn1 vvdd vdd 0 kamram_inlatch
+xlatch_d2 d2  clkl clklb din2 dinn2 vvdd vdd 0 kamram_inlatch
+xlatch_d3 d3  clkl clklb din3 dinn3 vvdd vdd 0 kamram_inlatch
+xlatch_we we  clkl clklb wel  weln  vvdd vdd 0 kamram_inlatch
+xlatch_en eng clkl clklb enl  enln  vvdd vdd 0 kamram_inlatch
 
 * ----------------------------------------------------------------- next stages
 xreplica          wlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica

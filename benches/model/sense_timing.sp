@@ -34,18 +34,18 @@ xheader pd vvdd vdd 0 kamram_header
 xfooter pd vssa vdd 0 kamram_footer
 
 * ----------------------------------------------------------------- control and one decoder path
-xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
+xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl clklb eng pch_n pchd_n wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
 xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
-xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
-xlatch_a1 addr clkl al1 aln1 vvdd vdd 0 kamram_inlatch
-xlatch_a2 addr clkl al2 aln2 vvdd vdd 0 kamram_inlatch
-xlatch_a3 addr clkl al3 aln3 vvdd vdd 0 kamram_inlatch
-xlatch_a4 addr clkl al4 aln4 vvdd vdd 0 kamram_inlatch
-xlatch_a5 addr clkl al5 aln5 vvdd vdd 0 kamram_inlatch
-xlatch_d0 addr clkl din dinn vvdd vdd 0 kamram_inlatch
-xlatch_we we   clkl wel weln vvdd vdd 0 kamram_inlatch
-xlatch_en eng  clkl enl enln vvdd vdd 0 kamram_inlatch
+xlatch_a0 addr clkl clklb al0 aln0 vvdd vdd 0 kamram_inlatch
+xlatch_a1 addr clkl clklb al1 aln1 vvdd vdd 0 kamram_inlatch
+xlatch_a2 addr clkl clklb al2 aln2 vvdd vdd 0 kamram_inlatch
+xlatch_a3 addr clkl clklb al3 aln3 vvdd vdd 0 kamram_inlatch
+xlatch_a4 addr clkl clklb al4 aln4 vvdd vdd 0 kamram_inlatch
+xlatch_a5 addr clkl clklb al5 aln5 vvdd vdd 0 kamram_inlatch
+xlatch_d0 addr clkl clklb din dinn vvdd vdd 0 kamram_inlatch
+xlatch_we we   clkl clklb wel weln vvdd vdd 0 kamram_inlatch
+xlatch_en eng  clkl clklb enl enln vvdd vdd 0 kamram_inlatch
 xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
 + decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7 decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15
 + vvdd vdd 0 kamram_rowdec
