@@ -5,8 +5,9 @@
 * SAOUT and SAE come from VVDD and may float at any level in sleep. Each
 * enters only a NAND or NOR whose series device is held off by ISO, so no
 * gate on VDD passes current from a collapsed input.
-* Every PMOS is at L 0.35 or more because pfet_01v8 at L 0.15 leaks about
-* 9 nA/um at ff 85 C and this latch stays powered in sleep.
+* Every PMOS is at L 0.25 or more because pfet_01v8 at L 0.15 leaks about
+* 50 nA/um at ff 85 C 1.98 V, against 5 pA/um at L 0.25, and this latch
+* stays powered in sleep.
 
 .subckt kamram_outlatch SAOUT SAE ISO Q VDD VSS
 
@@ -41,7 +42,7 @@ XNK2 STORE OPENN NK   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 XNK1 NK    STOREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the gate overwrites it
 
 * output driver, 30 fF
-XPQ  Q     STORE VDD  VDD sky130_fd_pr__pfet_01v8 w=4.0  l=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XNQ  Q     STORE VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
+XPQ  Q     STORE VDD  VDD sky130_fd_pr__pfet_01v8 w=2.0  l=0.25 ad=0.58   as=0.58   pd=4.58 ps=4.58 ; 2.0/0.75: fanout of about 4 into 30 fF, 0.6 ns from SAE at ss on either edge
+XNQ  Q     STORE VSS  VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 .ends
