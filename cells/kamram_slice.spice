@@ -2,27 +2,28 @@
 * kamram_slice.spice : one bit's column slice, four rows
 * ---------------------------------------------------------------------------
 
-.subckt kamram_slice BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 WL0 WL1 WL2 WL3
+.subckt kamram_slice BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3
++ WL0_0 WL0_1 WL0_2 WL0_3 WL1_0 WL1_1 WL1_2 WL1_3 WL2_0 WL2_1 WL2_2 WL2_3 WL3_0 WL3_1 WL3_2 WL3_3
 + PCH_N PCHD_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN WREN WRENN SAE SAOUT
 + VVDD VDD VSSA VSS
 
-* cells, row by pair
-xcell0_0 BL0 BLB0 WL0 VDD VSSA VSS kamram_bitcell
-xcell0_1 BL1 BLB1 WL0 VDD VSSA VSS kamram_bitcell
-xcell0_2 BL2 BLB2 WL0 VDD VSSA VSS kamram_bitcell
-xcell0_3 BL3 BLB3 WL0 VDD VSSA VSS kamram_bitcell
-xcell1_0 BL0 BLB0 WL1 VDD VSSA VSS kamram_bitcell
-xcell1_1 BL1 BLB1 WL1 VDD VSSA VSS kamram_bitcell
-xcell1_2 BL2 BLB2 WL1 VDD VSSA VSS kamram_bitcell
-xcell1_3 BL3 BLB3 WL1 VDD VSSA VSS kamram_bitcell
-xcell2_0 BL0 BLB0 WL2 VDD VSSA VSS kamram_bitcell
-xcell2_1 BL1 BLB1 WL2 VDD VSSA VSS kamram_bitcell
-xcell2_2 BL2 BLB2 WL2 VDD VSSA VSS kamram_bitcell
-xcell2_3 BL3 BLB3 WL2 VDD VSSA VSS kamram_bitcell
-xcell3_0 BL0 BLB0 WL3 VDD VSSA VSS kamram_bitcell
-xcell3_1 BL1 BLB1 WL3 VDD VSSA VSS kamram_bitcell
-xcell3_2 BL2 BLB2 WL3 VDD VSSA VSS kamram_bitcell
-xcell3_3 BL3 BLB3 WL3 VDD VSSA VSS kamram_bitcell
+* cells, row by pair, each pair on its own word line
+xcell0_0 BL0 BLB0 WL0_0 VDD VSSA VSS kamram_bitcell
+xcell0_1 BL1 BLB1 WL0_1 VDD VSSA VSS kamram_bitcell
+xcell0_2 BL2 BLB2 WL0_2 VDD VSSA VSS kamram_bitcell
+xcell0_3 BL3 BLB3 WL0_3 VDD VSSA VSS kamram_bitcell
+xcell1_0 BL0 BLB0 WL1_0 VDD VSSA VSS kamram_bitcell
+xcell1_1 BL1 BLB1 WL1_1 VDD VSSA VSS kamram_bitcell
+xcell1_2 BL2 BLB2 WL1_2 VDD VSSA VSS kamram_bitcell
+xcell1_3 BL3 BLB3 WL1_3 VDD VSSA VSS kamram_bitcell
+xcell2_0 BL0 BLB0 WL2_0 VDD VSSA VSS kamram_bitcell
+xcell2_1 BL1 BLB1 WL2_1 VDD VSSA VSS kamram_bitcell
+xcell2_2 BL2 BLB2 WL2_2 VDD VSSA VSS kamram_bitcell
+xcell2_3 BL3 BLB3 WL2_3 VDD VSSA VSS kamram_bitcell
+xcell3_0 BL0 BLB0 WL3_0 VDD VSSA VSS kamram_bitcell
+xcell3_1 BL1 BLB1 WL3_1 VDD VSSA VSS kamram_bitcell
+xcell3_2 BL2 BLB2 WL3_2 VDD VSSA VSS kamram_bitcell
+xcell3_3 BL3 BLB3 WL3_3 VDD VSSA VSS kamram_bitcell
 
 * bitline and data-line precharge
 xprecharge0 BL0 BLB0 PCH_N VDD kamram_precharge

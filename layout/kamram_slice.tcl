@@ -474,6 +474,18 @@ proc bitcell_word_line {} {
     return [expr {[dict get [bitcell_rows] nfet_base] + [dict get $g top] - [dict get $g gate]}]
 }
 
+# Cell x of the word line's climb to its metal3 track, between the BL
+# riser (metal2 at 1.25 um) and the VSSA bridge (metal2 at 2.5 um)
+proc bitcell_word_tap {} {
+    return 1.9
+}
+
+# Cell heights of the four metal3 word-line tracks of a row, one a pair.
+# The 0.8 um pitch keeps the via2 pads 0.3 um from the next track.
+proc bitcell_word_tracks {} {
+    return {1.5 2.3 3.1 3.9}
+}
+
 proc draw_bitcell {} {
     global pair_pitch
     array set rows [bitcell_rows]
@@ -505,8 +517,10 @@ proc draw_bitcell {} {
     tap p 0 $width 0
     tap n 0 $width $height
     rect metal1 0 [expr {$rows(rail_vssa) - 0.15}] $width [expr {$rows(rail_vssa) + 0.15}]
+    # The word line joins the two access gates only and stops short of the
+    # cell edges, so that each pair of a row can be driven on its own track.
     set wl [bitcell_word_line]
-    rect metal1 0 [expr {$wl - 0.115}] $width [expr {$wl + 0.115}]
+    rect metal1 [expr {$access_x(0) - 0.3}] [expr {$wl - 0.115}] [expr {$access_x(1) + 0.3}] [expr {$wl + 0.115}]
 
     # bitlines, dropped onto the outer access stripes
     set access_mid [expr {$rows(nfet_base) + [tall bitcell_access] / 2.0}]
@@ -571,7 +585,7 @@ proc draw_bitcell {} {
     # pins
     pin BL   metal2 [expr {$width / 4.0}]       [expr {$height / 2.0}]
     pin BLB  metal2 [expr {$width * 3.0 / 4.0}] [expr {$height / 2.0}]
-    pin WL   metal1 0.1 $wl
+    pin WL   metal1 [bitcell_word_tap] $wl
     pin VDD  metal1 0.1 $height
     pin VSSA metal1 0.1 $rows(rail_vssa)
     pin VSS  metal1 0.1 0
@@ -617,12 +631,23 @@ proc draw_array {} {
         }
     }
 
-    # word lines
-    set wl [bitcell_word_line]
+    # Word lines, one metal3 track a pair across the row. Each cell's
+    # metal1 word line climbs to its pair's track by via1, metal2 and via2.
+    # The via1 sits 15 nm above the line's centre, so that its pad keeps
+    # 0.14 um from the VSSA rail below.
+    set wl  [bitcell_word_line]
+    set tap [bitcell_word_tap]
     for {set row 0} {$row < 4} {incr row} {
-        set y [bitcell_row_y $row $wl]
-        rect metal1 0 [expr {$y - 0.115}] 0.3 [expr {$y + 0.115}]
-        pin WL$row metal1 0.1 $y
+        set y_wl [bitcell_row_y $row [expr {$wl + 0.015}]]
+        for {set pair 0} {$pair < 4} {incr pair} {
+            set y [bitcell_row_y $row [lindex [bitcell_word_tracks] $pair]]
+            set x [expr {$pair * $width + $tap}]
+            via1 $x $y_wl x
+            rect metal2 [expr {$x - 0.13}] [expr {min($y, $y_wl) - 0.13}] [expr {$x + 0.13}] [expr {max($y, $y_wl) + 0.13}]
+            via2 $x $y
+            rect metal3 0 [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+            pin WL${row}_$pair metal3 0.2 $y
+        }
     }
 
     # supply straps past the last pair, one metal2 strap a net
@@ -1107,14 +1132,17 @@ proc draw_slice {} {
         xmux            SELN1 SELN1
         xmux            SELN2 SELN2
         xmux            SELN3 SELN3
-        xarray          WL0   WL0
-        xarray          WL1   WL1
-        xarray          WL2   WL2
-        xarray          WL3   WL3
     } {
         lassign [at $instance $name] x y
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         pin $port metal1 $x $y
+    }
+    for {set row 0} {$row < 4} {incr row} {
+        for {set pair 0} {$pair < 4} {incr pair} {
+            lassign [at xarray WL${row}_$pair] x y
+            rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            pin WL${row}_$pair metal3 $x $y
+        }
     }
     lassign [at xarray VSSA] x y
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
