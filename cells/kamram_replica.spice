@@ -26,8 +26,8 @@ XRP1 RQ1   VDD   VSSA  VSS sky130_fd_pr__nfet_01v8 w=1.0   l=0.15 ad=0.29   as=0
 XRA2 RBL   RWL   RQ2   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XRP2 RQ2   VDD   VSSA  VSS sky130_fd_pr__nfet_01v8 w=1.0   l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* word-line load, the other 29 access gates of a row
-XWGL VSS   RWL   VSS   VSS sky130_fd_pr__nfet_01v8 w=12.18 l=0.15 ad=3.532  as=3.532  pd=41.18 ps=41.18
+* word-line load, the other 5 access gates of a word's line
+XWGL VSS   RWL   VSS   VSS sky130_fd_pr__nfet_01v8 w=2.1   l=0.15 ad=0.609  as=0.609  pd=7.1   ps=7.1
 
 * bitline load, 13 access drains, precharge and mux junctions
 XBDL RBL   VSS   VSS   VSS sky130_fd_pr__nfet_01v8 w=5.46  l=0.15 ad=1.583  as=1.583  pd=18.46 ps=18.46
@@ -41,11 +41,12 @@ XPTR RTRIP RBL   VVDD  VDD sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0
 XNTR RTRIP RBL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * wire loads
-* The drawn cell carries 0.872 fF of bitline wire and 1.468 fF of word-line
-* wire (extracted 4 x 4 array, wiring alone). The replica runs 16 cells of
-* each, with 1.2 fF more bitline down to the mux and 17.6 fF more word line
-* across the slice periphery (29.25 um a slice, as in the core).
+* The drawn cell carries 0.872 fF of bitline wire, and a word line's metal3
+* track 1.49 fF for each cell it crosses (extracted 4 x 4 array, wiring
+* alone). The replica runs 16 cells of each, with 1.2 fF more bitline down
+* to the mux and 17.6 fF more word line across the slice periphery
+* (29.25 um a slice, as in the core).
 cbitline  RBL VSS 15.2f
-cwordline RWL VSS 41.0f
+cwordline RWL VSS 41.4f
 
 .ends kamram_replica

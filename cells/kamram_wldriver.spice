@@ -6,7 +6,7 @@
 .subckt kamram_wldriver DECN ISO WL VVDD VDD VSS
 
 * driver, skewed for the rising edge
-XPDRV   WL DECN VVDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 ; 3: 25 fF rises in 0.2 ns at ss
+XPDRV   WL DECN VVDD VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58 ; 3/1: f = 7.7 into 46 fF (8 access gates, 24 fF of track, 17.6 fF of gaps)
 XNDRV   WL DECN VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 ; 1: falls in 0.15 ns at ss
 
 * clamp held on by ISO while VVDD is down

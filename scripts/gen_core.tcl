@@ -10,14 +10,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # ----------------------------------------------------------------- geometry
 # The drawn cell's share of bitline and word-line wire comes from the
 # extracted 4 x 4 array (wiring alone, since the cells of rows 4 to 15 bring
-# their own junctions and gates). The slices abut at the drawn slice's
+# their own junctions and gates). Every word line's metal3 track crosses all
+# four cells of a slice, and the share is the mean over the 16 tracks. The slices abut at the drawn slice's
 # width (49.25 um, its bounding box in build/gds/kamram_slice.gds), so each
 # word line also crosses 29.25 um of slice periphery a slice.
 set cell_width_um     5.0
 set cell_height_um    4.3
 set slice_pitch_um    49.25
 set bitline_ff_cell   0.872
-set wordline_ff_cell  1.468
+set wordline_ff_cell  1.49
 set wire_ff_per_um    0.15
 set rows            16
 set slice_rows      4
@@ -75,7 +76,7 @@ proc control_lines {vssa} {
     lappend out ""
 
     lappend out "* sense timing replica"
-    lappend out "xreplica WLEN RDECN RWL PCH_N RTRIP VVDD VDD $vssa VSS kamram_replica"
+    lappend out "xreplica RWLEN RDECN RWL PCH_N RTRIP VVDD VDD $vssa VSS kamram_replica"
     lappend out "xreplica_wordline RDECN ISO RWL VVDD VDD VSS kamram_wldriver"
     lappend out ""
 
@@ -90,14 +91,18 @@ proc control_lines {vssa} {
     lappend out "xlatch_en ENG CLKL ENL ENLN VVDD VDD VSS kamram_inlatch"
     lappend out ""
 
-    lappend out "* row decoder and word-line drivers"
+    lappend out "* row decoder and word-line drivers, one a word of each row"
     set decoded {}
     for {set row 0} {$row < $::rows} {incr row} {
-        lappend decoded DECN$row
+        for {set word 0} {$word < $::words_per_row} {incr word} {
+            lappend decoded DECN${row}_$word
+        }
     }
-    lappend out "xrowdec AL2 ALN2 AL3 ALN3 AL4 ALN4 AL5 ALN5 WLEN [join $decoded] VVDD VDD VSS kamram_rowdec"
+    lappend out "xrowdec AL2 ALN2 AL3 ALN3 AL4 ALN4 AL5 ALN5 WLEN SEL0 SEL1 SEL2 SEL3 RWLEN [join $decoded] VVDD VDD VSS kamram_rowdec"
     for {set row 0} {$row < $::rows} {incr row} {
-        lappend out "xwordline$row DECN$row ISO WL$row VVDD VDD VSS kamram_wldriver"
+        for {set word 0} {$word < $::words_per_row} {incr word} {
+            lappend out "xwordline${row}_$word DECN${row}_$word ISO WL${row}_$word VVDD VDD VSS kamram_wldriver"
+        }
     }
     lappend out ""
 
@@ -128,7 +133,9 @@ proc core_lines {} {
     lappend out "* column slices, rows 0 to [expr {$::slice_rows - 1}]"
     set word_lines {}
     for {set row 0} {$row < $::slice_rows} {incr row} {
-        lappend word_lines WL$row
+        for {set word 0} {$word < $::words_per_row} {incr word} {
+            lappend word_lines WL${row}_$word
+        }
     }
     for {set bit 0} {$bit < $::bits} {incr bit} {
         set lines {}
@@ -145,7 +152,7 @@ proc core_lines {} {
     lappend out "* cells of rows $::slice_rows to [expr {$::rows - 1}]"
     for {set row $::slice_rows} {$row < $::rows} {incr row} {
         for {set col 0} {$col < $::rows} {incr col} {
-            lappend out "xcell${row}_$col BL$col BLB$col WL$row VDD VSSA VSS kamram_bitcell"
+            lappend out "xcell${row}_$col BL$col BLB$col WL${row}_[expr {$col % $::words_per_row}] VDD VSSA VSS kamram_bitcell"
         }
     }
     lappend out ""
@@ -166,7 +173,9 @@ proc core_lines {} {
         if {$row >= $::slice_rows} {
             set wire [format %.2f [expr {$wire + $::rows * $::wordline_ff_cell}]]
         }
-        lappend out "cwordline$row WL$row VSS ${wire}f"
+        for {set word 0} {$word < $::words_per_row} {incr word} {
+            lappend out "cwordline${row}_$word WL${row}_$word VSS ${wire}f"
+        }
     }
     foreach net {PCH_N PCHD_N SAE WREN WRENN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3} {
         lappend out "c[string tolower $net] $net VSS [wire_ff $array_width]f"
