@@ -104,7 +104,7 @@ def butterfly(data, doc):
 
 # ----------------------------------------------------------------- read
 def read_waveform(data, doc):
-    names = ["v(clk)", "v(xdut.wl15)", "v(xdut.xslice0.dl)", "v(xdut.xslice0.dlb)",
+    names = ["v(clk)", "v(xdut.wl15_3)", "v(xdut.xslice0.dl)", "v(xdut.xslice0.dlb)",
              "v(xdut.sae)", "v(q0)"]
     waves = read_waves(os.path.join(data, "read_waveform.txt"), names)
     supply = max(waves["v(clk)"])
@@ -114,7 +114,7 @@ def read_waveform(data, doc):
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                           gridspec_kw={"height_ratios": [3, 2]})
-    for name, label in [("v(clk)", "CLK"), ("v(xdut.wl15)", "WL15"),
+    for name, label in [("v(clk)", "CLK"), ("v(xdut.wl15_3)", "WL15_3"),
                         ("v(xdut.sae)", "SAE"), ("v(q0)", "Q0")]:
         upper.plot([times[i] for i in shown], [waves[name][i] for i in shown], label=label)
     for name, label in [("v(xdut.xslice0.dl)", "DL"), ("v(xdut.xslice0.dlb)", "DLB")]:

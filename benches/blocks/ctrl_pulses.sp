@@ -76,29 +76,92 @@ XLEN eng clkl enl enln vvdd vdd 0 kamram_inlatch
 
 XCTRL clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready
 + vvdd vdd 0 kamram_ctrl
-XREP wlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
+XREP rwlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
 XRWL rdecn iso rwl vvdd vdd 0 kamram_wldriver
 
-XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen
-+ decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7
-+ decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15 vvdd vdd 0 kamram_rowdec
+XROW la2 la2n la3 la3n la4 la4n la5 la5n wlen sel0 sel1 sel2 sel3 rwlen
++ decn0_0 decn0_1 decn0_2 decn0_3
++ decn1_0 decn1_1 decn1_2 decn1_3
++ decn2_0 decn2_1 decn2_2 decn2_3
++ decn3_0 decn3_1 decn3_2 decn3_3
++ decn4_0 decn4_1 decn4_2 decn4_3
++ decn5_0 decn5_1 decn5_2 decn5_3
++ decn6_0 decn6_1 decn6_2 decn6_3
++ decn7_0 decn7_1 decn7_2 decn7_3
++ decn8_0 decn8_1 decn8_2 decn8_3
++ decn9_0 decn9_1 decn9_2 decn9_3
++ decn10_0 decn10_1 decn10_2 decn10_3
++ decn11_0 decn11_1 decn11_2 decn11_3
++ decn12_0 decn12_1 decn12_2 decn12_3
++ decn13_0 decn13_1 decn13_2 decn13_3
++ decn14_0 decn14_1 decn14_2 decn14_3
++ decn15_0 decn15_1 decn15_2 decn15_3
++ vvdd vdd 0 kamram_rowdec
 
-XWL0  decn0  iso wl0  vvdd vdd 0 kamram_wldriver
-XWL1  decn1  iso wl1  vvdd vdd 0 kamram_wldriver
-XWL2  decn2  iso wl2  vvdd vdd 0 kamram_wldriver
-XWL3  decn3  iso wl3  vvdd vdd 0 kamram_wldriver
-XWL4  decn4  iso wl4  vvdd vdd 0 kamram_wldriver
-XWL5  decn5  iso wl5  vvdd vdd 0 kamram_wldriver
-XWL6  decn6  iso wl6  vvdd vdd 0 kamram_wldriver
-XWL7  decn7  iso wl7  vvdd vdd 0 kamram_wldriver
-XWL8  decn8  iso wl8  vvdd vdd 0 kamram_wldriver
-XWL9  decn9  iso wl9  vvdd vdd 0 kamram_wldriver
-XWL10 decn10 iso wl10 vvdd vdd 0 kamram_wldriver
-XWL11 decn11 iso wl11 vvdd vdd 0 kamram_wldriver
-XWL12 decn12 iso wl12 vvdd vdd 0 kamram_wldriver
-XWL13 decn13 iso wl13 vvdd vdd 0 kamram_wldriver
-XWL14 decn14 iso wl14 vvdd vdd 0 kamram_wldriver
-XWL15 decn15 iso wl15 vvdd vdd 0 kamram_wldriver
+XWL0_0    decn0_0    iso wl0_0    vvdd vdd 0 kamram_wldriver
+XWL0_1    decn0_1    iso wl0_1    vvdd vdd 0 kamram_wldriver
+XWL0_2    decn0_2    iso wl0_2    vvdd vdd 0 kamram_wldriver
+XWL0_3    decn0_3    iso wl0_3    vvdd vdd 0 kamram_wldriver
+XWL1_0    decn1_0    iso wl1_0    vvdd vdd 0 kamram_wldriver
+XWL1_1    decn1_1    iso wl1_1    vvdd vdd 0 kamram_wldriver
+XWL1_2    decn1_2    iso wl1_2    vvdd vdd 0 kamram_wldriver
+XWL1_3    decn1_3    iso wl1_3    vvdd vdd 0 kamram_wldriver
+XWL2_0    decn2_0    iso wl2_0    vvdd vdd 0 kamram_wldriver
+XWL2_1    decn2_1    iso wl2_1    vvdd vdd 0 kamram_wldriver
+XWL2_2    decn2_2    iso wl2_2    vvdd vdd 0 kamram_wldriver
+XWL2_3    decn2_3    iso wl2_3    vvdd vdd 0 kamram_wldriver
+XWL3_0    decn3_0    iso wl3_0    vvdd vdd 0 kamram_wldriver
+XWL3_1    decn3_1    iso wl3_1    vvdd vdd 0 kamram_wldriver
+XWL3_2    decn3_2    iso wl3_2    vvdd vdd 0 kamram_wldriver
+XWL3_3    decn3_3    iso wl3_3    vvdd vdd 0 kamram_wldriver
+XWL4_0    decn4_0    iso wl4_0    vvdd vdd 0 kamram_wldriver
+XWL4_1    decn4_1    iso wl4_1    vvdd vdd 0 kamram_wldriver
+XWL4_2    decn4_2    iso wl4_2    vvdd vdd 0 kamram_wldriver
+XWL4_3    decn4_3    iso wl4_3    vvdd vdd 0 kamram_wldriver
+XWL5_0    decn5_0    iso wl5_0    vvdd vdd 0 kamram_wldriver
+XWL5_1    decn5_1    iso wl5_1    vvdd vdd 0 kamram_wldriver
+XWL5_2    decn5_2    iso wl5_2    vvdd vdd 0 kamram_wldriver
+XWL5_3    decn5_3    iso wl5_3    vvdd vdd 0 kamram_wldriver
+XWL6_0    decn6_0    iso wl6_0    vvdd vdd 0 kamram_wldriver
+XWL6_1    decn6_1    iso wl6_1    vvdd vdd 0 kamram_wldriver
+XWL6_2    decn6_2    iso wl6_2    vvdd vdd 0 kamram_wldriver
+XWL6_3    decn6_3    iso wl6_3    vvdd vdd 0 kamram_wldriver
+XWL7_0    decn7_0    iso wl7_0    vvdd vdd 0 kamram_wldriver
+XWL7_1    decn7_1    iso wl7_1    vvdd vdd 0 kamram_wldriver
+XWL7_2    decn7_2    iso wl7_2    vvdd vdd 0 kamram_wldriver
+XWL7_3    decn7_3    iso wl7_3    vvdd vdd 0 kamram_wldriver
+XWL8_0    decn8_0    iso wl8_0    vvdd vdd 0 kamram_wldriver
+XWL8_1    decn8_1    iso wl8_1    vvdd vdd 0 kamram_wldriver
+XWL8_2    decn8_2    iso wl8_2    vvdd vdd 0 kamram_wldriver
+XWL8_3    decn8_3    iso wl8_3    vvdd vdd 0 kamram_wldriver
+XWL9_0    decn9_0    iso wl9_0    vvdd vdd 0 kamram_wldriver
+XWL9_1    decn9_1    iso wl9_1    vvdd vdd 0 kamram_wldriver
+XWL9_2    decn9_2    iso wl9_2    vvdd vdd 0 kamram_wldriver
+XWL9_3    decn9_3    iso wl9_3    vvdd vdd 0 kamram_wldriver
+XWL10_0   decn10_0   iso wl10_0   vvdd vdd 0 kamram_wldriver
+XWL10_1   decn10_1   iso wl10_1   vvdd vdd 0 kamram_wldriver
+XWL10_2   decn10_2   iso wl10_2   vvdd vdd 0 kamram_wldriver
+XWL10_3   decn10_3   iso wl10_3   vvdd vdd 0 kamram_wldriver
+XWL11_0   decn11_0   iso wl11_0   vvdd vdd 0 kamram_wldriver
+XWL11_1   decn11_1   iso wl11_1   vvdd vdd 0 kamram_wldriver
+XWL11_2   decn11_2   iso wl11_2   vvdd vdd 0 kamram_wldriver
+XWL11_3   decn11_3   iso wl11_3   vvdd vdd 0 kamram_wldriver
+XWL12_0   decn12_0   iso wl12_0   vvdd vdd 0 kamram_wldriver
+XWL12_1   decn12_1   iso wl12_1   vvdd vdd 0 kamram_wldriver
+XWL12_2   decn12_2   iso wl12_2   vvdd vdd 0 kamram_wldriver
+XWL12_3   decn12_3   iso wl12_3   vvdd vdd 0 kamram_wldriver
+XWL13_0   decn13_0   iso wl13_0   vvdd vdd 0 kamram_wldriver
+XWL13_1   decn13_1   iso wl13_1   vvdd vdd 0 kamram_wldriver
+XWL13_2   decn13_2   iso wl13_2   vvdd vdd 0 kamram_wldriver
+XWL13_3   decn13_3   iso wl13_3   vvdd vdd 0 kamram_wldriver
+XWL14_0   decn14_0   iso wl14_0   vvdd vdd 0 kamram_wldriver
+XWL14_1   decn14_1   iso wl14_1   vvdd vdd 0 kamram_wldriver
+XWL14_2   decn14_2   iso wl14_2   vvdd vdd 0 kamram_wldriver
+XWL14_3   decn14_3   iso wl14_3   vvdd vdd 0 kamram_wldriver
+XWL15_0   decn15_0   iso wl15_0   vvdd vdd 0 kamram_wldriver
+XWL15_1   decn15_1   iso wl15_1   vvdd vdd 0 kamram_wldriver
+XWL15_2   decn15_2   iso wl15_2   vvdd vdd 0 kamram_wldriver
+XWL15_3   decn15_3   iso wl15_3   vvdd vdd 0 kamram_wldriver
 
 XCOL la0 la0n la1 la1n colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
 + vvdd vdd 0 kamram_coldec
@@ -106,23 +169,71 @@ XCOL la0 la0n la1 la1n colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
 * ---------------------------------------------------------------------------
 * Loads
 * ---------------------------------------------------------------------------
-* word lines: 16 cells of access gates plus wire, 25 fF each
-XCW0  wl0  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW1  wl1  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW2  wl2  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW3  wl3  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW4  wl4  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW5  wl5  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW6  wl6  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW7  wl7  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW8  wl8  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW9  wl9  0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW10 wl10 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW11 wl11 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW12 wl12 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW13 wl13 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW14 wl14 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XCW15 wl15 0 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* word lines: 8 access gates plus wire across four slices, 46 fF each
+XCW0_0    wl0_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW0_1    wl0_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW0_2    wl0_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW0_3    wl0_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW1_0    wl1_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW1_1    wl1_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW1_2    wl1_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW1_3    wl1_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW2_0    wl2_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW2_1    wl2_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW2_2    wl2_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW2_3    wl2_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW3_0    wl3_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW3_1    wl3_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW3_2    wl3_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW3_3    wl3_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW4_0    wl4_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW4_1    wl4_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW4_2    wl4_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW4_3    wl4_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW5_0    wl5_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW5_1    wl5_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW5_2    wl5_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW5_3    wl5_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW6_0    wl6_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW6_1    wl6_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW6_2    wl6_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW6_3    wl6_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW7_0    wl7_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW7_1    wl7_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW7_2    wl7_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW7_3    wl7_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW8_0    wl8_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW8_1    wl8_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW8_2    wl8_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW8_3    wl8_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW9_0    wl9_0    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW9_1    wl9_1    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW9_2    wl9_2    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW9_3    wl9_3    0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW10_0   wl10_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW10_1   wl10_1   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW10_2   wl10_2   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW10_3   wl10_3   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW11_0   wl11_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW11_1   wl11_1   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW11_2   wl11_2   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW11_3   wl11_3   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW12_0   wl12_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW12_1   wl12_1   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW12_2   wl12_2   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW12_3   wl12_3   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW13_0   wl13_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW13_1   wl13_1   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW13_2   wl13_2   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW13_3   wl13_3   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW14_0   wl14_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW14_1   wl14_1   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW14_2   wl14_2   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW14_3   wl14_3   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW15_0   wl15_0   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW15_1   wl15_1   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW15_2   wl15_2   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCW15_3   wl15_3   0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * decoder wires: predecode lines 5 fF, WLEN 10 fF, address lines 5 fF
 XCWLEN wlen 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
@@ -225,7 +336,7 @@ XCRDY ready 0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 * Measurements
 * ---------------------------------------------------------------------------
 .control
-save vdd clk clkl pch_n colen sel2 seln2 sel1 wlen sae wren wrenn ready wl5 wl10 wl0 wl15 wl7 wl13
+save vdd clk clkl pch_n colen sel2 seln2 sel1 wlen sae wren wrenn ready wl5_2 wl10_1 wl5_0 wl15_2 wl7_2 wl13_1
 + eng enl wel xla2.ckn xla2.x la2 saout0 rtrip
 tran 5p 60n
 let vh = v(vdd)[0]/2
@@ -237,28 +348,28 @@ meas tran t_colen  when v(colen)=vh rise=1
 meas tran t_sel    when v(sel2)=vh  rise=1
 meas tran t_seln   when v(seln2)=vh fall=1
 meas tran t_wlen_r when v(wlen)=vh  rise=1
-meas tran t_wl_r   when v(wl5)=vh   rise=1
+meas tran t_wl_r   when v(wl5_2)=vh   rise=1
 meas tran t_sae_r  when v(sae)=vh   rise=1
 meas tran t_sae_f  when v(sae)=vh   fall=1
 meas tran t_sae_10 when v(sae)='0.1*vh*2' rise=1
 meas tran t_sae_90 when v(sae)='0.9*vh*2' rise=1
 meas tran t_saout  when v(saout0)=vh rise=1
 meas tran t_wlen_f when v(wlen)=vh  fall=1
-meas tran t_wl_f   when v(wl5)=vh   fall=1
+meas tran t_wl_f   when v(wl5_2)=vh   fall=1
 meas tran t_clk_f  when v(clk)=vh   fall=1
 meas tran t_clk2   when v(clk)=vh   rise=2
-meas tran t_wl2_r  when v(wl10)=vh  rise=1
-meas tran t_wl2_f  when v(wl10)=vh  fall=1
+meas tran t_wl2_r  when v(wl10_1)=vh  rise=1
+meas tran t_wl2_f  when v(wl10_1)=vh  fall=1
 meas tran t_wren_r when v(wren)=vh  rise=1
 meas tran t_wren_f when v(wren)=vh  fall=1
 meas tran t_wrenn_f when v(wrenn)=vh fall=1
-meas tran wl10_c1  max v(wl10) from=5n  to=24n
-meas tran wl5_c2   max v(wl5)  from=25n to=44n
-meas tran wlx_max  max v(wl0)  from=1n  to=60n
-meas tran wl13_max max v(wl13) from=1n  to=60n
-meas tran wl7_max  max v(wl7)  from=1n  to=60n
+meas tran wl10_c1  max v(wl10_1) from=5n  to=24n
+meas tran wl5_c2   max v(wl5_2)  from=25n to=44n
+meas tran wlx_max  max v(wl5_0)  from=1n  to=60n
+meas tran wl13_max max v(wl13_1) from=1n  to=60n
+meas tran wl7_max  max v(wl7_2)  from=1n  to=60n
 meas tran sae_c2   max v(sae)  from=25n to=44n
-meas tran wl_c3    max v(wl5)  from=45n to=60n
+meas tran wl_c3    max v(wl5_2)  from=45n to=60n
 meas tran wren_c1  max v(wren) from=5n  to=24n
 let clk_to_clkl   = (t_clkl   - t_clk) * 1e9
 let clk_to_close  = (t_ckn    - t_clk) * 1e9

@@ -59,12 +59,27 @@ xlatch_we we  clkl wel  weln  vvdd vdd 0 kamram_inlatch
 xlatch_en eng clkl enl  enln  vvdd vdd 0 kamram_inlatch
 
 * ----------------------------------------------------------------- next stages
-xreplica          wlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
+xreplica          rwlen rdecn rwl pch_n rtrip vvdd vdd 0 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 
-xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
-+ decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7
-+ decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15 vvdd vdd 0 kamram_rowdec
+xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen sel0 sel1 sel2 sel3 rwlen
++ decn0_0 decn0_1 decn0_2 decn0_3
++ decn1_0 decn1_1 decn1_2 decn1_3
++ decn2_0 decn2_1 decn2_2 decn2_3
++ decn3_0 decn3_1 decn3_2 decn3_3
++ decn4_0 decn4_1 decn4_2 decn4_3
++ decn5_0 decn5_1 decn5_2 decn5_3
++ decn6_0 decn6_1 decn6_2 decn6_3
++ decn7_0 decn7_1 decn7_2 decn7_3
++ decn8_0 decn8_1 decn8_2 decn8_3
++ decn9_0 decn9_1 decn9_2 decn9_3
++ decn10_0 decn10_1 decn10_2 decn10_3
++ decn11_0 decn11_1 decn11_2 decn11_3
++ decn12_0 decn12_1 decn12_2 decn12_3
++ decn13_0 decn13_1 decn13_2 decn13_3
++ decn14_0 decn14_1 decn14_2 decn14_3
++ decn15_0 decn15_1 decn15_2 decn15_3
++ vvdd vdd 0 kamram_rowdec
 xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3
 + vvdd vdd 0 kamram_coldec
 

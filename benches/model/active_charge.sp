@@ -35,7 +35,7 @@ xfooter pd vssa vdd 0 kamram_footer
 
 * ----------------------------------------------------------------- control and one decoder path
 xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
-xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
+xreplica rwlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 xlatch_a0 a0   clkl al0 aln0 vvdd vdd 0 kamram_inlatch
 xlatch_a1 a1   clkl al1 aln1 vvdd vdd 0 kamram_inlatch
@@ -49,17 +49,45 @@ xlatch_d2 d2   clkl din2 dinn2 vvdd vdd 0 kamram_inlatch
 xlatch_d3 d3   clkl din3 dinn3 vvdd vdd 0 kamram_inlatch
 xlatch_we we   clkl wel weln vvdd vdd 0 kamram_inlatch
 xlatch_en eng  clkl enl enln vvdd vdd 0 kamram_inlatch
-xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
-+ decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7 decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15
+xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen sel0 sel1 sel2 sel3 rwlen
++ decn0_0 decn0_1 decn0_2 decn0_3
++ decn1_0 decn1_1 decn1_2 decn1_3
++ decn2_0 decn2_1 decn2_2 decn2_3
++ decn3_0 decn3_1 decn3_2 decn3_3
++ decn4_0 decn4_1 decn4_2 decn4_3
++ decn5_0 decn5_1 decn5_2 decn5_3
++ decn6_0 decn6_1 decn6_2 decn6_3
++ decn7_0 decn7_1 decn7_2 decn7_3
++ decn8_0 decn8_1 decn8_2 decn8_3
++ decn9_0 decn9_1 decn9_2 decn9_3
++ decn10_0 decn10_1 decn10_2 decn10_3
++ decn11_0 decn11_1 decn11_2 decn11_3
++ decn12_0 decn12_1 decn12_2 decn12_3
++ decn13_0 decn13_1 decn13_2 decn13_3
++ decn14_0 decn14_1 decn14_2 decn14_3
++ decn15_0 decn15_1 decn15_2 decn15_3
 + vvdd vdd 0 kamram_rowdec
-xwordline0 decn0 iso wl0 vvdd vdd 0 kamram_wldriver
-xwordline1 decn1 iso wl1 vvdd vdd 0 kamram_wldriver
-xwordline2 decn2 iso wl2 vvdd vdd 0 kamram_wldriver
-xwordline3 decn3 iso wl3 vvdd vdd 0 kamram_wldriver
+xwordline0_0 decn0_0  iso wl0_0 vvdd vdd 0 kamram_wldriver
+xwordline0_1 decn0_1  iso wl0_1 vvdd vdd 0 kamram_wldriver
+xwordline0_2 decn0_2  iso wl0_2 vvdd vdd 0 kamram_wldriver
+xwordline0_3 decn0_3  iso wl0_3 vvdd vdd 0 kamram_wldriver
+xwordline1_0 decn1_0  iso wl1_0 vvdd vdd 0 kamram_wldriver
+xwordline1_1 decn1_1  iso wl1_1 vvdd vdd 0 kamram_wldriver
+xwordline1_2 decn1_2  iso wl1_2 vvdd vdd 0 kamram_wldriver
+xwordline1_3 decn1_3  iso wl1_3 vvdd vdd 0 kamram_wldriver
+xwordline2_0 decn2_0  iso wl2_0 vvdd vdd 0 kamram_wldriver
+xwordline2_1 decn2_1  iso wl2_1 vvdd vdd 0 kamram_wldriver
+xwordline2_2 decn2_2  iso wl2_2 vvdd vdd 0 kamram_wldriver
+xwordline2_3 decn2_3  iso wl2_3 vvdd vdd 0 kamram_wldriver
+xwordline3_0 decn3_0  iso wl3_0 vvdd vdd 0 kamram_wldriver
+xwordline3_1 decn3_1  iso wl3_1 vvdd vdd 0 kamram_wldriver
+xwordline3_2 decn3_2  iso wl3_2 vvdd vdd 0 kamram_wldriver
+xwordline3_3 decn3_3  iso wl3_3 vvdd vdd 0 kamram_wldriver
 xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
 
 * ----------------------------------------------------------------- slice
-xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3
+xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
++ wl0_0 wl0_1 wl0_2 wl0_3 wl1_0 wl1_1 wl1_2 wl1_3 wl2_0 wl2_1 wl2_2 wl2_3 wl3_0 wl3_1 wl3_2 wl3_3
 + pch_n pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
 + slice_vvdd slice_vdd vssa 0 kamram_slice
 xoutput saout sae iso q0 vdd 0 kamram_outlatch
@@ -71,8 +99,9 @@ cq0 q0 0 30f
 * 0xA words of the stimulus turn every bit over on every read. The other
 * twelve rows load
 * bitlines and the word line as in the bitline-split bench: 1.150 fF a cell
-* on a bitline and 2.204 fF on a word line, from the extracted array, and
-* 17.6 fF of word line across the four slices' periphery.
+* on a bitline, from the extracted array, and 37.7 fF on a word line, its
+* cell and track in the three other slices and its wire across the four
+* slices' periphery.
 xsense_load1  vdd vdd sae saout1 standin vdd 0 kamram_senseamp
 xsense_load2  vdd vdd sae saout2 standin vdd 0 kamram_senseamp
 xsense_load3  vdd vdd sae saout3 standin vdd 0 kamram_senseamp
@@ -90,10 +119,22 @@ cbitline2    bl2    0 13.8f
 cbitlinebar2 blb2   0 13.8f
 cbitline3    bl3    0 13.8f
 cbitlinebar3 blb3   0 13.8f
-cwordline0   wl0    0 44.0f
-cwordline1   wl1    0 44.0f
-cwordline2   wl2    0 44.0f
-cwordline3   wl3    0 44.0f
+cwordline0_0 wl0_0  0 37.7f
+cwordline0_1 wl0_1  0 37.7f
+cwordline0_2 wl0_2  0 37.7f
+cwordline0_3 wl0_3  0 37.7f
+cwordline1_0 wl1_0  0 37.7f
+cwordline1_1 wl1_1  0 37.7f
+cwordline1_2 wl1_2  0 37.7f
+cwordline1_3 wl1_3  0 37.7f
+cwordline2_0 wl2_0  0 37.7f
+cwordline2_1 wl2_1  0 37.7f
+cwordline2_2 wl2_2  0 37.7f
+cwordline2_3 wl2_3  0 37.7f
+cwordline3_0 wl3_0  0 37.7f
+cwordline3_1 wl3_1  0 37.7f
+cwordline3_2 wl3_2  0 37.7f
+cwordline3_3 wl3_3  0 37.7f
 cprecharge   pch_n  0 41.4f
 cprechargedl pchd_n 0 7.2f
 csense       sae    0 7.2f

@@ -10,8 +10,8 @@ vdrive  vdrive 0 {vdd}
 
 * ----------------------------------------------------------------- pins
 * Sources are inverted by the drivers. The macro is awake throughout. The
-* edge at 10 ns reads row 0, and the address turns to row 15 0.3 ns after
-* it for the edge at 30 ns.
+* edge at 10 ns reads row 0 word 0, and the address turns to row 15 word 3
+* 0.3 ns after it for the edge at 30 ns.
 vsource_clk  source_clk  0 pulse({vdd} 0 9.95n 0.1n 0.1n 9.9n 20n)
 vsource_addr source_addr 0 pwl(0 {vdd} 10.3n {vdd} 10.4n 0)
 vlow  source_low  0 {vdd}
@@ -31,7 +31,7 @@ xfooter pd vssa vdd 0 kamram_footer
 
 * ----------------------------------------------------------------- control and decoders
 xctrl clk en pd_n iso_n rdyin rtrip pd enl wel clkl eng pch_n pchd_n colen wlen sae wren wrenn iso ison ready vvdd vdd 0 kamram_ctrl
-xreplica wlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
+xreplica rwlen rdecn rwl pch_n rtrip vvdd vdd vssa 0 kamram_replica
 xreplica_wordline rdecn iso rwl vvdd vdd 0 kamram_wldriver
 xlatch_a0 addr clkl al0 aln0 vvdd vdd 0 kamram_inlatch
 xlatch_a1 addr clkl al1 aln1 vvdd vdd 0 kamram_inlatch
@@ -45,25 +45,88 @@ xlatch_d2 data clkl din2 dinn2 vvdd vdd 0 kamram_inlatch
 xlatch_d3 data clkl din3 dinn3 vvdd vdd 0 kamram_inlatch
 xlatch_we we   clkl wel weln vvdd vdd 0 kamram_inlatch
 xlatch_en eng  clkl enl enln vvdd vdd 0 kamram_inlatch
-xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen
-+ decn0 decn1 decn2 decn3 decn4 decn5 decn6 decn7 decn8 decn9 decn10 decn11 decn12 decn13 decn14 decn15
+xrowdec al2 aln2 al3 aln3 al4 aln4 al5 aln5 wlen sel0 sel1 sel2 sel3 rwlen
++ decn0_0 decn0_1 decn0_2 decn0_3
++ decn1_0 decn1_1 decn1_2 decn1_3
++ decn2_0 decn2_1 decn2_2 decn2_3
++ decn3_0 decn3_1 decn3_2 decn3_3
++ decn4_0 decn4_1 decn4_2 decn4_3
++ decn5_0 decn5_1 decn5_2 decn5_3
++ decn6_0 decn6_1 decn6_2 decn6_3
++ decn7_0 decn7_1 decn7_2 decn7_3
++ decn8_0 decn8_1 decn8_2 decn8_3
++ decn9_0 decn9_1 decn9_2 decn9_3
++ decn10_0 decn10_1 decn10_2 decn10_3
++ decn11_0 decn11_1 decn11_2 decn11_3
++ decn12_0 decn12_1 decn12_2 decn12_3
++ decn13_0 decn13_1 decn13_2 decn13_3
++ decn14_0 decn14_1 decn14_2 decn14_3
++ decn15_0 decn15_1 decn15_2 decn15_3
 + vvdd vdd 0 kamram_rowdec
-xwordline0  decn0  iso wl0  vvdd vdd 0 kamram_wldriver
-xwordline1  decn1  iso wl1  vvdd vdd 0 kamram_wldriver
-xwordline2  decn2  iso wl2  vvdd vdd 0 kamram_wldriver
-xwordline3  decn3  iso wl3  vvdd vdd 0 kamram_wldriver
-xwordline4  decn4  iso wl4  vvdd vdd 0 kamram_wldriver
-xwordline5  decn5  iso wl5  vvdd vdd 0 kamram_wldriver
-xwordline6  decn6  iso wl6  vvdd vdd 0 kamram_wldriver
-xwordline7  decn7  iso wl7  vvdd vdd 0 kamram_wldriver
-xwordline8  decn8  iso wl8  vvdd vdd 0 kamram_wldriver
-xwordline9  decn9  iso wl9  vvdd vdd 0 kamram_wldriver
-xwordline10 decn10 iso wl10 vvdd vdd 0 kamram_wldriver
-xwordline11 decn11 iso wl11 vvdd vdd 0 kamram_wldriver
-xwordline12 decn12 iso wl12 vvdd vdd 0 kamram_wldriver
-xwordline13 decn13 iso wl13 vvdd vdd 0 kamram_wldriver
-xwordline14 decn14 iso wl14 vvdd vdd 0 kamram_wldriver
-xwordline15 decn15 iso wl15 vvdd vdd 0 kamram_wldriver
+xwordline0_0   decn0_0   iso wl0_0   vvdd vdd 0 kamram_wldriver
+xwordline0_1   decn0_1   iso wl0_1   vvdd vdd 0 kamram_wldriver
+xwordline0_2   decn0_2   iso wl0_2   vvdd vdd 0 kamram_wldriver
+xwordline0_3   decn0_3   iso wl0_3   vvdd vdd 0 kamram_wldriver
+xwordline1_0   decn1_0   iso wl1_0   vvdd vdd 0 kamram_wldriver
+xwordline1_1   decn1_1   iso wl1_1   vvdd vdd 0 kamram_wldriver
+xwordline1_2   decn1_2   iso wl1_2   vvdd vdd 0 kamram_wldriver
+xwordline1_3   decn1_3   iso wl1_3   vvdd vdd 0 kamram_wldriver
+xwordline2_0   decn2_0   iso wl2_0   vvdd vdd 0 kamram_wldriver
+xwordline2_1   decn2_1   iso wl2_1   vvdd vdd 0 kamram_wldriver
+xwordline2_2   decn2_2   iso wl2_2   vvdd vdd 0 kamram_wldriver
+xwordline2_3   decn2_3   iso wl2_3   vvdd vdd 0 kamram_wldriver
+xwordline3_0   decn3_0   iso wl3_0   vvdd vdd 0 kamram_wldriver
+xwordline3_1   decn3_1   iso wl3_1   vvdd vdd 0 kamram_wldriver
+xwordline3_2   decn3_2   iso wl3_2   vvdd vdd 0 kamram_wldriver
+xwordline3_3   decn3_3   iso wl3_3   vvdd vdd 0 kamram_wldriver
+xwordline4_0   decn4_0   iso wl4_0   vvdd vdd 0 kamram_wldriver
+xwordline4_1   decn4_1   iso wl4_1   vvdd vdd 0 kamram_wldriver
+xwordline4_2   decn4_2   iso wl4_2   vvdd vdd 0 kamram_wldriver
+xwordline4_3   decn4_3   iso wl4_3   vvdd vdd 0 kamram_wldriver
+xwordline5_0   decn5_0   iso wl5_0   vvdd vdd 0 kamram_wldriver
+xwordline5_1   decn5_1   iso wl5_1   vvdd vdd 0 kamram_wldriver
+xwordline5_2   decn5_2   iso wl5_2   vvdd vdd 0 kamram_wldriver
+xwordline5_3   decn5_3   iso wl5_3   vvdd vdd 0 kamram_wldriver
+xwordline6_0   decn6_0   iso wl6_0   vvdd vdd 0 kamram_wldriver
+xwordline6_1   decn6_1   iso wl6_1   vvdd vdd 0 kamram_wldriver
+xwordline6_2   decn6_2   iso wl6_2   vvdd vdd 0 kamram_wldriver
+xwordline6_3   decn6_3   iso wl6_3   vvdd vdd 0 kamram_wldriver
+xwordline7_0   decn7_0   iso wl7_0   vvdd vdd 0 kamram_wldriver
+xwordline7_1   decn7_1   iso wl7_1   vvdd vdd 0 kamram_wldriver
+xwordline7_2   decn7_2   iso wl7_2   vvdd vdd 0 kamram_wldriver
+xwordline7_3   decn7_3   iso wl7_3   vvdd vdd 0 kamram_wldriver
+xwordline8_0   decn8_0   iso wl8_0   vvdd vdd 0 kamram_wldriver
+xwordline8_1   decn8_1   iso wl8_1   vvdd vdd 0 kamram_wldriver
+xwordline8_2   decn8_2   iso wl8_2   vvdd vdd 0 kamram_wldriver
+xwordline8_3   decn8_3   iso wl8_3   vvdd vdd 0 kamram_wldriver
+xwordline9_0   decn9_0   iso wl9_0   vvdd vdd 0 kamram_wldriver
+xwordline9_1   decn9_1   iso wl9_1   vvdd vdd 0 kamram_wldriver
+xwordline9_2   decn9_2   iso wl9_2   vvdd vdd 0 kamram_wldriver
+xwordline9_3   decn9_3   iso wl9_3   vvdd vdd 0 kamram_wldriver
+xwordline10_0  decn10_0  iso wl10_0  vvdd vdd 0 kamram_wldriver
+xwordline10_1  decn10_1  iso wl10_1  vvdd vdd 0 kamram_wldriver
+xwordline10_2  decn10_2  iso wl10_2  vvdd vdd 0 kamram_wldriver
+xwordline10_3  decn10_3  iso wl10_3  vvdd vdd 0 kamram_wldriver
+xwordline11_0  decn11_0  iso wl11_0  vvdd vdd 0 kamram_wldriver
+xwordline11_1  decn11_1  iso wl11_1  vvdd vdd 0 kamram_wldriver
+xwordline11_2  decn11_2  iso wl11_2  vvdd vdd 0 kamram_wldriver
+xwordline11_3  decn11_3  iso wl11_3  vvdd vdd 0 kamram_wldriver
+xwordline12_0  decn12_0  iso wl12_0  vvdd vdd 0 kamram_wldriver
+xwordline12_1  decn12_1  iso wl12_1  vvdd vdd 0 kamram_wldriver
+xwordline12_2  decn12_2  iso wl12_2  vvdd vdd 0 kamram_wldriver
+xwordline12_3  decn12_3  iso wl12_3  vvdd vdd 0 kamram_wldriver
+xwordline13_0  decn13_0  iso wl13_0  vvdd vdd 0 kamram_wldriver
+xwordline13_1  decn13_1  iso wl13_1  vvdd vdd 0 kamram_wldriver
+xwordline13_2  decn13_2  iso wl13_2  vvdd vdd 0 kamram_wldriver
+xwordline13_3  decn13_3  iso wl13_3  vvdd vdd 0 kamram_wldriver
+xwordline14_0  decn14_0  iso wl14_0  vvdd vdd 0 kamram_wldriver
+xwordline14_1  decn14_1  iso wl14_1  vvdd vdd 0 kamram_wldriver
+xwordline14_2  decn14_2  iso wl14_2  vvdd vdd 0 kamram_wldriver
+xwordline14_3  decn14_3  iso wl14_3  vvdd vdd 0 kamram_wldriver
+xwordline15_0  decn15_0  iso wl15_0  vvdd vdd 0 kamram_wldriver
+xwordline15_1  decn15_1  iso wl15_1  vvdd vdd 0 kamram_wldriver
+xwordline15_2  decn15_2  iso wl15_2  vvdd vdd 0 kamram_wldriver
+xwordline15_3  decn15_3  iso wl15_3  vvdd vdd 0 kamram_wldriver
 xcoldec al0 aln0 al1 aln1 colen iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
 
 * ----------------------------------------------------------------- next stages
@@ -111,39 +174,41 @@ cq2 q2 0 30f
 cq3 q3 0 30f
 
 * ----------------------------------------------------------------- rows 0 and 15
-* Both read rows carry 16 cells and the wire of rows 4 to 15 of the core.
-xcell0_0 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_1 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_2 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_3 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_4 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_5 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_6 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_7 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_8 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_9 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_10 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_11 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_12 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_13 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_14 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell0_15 vdd vdd wl0 vdd vssa 0 kamram_bitcell
-xcell15_0 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_1 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_2 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_3 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_4 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_5 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_6 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_7 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_8 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_9 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_10 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_11 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_12 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_13 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_14 vdd vdd wl15 vdd vssa 0 kamram_bitcell
-xcell15_15 vdd vdd wl15 vdd vssa 0 kamram_bitcell
+* Rows 0 and 15 carry their 16 cells on four word lines each, with the
+* wire of rows 4 to 15 of the core. Word 0 of row 0 and word 3 of row 15
+* are read.
+xcell0_0 vdd vdd wl0_0 vdd vssa 0 kamram_bitcell
+xcell0_1 vdd vdd wl0_1 vdd vssa 0 kamram_bitcell
+xcell0_2 vdd vdd wl0_2 vdd vssa 0 kamram_bitcell
+xcell0_3 vdd vdd wl0_3 vdd vssa 0 kamram_bitcell
+xcell0_4 vdd vdd wl0_0 vdd vssa 0 kamram_bitcell
+xcell0_5 vdd vdd wl0_1 vdd vssa 0 kamram_bitcell
+xcell0_6 vdd vdd wl0_2 vdd vssa 0 kamram_bitcell
+xcell0_7 vdd vdd wl0_3 vdd vssa 0 kamram_bitcell
+xcell0_8 vdd vdd wl0_0 vdd vssa 0 kamram_bitcell
+xcell0_9 vdd vdd wl0_1 vdd vssa 0 kamram_bitcell
+xcell0_10 vdd vdd wl0_2 vdd vssa 0 kamram_bitcell
+xcell0_11 vdd vdd wl0_3 vdd vssa 0 kamram_bitcell
+xcell0_12 vdd vdd wl0_0 vdd vssa 0 kamram_bitcell
+xcell0_13 vdd vdd wl0_1 vdd vssa 0 kamram_bitcell
+xcell0_14 vdd vdd wl0_2 vdd vssa 0 kamram_bitcell
+xcell0_15 vdd vdd wl0_3 vdd vssa 0 kamram_bitcell
+xcell15_0 vdd vdd wl15_0 vdd vssa 0 kamram_bitcell
+xcell15_1 vdd vdd wl15_1 vdd vssa 0 kamram_bitcell
+xcell15_2 vdd vdd wl15_2 vdd vssa 0 kamram_bitcell
+xcell15_3 vdd vdd wl15_3 vdd vssa 0 kamram_bitcell
+xcell15_4 vdd vdd wl15_0 vdd vssa 0 kamram_bitcell
+xcell15_5 vdd vdd wl15_1 vdd vssa 0 kamram_bitcell
+xcell15_6 vdd vdd wl15_2 vdd vssa 0 kamram_bitcell
+xcell15_7 vdd vdd wl15_3 vdd vssa 0 kamram_bitcell
+xcell15_8 vdd vdd wl15_0 vdd vssa 0 kamram_bitcell
+xcell15_9 vdd vdd wl15_1 vdd vssa 0 kamram_bitcell
+xcell15_10 vdd vdd wl15_2 vdd vssa 0 kamram_bitcell
+xcell15_11 vdd vdd wl15_3 vdd vssa 0 kamram_bitcell
+xcell15_12 vdd vdd wl15_0 vdd vssa 0 kamram_bitcell
+xcell15_13 vdd vdd wl15_1 vdd vssa 0 kamram_bitcell
+xcell15_14 vdd vdd wl15_2 vdd vssa 0 kamram_bitcell
+xcell15_15 vdd vdd wl15_3 vdd vssa 0 kamram_bitcell
 .ic v(xcell0_0.q)=0 v(xcell0_0.qb)={vdd}
 .ic v(xcell0_1.q)={vdd} v(xcell0_1.qb)=0
 .ic v(xcell0_2.q)=0 v(xcell0_2.qb)={vdd}
@@ -179,8 +244,14 @@ xcell15_15 vdd vdd wl15 vdd vssa 0 kamram_bitcell
 
 * ----------------------------------------------------------------- wire loads
 * As in the core
-cwordline0  wl0  0 41.04f
-cwordline15 wl15 0 41.04f
+cwordline0_0 wl0_0 0 41.39f
+cwordline0_1 wl0_1 0 41.39f
+cwordline0_2 wl0_2 0 41.39f
+cwordline0_3 wl0_3 0 41.39f
+cwordline15_0 wl15_0 0 41.39f
+cwordline15_1 wl15_1 0 41.39f
+cwordline15_2 wl15_2 0 41.39f
+cwordline15_3 wl15_3 0 41.39f
 cpch_n  pch_n  0 29.55f
 cpchd_n pchd_n 0 29.55f
 csae    sae    0 29.55f
@@ -212,13 +283,13 @@ cdata3  din3   0 29.55f
 * ----------------------------------------------------------------- figures
 .control
 set num_threads=1
-save v(vdd) v(clk) v(wl0) v(wl15)
+save v(vdd) v(clk) v(wl0_0) v(wl15_3)
 tran 10p 36n 0 50p
 let half = 0.5 * v(vdd)[0]
 meas tran clock_row0  when v(clk)=half rise=1
-meas tran word_row0   when v(wl0)=half rise=1 from=9n to=29n
+meas tran word_row0   when v(wl0_0)=half rise=1 from=9n to=29n
 meas tran clock_row15 when v(clk)=half rise=2
-meas tran word_row15  when v(wl15)=half rise=1 from=29n to=36n
+meas tran word_row15  when v(wl15_3)=half rise=1 from=29n to=36n
 let clk_wl_row15_ns = (word_row15 - clock_row15) * 1e9
 let clk_wl_row0_ns  = (word_row0  - clock_row0)  * 1e9
 echo "clk_wl_row15_ns = $&clk_wl_row15_ns"

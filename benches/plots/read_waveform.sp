@@ -8,7 +8,7 @@ read waveform for the datasheet
 * The read at the 150 ns edge takes word 63 (row 15, column word 3), whose
 * bit 0 is 0, so Q0 falls from the 1 of the read before.
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
-+ v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.dlb)
++ v(xdut.wl15_3) v(xdut.xslice0.dl) v(xdut.xslice0.dlb)
 + v(xdut.sae)
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
@@ -20,7 +20,7 @@ tran 10p 235n 0 50p uic
 let storage_time = 20n
 set wr_singlescale
 set wr_vecnames
-wrdata read_waveform.txt v(clk) v(xdut.wl15) v(xdut.xslice0.dl) v(xdut.xslice0.dlb) v(xdut.sae) v(q0)
+wrdata read_waveform.txt v(clk) v(xdut.wl15_3) v(xdut.xslice0.dl) v(xdut.xslice0.dlb) v(xdut.sae) v(q0)
 .endc
 
 .include $ROOT/benches/gen/read_access_stimulus.inc
