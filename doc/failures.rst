@@ -376,3 +376,70 @@ each with no transient stepping, and give the same offsets sample by sample
 within 0.1 uV at ss (mean -3.99 mV, sigma 27.74 mV) and the same mean and
 sigma at fs (-1.96 mV, 20.56 mV) (``signoff sim signoff/kamram.toml
 sa_offset --corner C --samples 50`` on the work tree of commit 9020ec8).
+
+21 Word line and write enable firing after the clock fall
+=========================================================
+
+Once the replica stopped ending writes (note 13), ctrl_pulses at fs showed
+WREN at 1.6 V during a read. The timer's first tap T1 falls about 0.8 ns
+after CLKL at ss, while the input latches are already open again, so the
+next cycle's WE came through the open latch and fired the write gate during
+precharge. Before, only T4B blocked this after a read or a write, and after
+an idle cycle an early EN or WE could fire a word line the same way.
+
+Fix: CLKL is a fourth input of the WLEN gate and of the write gate, so no
+pulse can start or run on while CLK is low (``signoff sim
+benches/blocks/blocks.toml ctrl_pulses --corner fs`` on the timing work of
+commit 860d77d, WREN at 18 uV during the read).
+
+22 A sense window timed by a replica amplifier came out no shorter
+=================================================================
+
+SAE was ended by a half-size replica amplifier reading a dummy line whose
+split (0.6 of the real one) is what an amplifier four sigma off sees. Its
+window came out as long as the nine-stage chain, 1.19 ns at tt and 1.71 ns
+at ss against 1.18 and 1.69 ns, and the replica's own charge raised the
+active current from 177.15 to 183.89 uA (``signoff sim signoff/kamram.toml
+read_split --corner C`` and ``active_current --corner tt`` on commit
+dc62baf).
+
+Fix: none kept. The fixed window already matches a four-sigma amplifier,
+so ending SAE earlier would mean timing it for a smaller offset, and the
+change was reverted (commit f8daec0). The tail current was left as it was
+for the same reason.
+
+23 Precharge interlock charge
+=============================
+
+Holding PCH_N off while a word line or WREN is up (PCHB = not (CLKL or
+(HOLD and ISON))) added 3.0 uA at tt, from 176.04 to 179.08 uA, because
+the wider series pull-up of the PCHB gate toggled every cycle.
+
+Fix: the series pull-up went back from 4 to 2 um a device, which won back
+about 0.8 uA while the precharge still waits for the word line
+(``signoff sim signoff/kamram.toml active_current --corner tt`` on commits
+aac4c58 and 52c6de4).
+
+24 A block deck overstated the output stage's saving
+====================================================
+
+A deck of the output latch alone predicted about 1.9 uA of saving for the
+four latches when the driver was sized for its 30 fF load. The whole macro
+gave 0.73 uA (171.97 to 171.24 uA at tt, ``signoff sim signoff/kamram.toml
+active_current --corner tt`` on commits c05ec35 and 388c586). The
+difference was not traced further.
+
+Fix: every lever's saving in note 13 is taken from the whole-macro run.
+
+25 Metered supply split slower than the plain deck
+==================================================
+
+The first ``make power`` run stopped at its 30-minute limit. The metered
+deck's 0 V supply meters made its transient about four times slower than
+the plain active_current deck, because every meter current had to settle
+to ngspice's abstol of 1 pA at each Newton step.
+
+Fix: the metered deck alone sets abstol to 1 nA, far below any group's
+current, and the bench limit is 45 minutes. The groups of the split then
+add up to 181.47 uA against 181.52 uA from the plain deck in the same run
+on the circuit of commit 9020ec8.
