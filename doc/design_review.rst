@@ -286,3 +286,118 @@ design's own, and every locked limit stays as it was.
        active_current from 6.1 to 4.5 minutes with the same figure within
        0.1 % (``signoff sim signoff/kamram.toml BENCH --corner tt``). The
        whole .ci/run of commit 52d2b3a took 28 min 43 s and 197 CPU minutes.
+
+5 Review of the drawn slice
+===========================
+
+The macro with its drawn and extracted slice was read as netlists, layout
+and waveforms and rerun at typical and slow corners. The findings are
+listed below with the fix taken and the run that covers each. Findings that
+belong to later work (the amplifier under the columns, both views, the 8T
+variant) have no cover yet, and their rows say so. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - Active current 181.5 uA at tt with the extracted slice against
+       150 uA. A read's word line and sense window ran past their need,
+       the column selects pulsed on every access, and every access
+       discharged one bitline of all 16 columns.
+     - serious
+     - Measured split by block group and cycle type (``make power``). The
+       replica and SAE chain fire on reads only, a write has its own
+       timer, a read's word line ends three gates after the replica trip,
+       PCH_N waits for the word line and WREN, the column selects are held
+       from the latched address, the input latches share one clock
+       inverter, the output stage is sized for 30 fF, and the word line is
+       gated by the column address (four word lines a row). Failure notes
+       13 and 21 to 25.
+     - active_current at tt in CI: @ACTIVE@ uA (@CIRUN@). The split of
+       ``make power`` is in the README, section 3.
+   * - R8
+     - The slice is drawn loose (153 um2 a bit) with the amplifier beside
+       the stack.
+     - serious
+     - Not yet done: the amplifier, write driver and data-line precharge
+       under the columns, with a denser cell.
+     - None yet. Listed in signoff/pending.
+   * - R9
+     - The data lines eat the split at SAE (283 mV extracted against
+       1102 mV on the schematic slice at ss).
+     - serious
+     - Not yet done: short symmetric data lines with a VSS shield.
+     - None yet. bl_split at ss stays met (@SPLIT@ mV, @CIRUN@).
+   * - R10
+     - Nothing checks the common centroid of the sense pair and mirror.
+     - moderate
+     - Not yet done: a GDS check and a fault that turns ABBA into AABB.
+     - None yet. Listed in signoff/pending.
+   * - R11
+     - The slice's bitline split is judged on the schematic in its own
+       configuration.
+     - serious
+     - Not yet done: drivers as fixtures and the amplifier's layout from
+       the slice's GDS.
+     - None yet. The 'tool:' row in signoff/pending stands.
+   * - R12
+     - Whole-macro benches run only on the extracted view.
+     - moderate
+     - Not yet done: hierarchical names or a generator option for the
+       schematic view.
+     - None yet. Listed in signoff/pending.
+   * - R13
+     - signoff noted that some sa_offset samples reached their operating
+       point only through ngspice's transient fallback.
+     - moderate
+     - The deck solves with Sparse 1.3 and finds the trip in a coarse and
+       a fine sweep (failure note 20).
+     - sa_offset at ss and fs, 50 samples each, with no transient
+       stepping in any log and the same offsets as before. In CI: mean
+       @OFFMEAN@ mV, sigma @OFFSIGMA@ mV at ss (@CIRUN@).
+   * - R14
+     - The model's active current (144.1 uA) came from a deck that held
+       A and D constant, 20.6 % below the transistors.
+     - moderate
+     - benches/model/active_charge.sp runs one slice with active_current's
+       own stimulus, and at tt the model bench runs the whole-macro
+       active_current deck beside it and prints active_error_pct.
+     - model bench at tt: @ACTERR@ % (@CIRUN@).
+   * - R15
+     - The whole CI on two cores took 124.7 minutes.
+     - serious
+     - The functional decks start from their seeds with uic in place of
+       a DC point that took 300 gmin steps (failure note 19), and
+       sa_offset lost its stepping (note 20).
+     - The README's CI table, with CPU minutes and the two-core estimate,
+       from @CIRUN@.
+   * - R16
+     - The 8T variant's write port keeps the 6T cell's read stability.
+     - serious
+     - Part of the 8T variant, not yet built.
+     - None yet. variant_8t in signoff/pending.
+   * - R17
+     - Firing the replica on reads only removes what ends a write, and
+       precharge could fight a late word line.
+     - moderate
+     - A write ends on its own six-stage timer, and PCH_N is held off
+       while WLEN, its delayed copy or WREN is high. CLKL gates both
+       pulses (failure note 21).
+     - ctrl_pulses at ff (cycles 4 and 5 end CLK while the word line is
+       up, and PCH_N waits) and at ss, where in cycles 6 and 7 PCH_N turns on 1.49 and 1.14 ns after
+       the CLK fall, with the word line below 1 uV and WREN below 11 uV (``signoff sim
+       benches/blocks/blocks.toml ctrl_pulses --corner ss`` on commit
+       6cb6f17, before the word lines were gated). macro_rw at every corner
+       in CI (@CIRUN@).
+   * - R18 to R21
+     - The 8T variant: extracted core for its read access, its power-down
+       target, its single-ended sense margin and the CI budget with it.
+     - serious and moderate
+     - Part of the 8T variant, not yet built.
+     - None yet. variant_8t in signoff/pending.
