@@ -33,7 +33,7 @@ namespace eval power {
         }
         kamram_ctrl {
             rules {
-                {drain_source {^(CLKLN|CKS|CLKL|CLKLB|PCHB|PCH_N|PCHD_N|PDS)$}} clock
+                {drain_source {^(CLKLN|CKS|CLKL|PCHB|PCH_N|PCHD_N|PDS)$}} clock
                 {any {.}}                                               control
             }
             dummies {}

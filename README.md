@@ -28,19 +28,35 @@ Sense enable is timed by a replica bitline. kamram_replica holds a column of
 the array's height in which three cells, each an access device on a
 pull-down held on, discharge a line that carries the other 13 access drains,
 the precharge and mux junctions and the extracted cell's wire. Its word line
-is driven from WLEN through a row NAND3 and a kamram_wldriver, as a real row
-is. A skewed inverter trips when the replica line has fallen by about 0.7 V,
-and SAE rises with that trip (RTRIP). SAE falls nine long-L stages later and
-closes the output latch. A read's word line ends at the trip, and a write's
-two stages after the sense window.
+is driven through a row NAND3 and a kamram_wldriver, as a real word line
+is, and it fires on reads only. A skewed inverter trips when the replica
+line has fallen by about 0.7 V, and SAE rises with that trip (RTRIP). SAE
+falls nine long-L stages later and closes the output latch. A read's word
+line falls three gates after the trip, because the WLEN driver is a NOR of
+its gate and RTRIP. A write has its own timer of six long-L stages for its
+word line and write enable. Every pulse also ends with CLK, and PCH_N stays
+off while a word line or WREN is still up, so precharge never fights them.
 
 A replica column was chosen over a chain of cell-loaded gates because the
 replica discharges a bitline with the cell's own devices against the same
 load, so the split at the trip follows the cell's read current and the
 bitline capacitance across process, supply and temperature. A gate chain
 tracks gate delay, which moves differently from the cell current at the
-skewed corners. On the extracted slice the split at SAE runs from 281.5 mV
-at ss to 397.7 mV at ff (section 3).
+skewed corners. The split at SAE on the extracted slice is listed in
+section 3.
+
+Each row has four word lines, one for each column word, so an access raises
+a word line only on the four columns that it reads or writes, one in each
+slice. The twelve half-selected columns keep their bitlines at VDD. With one
+word line a row, every access discharged one bitline of all 16 columns,
+about 35 uA of the 181.5 uA that a write and a read at 50 MHz drew at tt,
+and the timing levers alone left the macro above its 150 uA limit (failure
+note 13). The row decoder gates WLEN by each column select (WLEN0 to WLEN3)
+and gives every row and column word its own NAND3 and driver, so the word
+line's path from the clock is as deep as before. Half-selected cells no
+longer see a read during a write either. In the slice each cell's word line
+stops at the cell edge and reaches its column word's track, one of four
+metal3 tracks a row across the array.
 
 ## 2 Layout
 
