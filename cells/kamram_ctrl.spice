@@ -52,8 +52,8 @@ XPPCI  PCHB  ISON  PCHP VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0
 XNPC1  PCHB  CLKL  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XNPCH  PCHB  HOLD  PCHS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86  ; holds PCHB low, never switches it
 XNPCI  PCHS  ISON  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-XPPC2  PCH_N PCHB  VDD  VDD sky130_fd_pr__pfet_01v8 w=12   l=0.25 ad=3.48   as=3.48   pd=24.58 ps=24.58 ; 12/4: 60 precharge pfet gates plus wire, ~120 fF
-XNPC2  PCH_N PCHB  VSS  VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XPPC2  PCH_N PCHB  VDD  VDD sky130_fd_pr__pfet_01v8 w=4    l=0.25 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; 4/1.5: four column precharge gates and the replica's precharge, ~25 fF
+XNPC2  PCH_N PCHB  VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 * PCHD_N = not (PCHB and ISON), data-line precharge off in sleep
 * In sleep DL and DLB would otherwise sit at VDD and leak through the

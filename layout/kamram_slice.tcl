@@ -201,8 +201,9 @@ proc draw_precharge {} {
     rect metal1 [expr {[dict get $pull left] - 0.115}] $rail_vdd [expr {[dict get $pull left] + 0.115}] $low
     rect metal1 [expr {[dict get $pullb right] - 0.115}] $rail_vdd [expr {[dict get $pullb right] + 0.115}] $low
 
-    # gate rail
-    rect metal1 0 [expr {$gate - 0.115}] $width [expr {$gate + 0.25}]
+    # Gate rail, stopped short of the cell edges, because each pair's
+    # precharge has its own gate line.
+    rect metal1 0.3 [expr {$gate - 0.115}] [expr {$width - 0.3}] [expr {$gate + 0.25}]
 
     # bitlines and the equaliser straps
     set strap [expr {$top - min([tall precharge_pull], [tall precharge_eq]) / 2.0}]
@@ -216,7 +217,7 @@ proc draw_precharge {} {
     # pins
     pin BL    metal2 $bl  [expr {$height - 0.1}]
     pin BLB   metal2 $blb [expr {$height - 0.1}]
-    pin PCH_N metal1 0.1  $gate
+    pin PCH_N metal1 0.5  $gate
     pin VDD   metal1 0.1  $rail_vdd
 }
 
@@ -1119,7 +1120,10 @@ proc draw_slice {} {
 
     # control pins
     foreach {instance name port} {
-        xprecharge0     PCH_N PCH_N
+        xprecharge0     PCH_N PCH_N0
+        xprecharge1     PCH_N PCH_N1
+        xprecharge2     PCH_N PCH_N2
+        xprecharge3     PCH_N PCH_N3
         xprecharge_data PCH_N PCHD_N
         xwrite          DIN   DIN
         xwrite          WREN  WREN

@@ -108,6 +108,7 @@ proc control_lines {vssa} {
 
     lappend out "* column decoder"
     lappend out "xcoldec AL0 ALN0 AL1 ALN1 ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VVDD VDD VSS kamram_coldec"
+    lappend out "xpchgate PCH_N SEL0 SEL1 SEL2 SEL3 PCH_N0 PCH_N1 PCH_N2 PCH_N3 VDD VSS kamram_pchgate"
     lappend out ""
     return $out
 }
@@ -143,7 +144,7 @@ proc core_lines {} {
             set col [column $bit $word]
             lappend lines BL$col BLB$col
         }
-        lappend out "xslice$bit [join $lines] [join $word_lines] PCH_N PCHD_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN$bit WREN WRENN SAE SAOUT$bit VVDD VDD VSSA VSS kamram_slice"
+        lappend out "xslice$bit [join $lines] [join $word_lines] PCH_N0 PCH_N1 PCH_N2 PCH_N3 PCHD_N SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 DIN$bit WREN WRENN SAE SAOUT$bit VVDD VDD VSSA VSS kamram_slice"
     }
     lappend out ""
 
@@ -177,11 +178,11 @@ proc core_lines {} {
             lappend out "cwordline${row}_$word WL${row}_$word VSS ${wire}f"
         }
     }
-    foreach net {PCH_N PCHD_N SAE WREN WRENN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3} {
+    foreach net {PCH_N0 PCH_N1 PCH_N2 PCH_N3 PCHD_N SAE WREN WRENN ISO SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3} {
         lappend out "c[string tolower $net] $net VSS [wire_ff $array_width]f"
     }
     set decoder_run [expr {$::rows * $::cell_height_um}]
-    foreach net {AL2 ALN2 AL3 ALN3 AL4 ALN4 AL5 ALN5 WLEN} {
+    foreach net {AL2 ALN2 AL3 ALN3 AL4 ALN4 AL5 ALN5 WLEN PCH_N} {
         lappend out "c[string tolower $net] $net VSS [wire_ff $decoder_run]f"
     }
     for {set bit 0} {$bit < $::bits} {incr bit} {
@@ -210,7 +211,7 @@ proc periphery_lines {} {
     set bitlines [lrepeat [expr {2 * $::words_per_row}] VDD]
     for {set bit 0} {$bit < $::bits} {incr bit} {
         for {set word 0} {$word < $::words_per_row} {incr word} {
-            lappend out "xprecharge[column $bit $word] VDD VDD PCH_N VDD kamram_precharge"
+            lappend out "xprecharge[column $bit $word] VDD VDD PCH_N$word VDD kamram_precharge"
         }
         lappend out "xdataline$bit DL$bit DLB$bit PCHD_N VDD kamram_precharge"
         lappend out "xmux$bit [join $bitlines] DL$bit DLB$bit SEL0 SEL1 SEL2 SEL3 SELN0 SELN1 SELN2 SELN3 VDD VSS kamram_colmux"
@@ -237,6 +238,7 @@ set power_groups {
     {^xrowdec$}          DECODE
     {^xwordline[0-9_]+$} DECODE
     {^xcoldec$}          COLDEC
+    {^xpchgate$}         CLOCK
     {^xoutput[0-9]+$}    OUTLATCH
     {^xcell[0-9]+_[0-9]+$} CELLS
 }

@@ -25,7 +25,7 @@ namespace eval power {
                 {any {^xwrite_}}             write
                 {gate {^(DIN|WREN|WRENN)$}}  write
                 {gate {^PCHD_N$}}            dataline
-                {gate {^PCH_N$}}             bitline
+                {gate {^PCH_N[0-3]$}}         bitline
                 {gate {^SELN?[0-3]$}}        mux
             }
             dummies sense

@@ -128,9 +128,9 @@ check "part cycle" [fails {power::window "idd_active avg i(vsupply) from=130.000
 
 # ----------------------------------------------------------------- split
 set netlist {
-.subckt kamram_slice BL PCH_N SAE SAOUT VVDD VDD VSS
-X0 BL PCH_N VDD VDD sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.42 l=0.25
-X1 BL PCH_N VDD VDD sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.42 l=0.25
+.subckt kamram_slice BL PCH_N0 SAE SAOUT VVDD VDD VSS
+X0 BL PCH_N0 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.42 l=0.25
+X1 BL PCH_N0 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.42 l=0.25
 X2 SAOUT SAE VVDD VDD sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.15
 X3 VVDD VVDD VVDD VDD sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.15
 C0 BL VDD 1e-15
@@ -142,9 +142,9 @@ XPBL BL PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2 as=0.2 pd=2 p
 }
 set supplies {VDD_BITLINE VVDD_SENSE VDD_SENSE VDD_SLICEWIRE}
 lassign [power::split_cell kamram_slice $netlist $supplies] text members
-check "split ports" [string match "*.subckt kamram_slice_power BL PCH_N SAE SAOUT VSS VDD_BITLINE VVDD_SENSE VDD_SENSE VDD_SLICEWIRE\n*" $text] \
+check "split ports" [string match "*.subckt kamram_slice_power BL PCH_N0 SAE SAOUT VSS VDD_BITLINE VVDD_SENSE VDD_SENSE VDD_SLICEWIRE\n*" $text] \
     "got $text"
-check "precharge on its net" [string match "*X0 BL PCH_N VDD_BITLINE VDD_BITLINE *" $text] "got $text"
+check "precharge on its net" [string match "*X0 BL PCH_N0 VDD_BITLINE VDD_BITLINE *" $text] "got $text"
 check "amplifier on its nets" [string match "*X2 SAOUT SAE VVDD_SENSE VDD_SENSE *" $text] "got $text"
 check "dummy with the amplifier" [expr {[llength [dict get $members sense]] == 2}] "got [dict keys $members]"
 check "wire capacitor" [string match "*C0 BL VDD_SLICEWIRE 1e-15*" $text] "got $text"
@@ -153,7 +153,7 @@ check "supply not given" [fails {power::split_cell kamram_slice $netlist {VDD_BI
     "*needs VVDD_SENSE*"] "accepted"
 check "supply not used" [fails {power::split_cell kamram_slice $netlist [concat $supplies VDD_CELLS]} \
     "*no device of the split is on VDD_CELLS*"] "accepted"
-set stray [string map {"X0 BL PCH_N" "X0 BL STRAY"} $netlist]
+set stray [string map {"X0 BL PCH_N0" "X0 BL STRAY"} $netlist]
 check "device in no group" [fails {power::split_cell kamram_slice $stray $supplies} "*fits no group*"] "accepted"
 
 # two precharge fingers of 0.42 make one schematic device of 0.84

@@ -84,11 +84,12 @@ xwordline3_1 decn3_1  iso wl3_1 vvdd vdd 0 kamram_wldriver
 xwordline3_2 decn3_2  iso wl3_2 vvdd vdd 0 kamram_wldriver
 xwordline3_3 decn3_3  iso wl3_3 vvdd vdd 0 kamram_wldriver
 xcoldec al0 aln0 al1 aln1 iso sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 vvdd vdd 0 kamram_coldec
+xpchgate pch_n sel0 sel1 sel2 sel3 pch_n0 pch_n1 pch_n2 pch_n3 vdd 0 kamram_pchgate
 
 * ----------------------------------------------------------------- slice
 xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + wl0_0 wl0_1 wl0_2 wl0_3 wl1_0 wl1_1 wl1_2 wl1_3 wl2_0 wl2_1 wl2_2 wl2_3 wl3_0 wl3_1 wl3_2 wl3_3
-+ pch_n pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
++ pch_n0 pch_n1 pch_n2 pch_n3 pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
 + slice_vvdd slice_vdd vssa 0 kamram_slice
 xoutput saout sae iso q0 vdd 0 kamram_outlatch
 cq0 q0 0 30f
@@ -135,7 +136,11 @@ cwordline3_0 wl3_0  0 37.7f
 cwordline3_1 wl3_1  0 37.7f
 cwordline3_2 wl3_2  0 37.7f
 cwordline3_3 wl3_3  0 37.7f
-cprecharge   pch_n  0 41.4f
+cprecharge   pch_n  0 10.3f
+cprecharge0  pch_n0 0 32.5f
+cprecharge1  pch_n1 0 32.5f
+cprecharge2  pch_n2 0 32.5f
+cprecharge3  pch_n3 0 32.5f
 cprechargedl pchd_n 0 7.2f
 csense       sae    0 7.2f
 cselect0     sel0   0 11.1f

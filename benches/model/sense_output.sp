@@ -47,7 +47,7 @@ vfooter      vssa   0 0
 * ----------------------------------------------------------------- slice and output
 xslice bl0 blb0 vdd vdd vdd vdd vdd vdd
 + word word word word word word word word word word word word word word word word
-+ pch_n pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
++ pch_n pch_n pch_n pch_n pchd_n sel0 sel1 sel2 sel3 seln0 seln1 seln2 seln3 din wren wrenn sae saout
 + vvdd vdd vssa 0 kamram_slice
 xoutput saout sae iso q vdd 0 kamram_outlatch
 cq q 0 30f
