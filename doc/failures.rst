@@ -171,8 +171,8 @@ mirror's balanced level at every corner. The nominal offset is within
 3 mV, with sigma 20.8 mV at ss (``signoff sim signoff/kamram.toml sa_offset
 --corner ss --samples 50``).
 
-13 Active current over its limit with the drawn slice (open)
-============================================================
+13 Active current over its limit with the drawn slice
+====================================================
 
 With the drawn slice extracted into the macro, active_current at tt rose to
 318 uA against the specification's 150 uA, which the first circuit met at
@@ -208,38 +208,39 @@ as the part that grew. The row stays in the pending list with its best kept
 figure. A denser slice, with the amplifier below the data path and shorter
 internal routing, is the remaining lever.
 
-A later breakdown shows why no change to the timing or the control block
-alone reaches the limit. The tt deck of ``signoff sim signoff/kamram.toml
-active_current --corner tt`` on commit 3224b0c (170.1 uA) was rerun by
-ngspice with every bitline and word line saved and with the drain current
-of every device on VDD or VVDD averaged over the measured window. The
-figures are listed below.
+A later breakdown found every access discharging one bitline of all 16
+columns, the half-selected ones included, and ``make power`` then measured
+the split by block group on the circuit of commit 9020ec8 (181.47 uA in
+all): bitlines 35.2 uA, decode, word lines, control and replica 49.2 uA,
+data lines and mux selects 27.0 uA, precharge and clock drivers 27.1 uA,
+sense amplifiers 23.6 uA (46.9 uA in read cycles) and latches 18.9 uA.
 
-- The header passes 87.8 uA to the gated periphery, so 82.3 uA flow from VDD
-  straight into the always-on parts: the bitline and data-line precharge, the
-  clock, precharge and write-enable buffers, the column select drivers and
-  the output latches.
-- At tt a half-selected bitline of 16 cells falls by 1 V in 0.18 ns, and
-  the selected one, which carries its data line, in 0.32 ns. On a read the
-  word line is up 0.77 ns (0.20 ns to the replica trip, then seven gates
-  through WLEN, the row NAND3 and its driver), so the selected column swings
-  1.4 V and the 12 half-selected columns go to 0 V. On a write the word line
-  is up 1.9 ns and every column of the row goes to 0 V on one side. Each
-  access thus discharges one line of all 16 columns by 1.4 to 1.8 V, which
-  at an estimated 25 fF a bitline is about 34 uA of the total. Ending a
-  read's word line at the trip itself would save at most about 7 uA, and a
-  write's word line would have to be shorter than 0.35 ns to save any,
-  which is why attempt 5 changed nothing.
-- The largest single drivers are those of PCH_N, 10.3 uA (49 precharge
-  gates), WLEN 6.4 uA, CLKL 6.0 uA and SAE 5.7 uA. The four column select
-  drivers draw 13.7 uA, the twelve input latches 17.0 uA and the four output
-  latches 10.9 uA, of which about 2.7 uA charges the 30 fF loads.
+Fix: the levers below, each measured by ``signoff sim signoff/kamram.toml
+active_current --corner tt`` on its own work tree from 181.52 uA, and then
+together.
 
-Reaching the limit would take a word line gated by the column address, so
-that the half-selected columns stay at VDD. That changes the array and the
-drawn slice. With the wire estimates at the drawn slice's width (note 18)
-the figure is 181.5 uA in the whole run of commit eb49576, the best kept
-figure.
+1. The replica and the SAE chain fire on reads only, and a write ends on
+   its own six-stage timer: 176.04 uA (commit 860d77d).
+2. PCH_N is held off while a word line or WREN is up: 179.08 uA, then
+   177.15 uA once a read's word line ends three gates after the replica
+   trip (commits aac4c58, f438d14), and 176.33 uA with the interlock's
+   pull-up back at 2 um (commit 52c6de4, note 23).
+3. The column selects are held from the latched address: 174.77 uA
+   (commit c8b003d). One shared clock inverter for the input latches:
+   171.97 uA (c05ec35). The output driver sized for 30 fF: 171.24 uA
+   (388c586, note 24).
+4. Four word lines a row, gated by the column select: 163.83 uA alone
+   (commit 2f5dba8).
+5. Levers 1 to 3 together gave 166.78 uA (the plain deck of ``make
+   power`` on commit 6cb6f17), and with the gated word lines 150.74 uA
+   (commit a3d2f3c), because the shorter read word line and the gated
+   word lines save partly the same bitline charge.
+6. The bitline precharge gated by the column select as well
+   (kamram_pchgate), so that only the selected column word's precharge
+   toggles, and the PCH_N driver sized for its new load: @ACTIVE@ uA.
+
+A sense window ended by a replica amplifier was tried and not kept
+(note 22). The row is met in CI (@CIRUN@).
 
 14 Power-down current read through the simulator's gmin
 =======================================================
