@@ -19,8 +19,7 @@ real-number SystemVerilog model, fitted at each corner from block
 simulations, stands in for the macro in chip-level benches, and the
 sequencer has its own self-checking bench and goes through the stock
 OpenROAD flow. The datasheet, doc/datasheet.rst, gives the block diagram,
-pins, power states, timing and figures at every corner. Active current with
-the extracted slice misses its limit (section 6).
+pins, power states, timing and figures at every corner.
 
 ## 1 Read timing
 
@@ -54,7 +53,9 @@ and the timing levers alone left the macro above its 150 uA limit (failure
 note 13). The row decoder gates WLEN by each column select (WLEN0 to WLEN3)
 and gives every row and column word its own NAND3 and driver, so the word
 line's path from the clock is as deep as before. Half-selected cells no
-longer see a read during a write either. In the slice each cell's word line
+longer see a read during a write either. For the same reason only the
+selected column word's bitline precharge turns off for an access
+(kamram_pchgate), and the other twelve columns keep theirs on. In the slice each cell's word line
 stops at the cell edge and reaches its column word's track, one of four
 metal3 tracks a row across the array.
 
@@ -65,7 +66,9 @@ layout/kamram_slice.tcl from the kit's device generators with explicit
 wires. Its blocks are stacked from the top: four precharge cells, the 4 x 4
 array of cells (5.0 by 4.3 um, odd rows mirrored so that neighbours share
 their rails and bitline contacts), the column mux, the data-line precharge
-and the write driver. The sense amplifier sits beside the stack. Its input
+and the write driver. Each pair has its own word line on a metal3 track and
+its own precharge gate line, so that the column select can gate both. The
+sense amplifier sits beside the stack. Its input
 pair, mirror and output stage with its replica are each a row of ABBA fingers
 with a tied dummy at each end. `make layout` writes build/gds/kamram_slice.gds,
 and `make plot` draws doc/kamram_slice.png from it.
@@ -194,6 +197,7 @@ in `signoff/`. The targets below run outside CI.
 | `make flow` | the sequencer through the stock OpenROAD flow, in build/flow |
 | `make plots` | the datasheet's curves, doc/*.png, from fresh runs, about 16 CPU minutes |
 | `make leakage` | the one-cell leakage sweep at ff 85 C 1.98 V |
+| `make power` | active_current's supply charge split by block group and by write and read cycles at tt, with the plain deck beside it, about 25 CPU minutes |
 | `make crossings` | every short bench at the crossings the corners leave out, recorded in doc/crossings.rst |
 | `make read_split_mismatch` | read_split over 50 mismatch samples at ss and fs, recorded in doc/crossings.rst |
 
