@@ -134,13 +134,17 @@ the earliest change after the edge that moves no latch output by more than
 resolution) in which A, D and WE change in both directions at once and EN
 changes with them. The figure is the worst of both directions and all twelve
 inputs. The latches on A, D, WE and EN are the same cell (kamram_inlatch) on
-the same clock tap (CLKL), and EN reaches its latch through the ENG gate
-(EN and READY).
+the same clock tap (CLKL) and its complement (CLKLB), which one inverter in
+the control block drives for all twelve, and EN reaches its latch through
+the ENG gate (EN and READY).
 
 The input figures are listed below. They come from ``signoff sim
 benches/blocks/blocks.toml inlatch_timing --corner C`` on commit 58048e7,
-on the schematic latches, control block, decoders and write drivers. They
-equal those of commit 8df3af6 to the last digit shown. CLK to WLEN is the reference delay of the setup criterion.
+on the schematic latches, control block, decoders and write drivers,
+before the latches took their clock complement from the shared inverter.
+With it (commit 388c586) the ss figures are a setup of 0.123 ns, a hold of
+0.089 ns and CLK to WLEN of 1.182 ns. The other corners have not been
+rerun since. CLK to WLEN is the reference delay of the setup criterion.
 
 =====================  ========  ========  ========  ========  ========
 Figure                 tt        ss        ff        sf        fs
@@ -232,10 +236,10 @@ with CLK running. The active current alternates a write and a read at
 50 MHz. The hold margin is taken at the settled VSSA lift, and the sense
 margin is the split at SAE less the offset's magnitude and 4 sigma.
 
-The active current misses the specification's limit of 150 uA at tt with
-the extracted slice, and the row stands open. Every access discharges one
-bitline of all 16 columns, the half-selected ones included. In power-down the header holds VVDD at VSS
-through a small NMOS on its own gate.
+Each access raises a word line and turns off the bitline precharge on the
+four selected columns only, so the half-selected columns hold their
+bitlines at VDD. In power-down the header holds VVDD at VSS through a small
+NMOS on its own gate.
 
 The power-down DC point and the hold are taken with ngspice's gmin at
 1e-15 S, because its default of 1 pS across every junction passes more
