@@ -141,8 +141,19 @@ cprecharge0  pch_n0 0 32.5f
 cprecharge1  pch_n1 0 32.5f
 cprecharge2  pch_n2 0 32.5f
 cprecharge3  pch_n3 0 32.5f
-cprechargedl pchd_n 0 7.2f
-csense       sae    0 7.2f
+cprechargedl pchd_n 0 33.5f
+csense       sae    0 29.55f
+cwrite       wren   0 38.5f
+cwritebar    wrenn  0 35.5f
+caddress2    al2    0 10.32f
+caddressbar2 aln2   0 10.32f
+caddress3    al3    0 10.32f
+caddressbar3 aln3   0 10.32f
+caddress4    al4    0 10.32f
+caddressbar4 aln4   0 10.32f
+caddress5    al5    0 10.32f
+caddressbar5 aln5   0 10.32f
+cwordenable  wlen   0 10.32f
 cselect0     sel0   0 11.1f
 cselect1     sel1   0 11.1f
 cselect2     sel2   0 11.1f
@@ -155,6 +166,9 @@ cdata0       din    0 29.55f
 cdata1       din1   0 29.55f
 cdata2       din2   0 29.55f
 cdata3       din3   0 29.55f
+* The control lines carry the core's wire estimates (29.55 fF across the
+* four slices, 10.32 fF along the decoder), and WREN, WRENN and PCHD_N the
+* gates of the three other slices' write drivers and data-line precharge.
 
 * ----------------------------------------------------------------- stored data
 * A checkerboard to start from; every access writes before it reads.
