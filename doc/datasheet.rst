@@ -14,7 +14,9 @@ domain of a wearable patch chip. It keeps its contents through sleep at a few
 nanoamperes for the whole macro and returns to 50 MHz reads about 64 ns
 after SLEEP is released. The array holds 16 rows by 16 columns of
 6T cells, four words to a row, bit-interleaved behind a 4:1 column mux.
-Sense enable is timed by a replica bitline.
+Each row has a word line for each of its four words, so an access reaches
+only the four columns it reads or writes. Sense enable is timed by a
+replica bitline.
 
 In power-down a PMOS header cuts the periphery supply (VVDD), and an NMOS
 footer lets the array source (VSSA) rise until the array's leakage balances
@@ -30,11 +32,12 @@ The blocks and their supplies are shown below.
                      |
        PD  -->  [kamram_header] --> VVDD (gated periphery)
                      |
-     A, D, WE, EN -> [kamram_inlatch] -> [kamram_rowdec] -> [kamram_wldriver] -- WL[15:0]
+     A, D, WE, EN -> [kamram_inlatch] -> [kamram_rowdec] -> [kamram_wldriver] -- WL[15:0][3:0]
      CLK ---------> [kamram_ctrl: CLK gate, PCH_N, PCHD_N, WLEN, SAE, WREN]        |
                             |   ^ RTRIP                                           |
                             |  [kamram_replica, replica bitline and word line]    |
-                     [kamram_coldec] ---> +-------------------------------------------+
+                     [kamram_coldec] -> SEL -> [kamram_pchgate] -> PCH_N[3:0]     |
+                            |             +-------------------------------------------+
                                           | 4 x kamram_slice: 16 x 4 kamram_bitcell,  |
                                           | kamram_precharge, kamram_colmux,          |
                                           | kamram_wdriver, kamram_senseamp           |
@@ -161,7 +164,7 @@ edge, which leaves at least 0.18 ns of margin over the hold time.
 -----------------
 
 Read access and wake time at the five corners are listed below, from one
-whole ``signoff run signoff/kamram.toml`` in a clean clone of commit 52d2b3a,
+whole ``signoff run signoff/kamram.toml`` in a clean clone of commit ebbd9c9,
 started by ``.ci/run``. Both are simulated on the whole macro with the
 extracted slice and the rest of the macro on the schematic. Read access runs
 from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
@@ -171,8 +174,8 @@ to the 50 % rise of Q on the first read, with a 20 ns CLK period.
 ===============================  ========  =======  =======  =======  =======  =======
 Figure                           Limit     tt       ss       ff       sf       fs
 ===============================  ========  =======  =======  =======  =======  =======
-Read access, CLK to Q, 30 fF     8 ns      2.71 ns  3.94 ns  2.14 ns  3.50 ns  3.31 ns
-Wake, SLEEP fall to first Q      100 ns    62.5 ns  63.8 ns  61.9 ns  63.3 ns  63.1 ns
+Read access, CLK to Q, 30 fF     8 ns      @RA_tt@  @RA_ss@  @RA_ff@  @RA_sf@  @RA_fs@
+Wake, SLEEP fall to first Q      100 ns    @WK_tt@  @WK_ss@  @WK_ff@  @WK_sf@  @WK_fs@
 ===============================  ========  =======  =======  =======  =======  =======
 
 The specification also sets a stretch limit of 5 ns on read access, which is
@@ -208,7 +211,7 @@ commit 52d2b3a.
 ============================
 
 The electrical figures at the five corners are listed below, from the same
-whole sign-off run of commit 52d2b3a. The whole-macro rows simulate the
+whole sign-off run of commit ebbd9c9. The whole-macro rows simulate the
 extracted slice with the rest of the macro on the schematic, with junction
 areas and estimated wire loads. The noise margins are taken at 1.62 V at
 each corner's process and temperature, over 50 mismatch samples with fixed
@@ -218,16 +221,16 @@ the specification states them.
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
-Power-down current, DC point (nA)     3000   0.066   0.017        4.89    3.33    0.013   extracted slice
-Hold current, CLK running (nA)        none   4.8     4.7          5.2     7.1     4.4     extracted slice
-VSSA lift in power-down (mV)          none   260.1   289.0        341.4   280.2   295.6   extracted slice
-VVDD in power-down (uV)               none   0.14    0.03         11.1    10.1    0.03    extracted slice
-Active current (uA)                   150    181.5                                        extracted slice
-Read SNM, mean - 3 sigma (mV)         60     308.0   349.0        258.7   232.2   363.3   schematic cell
-Hold margin, mean - 3 sigma (mV)      100    490.6   496.5        473.2   434.6   542.4   schematic cell
-Split at SAE, DL - DLB (mV)           50             281.5                                extracted slice
-Offset, mean and sigma (mV)           none           -4.0 / 27.7                          schematic amplifier
-Sense margin (mV)                     50             166.6                                extracted and schematic
+Power-down current, DC point (nA)     3000   @PD_tt@ @PD_ss@ @PD_ff@ @PD_sf@ @PD_fs@ extracted slice
+Hold current, CLK running (nA)        none   @HOLD_tt@ @HOLD_ss@ @HOLD_ff@ @HOLD_sf@ @HOLD_fs@ extracted slice
+VSSA lift in power-down (mV)          none   @VSSA_tt@ @VSSA_ss@ @VSSA_ff@ @VSSA_sf@ @VSSA_fs@ extracted slice
+VVDD in power-down (uV)               none   @VVDD_tt@ @VVDD_ss@ @VVDD_ff@ @VVDD_sf@ @VVDD_fs@ extracted slice
+Active current (uA)                   150    @ACTIVE_TT@ extracted slice
+Read SNM, mean - 3 sigma (mV)         60     @RS_tt@ @RS_ss@ @RS_ff@ @RS_sf@ @RS_fs@ schematic cell
+Hold margin, mean - 3 sigma (mV)      100    @HS_tt@ @HS_ss@ @HS_ff@ @HS_sf@ @HS_fs@ schematic cell
+Split at SAE, DL - DLB (mV)           50     @SPLIT_SS@ extracted slice
+Offset, mean and sigma (mV)           none   @OFF_SS@ schematic amplifier
+Sense margin (mV)                     50     @GOAL_SS@ extracted and schematic
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 
 The power-down current is taken from the DC point with CLK low and every
@@ -274,7 +277,11 @@ Cell pitch area, 5.0 by 4.3 um              21.5 um2
 The curves below come from ``make plots`` (scripts/plots.tcl, which runs
 benches/plots/plots.toml with ``signoff sim`` and draws with
 scripts/plot_curves.py) on commit adbf595, where the read butterfly came
-out as at commit 8fe19b7. Each is a single run without mismatch.
+out as at commit 8fe19b7. Each is a single run without mismatch. They show
+the circuit before the changes of failure note 13 (read word line ended at
+the replica trip, gated word lines and precharge, static column selects)
+and have not been redrawn since, so the read waveform's timing and the
+power-down current differ from the tables above.
 
 .. figure:: read_butterfly.png
    :width: 80 %
@@ -347,25 +354,18 @@ The bench then runs the model in Icarus with the read sequence of the
 read_access deck and compares its access time with a fresh transistor run of
 that deck at the same corner, which never enters the fit. The fitted
 parameters and the agreement are listed below, from the model bench of the
-whole sign-off run of commit 52d2b3a (section 4.2).
+whole sign-off run of commit ebbd9c9 (section 4.2).
 
 =========================  =======  =======  =======  =======  =======
 Figure                     tt       ss       ff       sf       fs
 =========================  =======  =======  =======  =======  =======
-CLK_WL_NS (ns)             1.044    1.517    0.831    1.335    1.237
-WL_SAE_NS (ns)             0.368    0.565    0.281    0.429    0.469
-SAE_Q_NS (ns)              1.230    1.730    0.980    1.621    1.472
-Model access (ns)          2.642    3.811    2.092    3.385    3.178
-Transistor access (ns)     2.709    3.939    2.136    3.496    3.309
-Access error (%)           2.47     3.24     2.06     3.18     3.96
-WAKE_NS (ns)               3.77     5.02     3.07     4.76     4.63
-ACTIVE_UA (uA)             146.7    123.6    168.5    124.5    122.2
+@MODEL_TABLE@
 =========================  =======  =======  =======  =======  =======
 
 The specification holds the access error at 15 % or less at every corner
-(row model_access). The model's active current comes from one slice and
-the control block and reads 146.7 uA at tt, where the whole-macro
-active_current bench gives 181.5 uA, so it is an estimate only. Its
-power-down current is taken at the same gmin as pd_current and reads
-4.65 nA at ff and 0.015 nA at ss, against the whole macro's 4.89 and
-0.017 nA.
+(row model_access). The model's active current comes from one slice, the
+control block, the decoders and the latches, toggled with active_current's
+own stimulus and with the other three slices counted from the metered one.
+At tt the bench compares it with a whole-macro active_current run:
+@MODELACT@ uA against @ACTIVE@ uA (active_error_pct @ACTERR@ %). Its
+power-down current is taken at the same gmin as pd_current.

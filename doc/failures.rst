@@ -444,3 +444,20 @@ Fix: the metered deck alone sets abstol to 1 nA, far below any group's
 current, and the bench limit is 45 minutes. The groups of the split then
 add up to 181.47 uA against 181.52 uA from the plain deck in the same run
 on the circuit of commit 9020ec8.
+
+26 Sleeping macro's DC point harder after the precharge interlock
+=================================================================
+
+After the merge of the control changes, the DC point of the sleeping macro
+took longer at the cold corners. In a standalone copy of the pd_current
+deck at ss, dynamic gmin stepping failed and true gmin stepping followed,
+and a macro_rw run at fs, which then still took a DC point, spent about 33
+minutes in it. In the whole run of commit ebbd9c9 macro_retention took up to
+@RETMAX@ minutes a corner, against 9.4 minutes in the run of commit 52d2b3a.
+The precharge interlock (note 23) added a path from WLEN, its delayed copy
+and WREN back into PCHB, which is the likeliest cause, but it has not been
+traced.
+
+Fix: none yet. The figures are unchanged, and pd_current and
+macro_retention still reach their DC point, but CI takes longer (README,
+section 5).
