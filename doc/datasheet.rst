@@ -165,7 +165,8 @@ edge, which leaves at least 0.18 ns of margin over the hold time.
 
 Read access and wake time at the five corners are listed below, from one
 whole ``signoff run signoff/kamram.toml`` in a clean clone of commit ebbd9c9,
-started by ``.ci/run``. Both are simulated on the whole macro with the
+started by ``.ci/run``, as far as that run had gone when this was written;
+n/a marks a run that had not ended. Both are simulated on the whole macro with the
 extracted slice and the rest of the macro on the schematic. Read access runs
 from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
 reads of 0x5 and 0xA at far addresses. Wake runs from the 50 % fall of SLEEP
@@ -174,8 +175,8 @@ to the 50 % rise of Q on the first read, with a 20 ns CLK period.
 ===============================  ========  =======  =======  =======  =======  =======
 Figure                           Limit     tt       ss       ff       sf       fs
 ===============================  ========  =======  =======  =======  =======  =======
-Read access, CLK to Q, 30 fF     8 ns      @RA_tt@  @RA_ss@  @RA_ff@  @RA_sf@  @RA_fs@
-Wake, SLEEP fall to first Q      100 ns    @WK_tt@  @WK_ss@  @WK_ff@  @WK_sf@  @WK_fs@
+Read access, CLK to Q, 30 fF     8 ns      2.72 ns  3.98 ns  2.12 ns  3.49 ns  3.28 ns
+Wake, SLEEP fall to first Q      100 ns    62.5 ns  63.8 ns  61.8 ns  63.3 ns  n/a
 ===============================  ========  =======  =======  =======  =======  =======
 
 The specification also sets a stretch limit of 5 ns on read access, which is
@@ -221,16 +222,16 @@ the specification states them.
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
-Power-down current, DC point (nA)     3000   @PD_tt@ @PD_ss@ @PD_ff@ @PD_sf@ @PD_fs@ extracted slice
-Hold current, CLK running (nA)        none   @HOLD_tt@ @HOLD_ss@ @HOLD_ff@ @HOLD_sf@ @HOLD_fs@ extracted slice
-VSSA lift in power-down (mV)          none   @VSSA_tt@ @VSSA_ss@ @VSSA_ff@ @VSSA_sf@ @VSSA_fs@ extracted slice
-VVDD in power-down (uV)               none   @VVDD_tt@ @VVDD_ss@ @VVDD_ff@ @VVDD_sf@ @VVDD_fs@ extracted slice
-Active current (uA)                   150    @ACTIVE_TT@ extracted slice
-Read SNM, mean - 3 sigma (mV)         60     @RS_tt@ @RS_ss@ @RS_ff@ @RS_sf@ @RS_fs@ schematic cell
-Hold margin, mean - 3 sigma (mV)      100    @HS_tt@ @HS_ss@ @HS_ff@ @HS_sf@ @HS_fs@ schematic cell
-Split at SAE, DL - DLB (mV)           50     @SPLIT_SS@ extracted slice
-Offset, mean and sigma (mV)           none   @OFF_SS@ schematic amplifier
-Sense margin (mV)                     50     @GOAL_SS@ extracted and schematic
+Power-down current, DC point (nA)     3000   0.0633  0.00642      5.19    3.62    n/a     extracted slice
+Hold current, CLK running (nA)        none   4.8     4.7          5.5     7.3     n/a     extracted slice
+VSSA lift in power-down (mV)          none   260.2   289.0        341.4   280.2   n/a     extracted slice
+VVDD in power-down (uV)               none   0.15    0.036        13      12      n/a     extracted slice
+Active current (uA)                   150    147.8                                        extracted slice
+Read SNM, mean - 3 sigma (mV)         60     n/a     n/a          n/a     n/a     n/a     schematic cell
+Hold margin, mean - 3 sigma (mV)      100    n/a     n/a          n/a     n/a     n/a     schematic cell
+Split at SAE, DL - DLB (mV)           50             n/a                                  extracted slice
+Offset, mean and sigma (mV)           none           n/a / n/a                            schematic amplifier
+Sense margin (mV)                     50             n/a                                  extracted and schematic
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 
 The power-down current is taken from the DC point with CLK low and every
@@ -359,7 +360,14 @@ whole sign-off run of commit ebbd9c9 (section 4.2).
 =========================  =======  =======  =======  =======  =======
 Figure                     tt       ss       ff       sf       fs
 =========================  =======  =======  =======  =======  =======
-@MODEL_TABLE@
+CLK_WL_NS (ns)             n/a      n/a      n/a      n/a      n/a
+WL_SAE_NS (ns)             n/a      n/a      n/a      n/a      n/a
+SAE_Q_NS (ns)              n/a      n/a      n/a      n/a      n/a
+Model access (ns)          n/a      n/a      n/a      n/a      n/a
+Transistor access (ns)     n/a      n/a      n/a      n/a      n/a
+Access error (%)           n/a      n/a      n/a      n/a      n/a
+WAKE_NS (ns)               n/a      n/a      n/a      n/a      n/a
+ACTIVE_UA (uA)             n/a      n/a      n/a      n/a      n/a
 =========================  =======  =======  =======  =======  =======
 
 The specification holds the access error at 15 % or less at every corner
@@ -367,5 +375,5 @@ The specification holds the access error at 15 % or less at every corner
 control block, the decoders and the latches, toggled with active_current's
 own stimulus and with the other three slices counted from the metered one.
 At tt the bench compares it with a whole-macro active_current run:
-@MODELACT@ uA against @ACTIVE@ uA (active_error_pct @ACTERR@ %). Its
+n/a against 147.8 uA (active_error_pct n/a %). Its
 power-down current is taken at the same gmin as pd_current.

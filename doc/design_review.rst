@@ -319,7 +319,7 @@ variant) have no cover yet, and their rows say so. No limit was eased.
        inverter, the output stage is sized for 30 fF, and the word line is
        gated by the column address (four word lines a row). Failure notes
        13 and 21 to 25.
-     - active_current at tt in CI: @ACTIVE@ uA (@CIRUN@). The split of
+     - active_current at tt in CI: 147.8 uA (whole run of commit ebbd9c9). The split of
        ``make power`` is in the README, section 3.
    * - R8
      - The slice is drawn loose (153 um2 a bit) with the amplifier beside
@@ -333,7 +333,8 @@ variant) have no cover yet, and their rows say so. No limit was eased.
        1102 mV on the schematic slice at ss).
      - serious
      - Not yet done: short symmetric data lines with a VSS shield.
-     - None yet. bl_split at ss stays met (@SPLIT@ mV, @CIRUN@).
+     - None yet. bl_split at ss stays met (317.4 mV, ``signoff sim
+       signoff/kamram.toml read_split --corner ss`` on commit 2239d68).
    * - R10
      - Nothing checks the common centroid of the sense pair and mirror.
      - moderate
@@ -359,8 +360,10 @@ variant) have no cover yet, and their rows say so. No limit was eased.
      - The deck solves with Sparse 1.3 and finds the trip in a coarse and
        a fine sweep (failure note 20).
      - sa_offset at ss and fs, 50 samples each, with no transient
-       stepping in any log and the same offsets as before. In CI: mean
-       @OFFMEAN@ mV, sigma @OFFSIGMA@ mV at ss (@CIRUN@).
+       stepping in any log and the same offsets as before: mean -3.99 mV,
+       sigma 27.74 mV at ss (``signoff sim signoff/kamram.toml sa_offset
+       --corner ss --samples 50`` on the work tree of commit 9020ec8; the
+       amplifier and its deck have not changed since).
    * - R14
      - The model's active current (144.1 uA) came from a deck that held
        A and D constant, 20.6 % below the transistors.
@@ -368,7 +371,10 @@ variant) have no cover yet, and their rows say so. No limit was eased.
      - benches/model/active_charge.sp runs one slice with active_current's
        own stimulus, and at tt the model bench runs the whole-macro
        active_current deck beside it and prints active_error_pct.
-     - model bench at tt: @ACTERR@ % (@CIRUN@).
+     - model bench at tt on commit 2239d68: 125.95 uA against 147.82 uA,
+       14.8 % low (``signoff sim signoff/kamram.toml model --corner tt``).
+       With the core's control-line wire in its deck (commit ebbd9c9) the
+       deck gave 134.5 uA in a standalone ngspice run, 9.0 % low.
    * - R15
      - The whole CI on two cores took 124.7 minutes.
      - serious
@@ -376,7 +382,7 @@ variant) have no cover yet, and their rows say so. No limit was eased.
        a DC point that took 300 gmin steps (failure note 19), and
        sa_offset lost its stepping (note 20).
      - The README's CI table, with CPU minutes and the two-core estimate,
-       from @CIRUN@.
+       from whole run of commit ebbd9c9.
    * - R16
      - The 8T variant's write port keeps the 6T cell's read stability.
      - serious
@@ -394,7 +400,7 @@ variant) have no cover yet, and their rows say so. No limit was eased.
        the CLK fall, with the word line below 1 uV and WREN below 11 uV (``signoff sim
        benches/blocks/blocks.toml ctrl_pulses --corner ss`` on commit
        6cb6f17, before the word lines were gated). macro_rw at every corner
-       in CI (@CIRUN@).
+       in CI (whole run of commit ebbd9c9).
    * - R18 to R21
      - The 8T variant: extracted core for its read access, its power-down
        target, its single-ended sense margin and the CI budget with it.

@@ -237,10 +237,10 @@ together.
    word lines save partly the same bitline charge.
 6. The bitline precharge gated by the column select as well
    (kamram_pchgate), so that only the selected column word's precharge
-   toggles, and the PCH_N driver sized for its new load: @ACTIVE@ uA.
+   toggles, and the PCH_N driver sized for its new load: 147.8 uA.
 
 A sense window ended by a replica amplifier was tried and not kept
-(note 22). The row is met in CI (@CIRUN@).
+(note 22). The row is met in CI (whole run of commit ebbd9c9).
 
 14 Power-down current read through the simulator's gmin
 =======================================================
@@ -453,7 +453,7 @@ took longer at the cold corners. In a standalone copy of the pd_current
 deck at ss, dynamic gmin stepping failed and true gmin stepping followed,
 and a macro_rw run at fs, which then still took a DC point, spent about 33
 minutes in it. In the whole run of commit ebbd9c9 macro_retention took up to
-@RETMAX@ minutes a corner, against 9.4 minutes in the run of commit 52d2b3a.
+17.4 minutes a corner, against 9.4 minutes in the run of commit 52d2b3a.
 The precharge interlock (note 23) added a path from WLEN, its delayed copy
 and WREN back into PCHB, which is the likeliest cause, but it has not been
 traced.

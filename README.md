@@ -85,9 +85,10 @@ planted layout fault. Its area is listed below from that configuration's run.
 
 ## 3 Results
 
-The figures below come from one whole `signoff run signoff/kamram.toml` in a
-clean clone of commit ebbd9c9, started by `.ci/run` with an empty HOME
-(report in `build/signoff/kamram`). The whole-macro benches and read_split
+The figures below come from the runs of one whole `signoff run
+signoff/kamram.toml` in a clean clone of commit ebbd9c9, started by
+`.ci/run` with an empty HOME, that had ended when this was written (section
+5). A figure marked n/a had not been run yet. The whole-macro benches and read_split
 simulate the extracted slice with the rest of the macro on the schematic,
 junction areas and estimated wire loads, and the bit-cell and amplifier
 benches simulate their schematic cells. The model row compares the
@@ -97,31 +98,37 @@ C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 
 | Row | Limit | Worst | Corner | Range | View |
 |---|---|---|---|---|---|
-| function_tt, macro_rw bit errors | 0 | @FTT@ | tt | @FTT@ | extracted slice |
-| function, macro_rw bit errors | 0 | @FALL@ | all | @FALL@ | extracted slice |
-| retention, bit errors after 1 us power-down | 0 | @RET@ | all | @RET@ | extracted slice |
-| wake, SLEEP fall to first correct Q | 100 ns | @WAKEW@ | @WAKEC@ | @WAKER@ | extracted slice |
-| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | @RAW@ | @RAC@ | @RAR@ | extracted slice |
-| pd_current, DC point in power-down | 3 uA (stretch 1) | @PDW@ | @PDC@ | @PDR@ | extracted slice |
-| active_current, write and read at 50 MHz | 150 uA | @ACTIVE@ uA | tt | tt only | extracted slice |
-| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | @RSW@ | @RSC@ | @RSR@ | schematic cell |
-| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | @HSW@ | @HSC@ | @HSR@ | schematic cell |
-| bl_split, DL - DLB at SAE 50 % | 50 mV | @SPLIT@ mV | ss | ss only | extracted slice |
-| sa_offset mean, 50 samples | none | @OFFMEAN@ mV | ss | ss only | schematic amplifier |
-| sa_offset sigma, 50 samples | none | @OFFSIGMA@ mV | ss | ss only | schematic amplifier |
-| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | @GOAL@ mV | ss | ss only | both |
-| model_access, model against transistors | 15 % | @MAW@ | @MAC@ | @MAR@ | model and extracted slice |
-| seq_bench, failed checks | 0 | @SEQB@ | | | RTL and model |
-| seq_reset, unknown outputs after reset | 0 | @SEQR@ | | | RTL and model |
-| seq_setup_slack, slow and fast, 5 % derate | 0 ns | @SEQS@ ns | | | routed sequencer |
-| seq_hold_slack, slow and fast, 5 % derate | 0 ns | @SEQH@ ns | | | routed sequencer |
-| seq_route, routing violations | 0 | @SEQV@ | | | routed sequencer |
+| function_tt, macro_rw bit errors | 0 | 0 | tt | 0 | extracted slice |
+| function, macro_rw bit errors | 0 | 0 | all | 0 | extracted slice |
+| retention, bit errors after 1 us power-down | 0 | 0 (4 of 5) | all | 0 (4 of 5) | extracted slice |
+| wake, SLEEP fall to first correct Q | 100 ns | 63.8 ns | ss of 4 | 61.8 to 63.8 ns | extracted slice |
+| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.98 ns | ss | 2.12 to 3.98 ns | extracted slice |
+| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0052 uA | ff of 4 | 6.4e-06 to 0.0052 uA | extracted slice |
+| active_current, write and read at 50 MHz | 150 uA | 147.8 uA | tt | tt only | extracted slice |
+| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | n/a | n/a | n/a | schematic cell |
+| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | n/a | n/a | n/a | schematic cell |
+| bl_split, DL - DLB at SAE 50 % | 50 mV | n/a | ss | ss only | extracted slice |
+| sa_offset mean, 50 samples | none | n/a | ss | ss only | schematic amplifier |
+| sa_offset sigma, 50 samples | none | n/a | ss | ss only | schematic amplifier |
+| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | n/a | ss | ss only | both |
+| model_access, model against transistors | 15 % | n/a | n/a | n/a | model and extracted slice |
+| seq_bench, failed checks | 0 | n/a | | | RTL and model |
+| seq_reset, unknown outputs after reset | 0 | n/a | | | RTL and model |
+| seq_setup_slack, slow and fast, 5 % derate | 0 ns | n/a | | | routed sequencer |
+| seq_hold_slack, slow and fast, 5 % derate | 0 ns | n/a | | | routed sequencer |
+| seq_route, routing violations | 0 | n/a | | | routed sequencer |
 
-Every row is met, and the three planted faults (cell ratio, SAE from the
-word-line delay tap, READY raised during wake) were each caught. The model
-bench also compares the model's active current with a whole-macro
-active_current run at tt: @MODELACT@ uA against @ACTIVE@ uA, @ACTERR@ %
-low.
+Every row that had run was met. The three planted faults (cell ratio, SAE
+from the word-line delay tap, READY raised during wake) had not run yet in
+that run; the second was caught by `signoff sim signoff/kamram.toml
+read_split --corner ss` on a patched copy of the same commit (split
+-0.27 mV against 50 mV). The model bench also compares the model's active
+current with a whole-macro active_current run at tt. On the circuit before
+its deck took the core's control-line wire (`signoff sim
+signoff/kamram.toml model --corner tt` on commit 2239d68) the model
+gave 125.95 uA against 147.82 uA (14.8 % low), and its deck with the wire
+loads of commit ebbd9c9 gave 134.5 uA in a standalone ngspice run (9.0 % low); the whole run's figure is
+n/a (n/a %).
 
 The active current was split by `make power` on the circuit of commit
 9020ec8, before the changes of failure note 13, when it was 181.5 uA. The
@@ -144,16 +151,19 @@ run gave 147.82 uA.
 | Sum | 148.61 uA | 214.33 uA | 181.47 uA | 100 % |
 
 The bitline split at SAE, the sense window and the read word line at ss
-are listed below from the whole run's read_split. The other corners have
-not been rerun on this circuit.
+are listed below from `signoff sim signoff/kamram.toml read_split --corner
+ss` on commit 2239d68, whose circuit ebbd9c9 keeps. The other corners have
+not been rerun on this circuit. With the offset of sa_offset at ss (mean
+-3.99 mV, sigma 27.74 mV, unchanged amplifier) the sense margin is
+202.4 mV.
 
 | Figure | ss |
 |---|---|
-| Split at SAE, DL - DLB | @SPLIT@ mV |
-| Split and SAOUT when the output latch closes | @CLOSESPLIT@ mV, @CLOSESAOUT@ mV |
-| SAE after CLK | @SAENS@ ns |
-| SAE width | @SAEW@ ns |
-| Read word-line width | @WLW@ ns |
+| Split at SAE, DL - DLB | 317.4 mV |
+| Split and SAOUT when the output latch closes | 819 mV, 1565 mV |
+| SAE after CLK | 2.16 ns |
+| SAE width | 1.66 ns |
+| Read word-line width | 0.88 ns |
 
 The power-down levels from the whole run are listed below. The hold current
 is the average over the 1 us hold of macro_retention with CLK running. Both
@@ -162,9 +172,9 @@ benches set ngspice's gmin to 1e-15 S, far below the macro's own leakage
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Supply current, pd_current | @PD_tt@ nA | @PD_ss@ nA | @PD_ff@ nA | @PD_sf@ nA | @PD_fs@ nA |
-| VSSA lift, pd_current | @VSSA_tt@ mV | @VSSA_ss@ mV | @VSSA_ff@ mV | @VSSA_sf@ mV | @VSSA_fs@ mV |
-| Hold current, macro_retention | @HOLD_tt@ nA | @HOLD_ss@ nA | @HOLD_ff@ nA | @HOLD_sf@ nA | @HOLD_fs@ nA |
+| Supply current, pd_current | 0.0633 nA | 0.00642 nA | 5.19 nA | 3.62 nA | n/a nA |
+| VSSA lift, pd_current | 260.2 mV | 289.0 mV | 341.4 mV | 280.2 mV | n/a |
+| Hold current, macro_retention | 4.8 nA | 4.7 nA | 5.5 nA | 7.3 nA | n/a nA |
 
 ## 4 Running
 
@@ -212,44 +222,44 @@ in `signoff/`. The targets below run outside CI.
 
 ## 5 CI time
 
-The whole of `.ci/run` in a clean clone of commit 52d2b3a took 28 min 43 s on
-8 cores, with nothing else running. The time of each run is listed below,
-from the time stamps of its run folder (command file to log). Each ngspice
-run is one thread, so the runs add up to about 197 CPU minutes, 25 minutes
-on 8 cores at best.
+A whole `.ci/run` in a clean clone of commit ebbd9c9, with an empty HOME
+and nothing else on the machine's 8 cores after its first minute, had run
+for 52 minutes when this section was written and had not finished:
+the model bench, read_split, sa_offset, the sequencer's benches, the faults
+and the slice's configuration were still to come. The time of each run of
+the kamram configuration that had ended is listed below, from the time
+stamps of its run folder (command file to log). Each ngspice run is one
+thread, so these runs add up to 365 CPU minutes.
 
 | Bench | Runs | Time a run | Longest | Sum |
 |---|---|---|---|---|
-| macro_rw | 5 | 13.3 to 15.6 min | fs | 70.9 min |
-| macro_retention | 5 | 3.9 to 9.4 min | ss | 25.6 min |
-| sa_offset | 50 | 5 s to 2.8 min | ss | 24.3 min |
-| model | 5 | 3.7 to 6.1 min | fs | 22.8 min |
-| hold_snm | 250 | 5 to 6 s | fs | 21.2 min |
-| read_access | 5 | 2.9 to 4.9 min | fs | 18.4 min |
-| pd_current | 5 | 0.7 to 2.9 min | ss | 5.8 min |
-| active_current | 1 | 3.0 min | tt | 3.0 min |
-| read_snm | 250 | under 1 s | | 2.1 min |
-| faults (read_snm at 250 samples, read_split, seq_bench) | 252 | | | 1.3 min |
-| seq_flow | 1 | 54 s | | 0.9 min |
-| read_split, seq_bench | 2 | 13 s, under 1 s | | 0.2 min |
+| macro_rw | 5 | 37.2 min to 41.0 min | ff | 194.2 min |
+| macro_retention | 4 | 14.6 min to 17.4 min | ss | 61.9 min |
+| hold_snm | 203 | 0 s to 26 s | tt | 40.7 min |
+| read_access | 5 | 7.1 min to 7.4 min | sf | 36.3 min |
+| pd_current | 4 | 4.4 min to 7.0 min | ss | 20.4 min |
+| active_current | 1 | 6.9 min to 6.9 min | tt | 6.9 min |
+| read_snm | 250 | 1 s to 5 s | tt | 4.7 min |
 
-CI runs within its aim of 30 minutes, and the whole run of eb49576 took 30
-min 2 s. The run is bound by its total work more than by its longest run.
-The five macro_rw corners take 13 to 16 minutes side by side from the start,
-and the model bench is listed before the shorter benches so that its runs
-fill the cores beside them instead of trailing at the end. Two changes of
-the deck structure took the runs from 274 CPU minutes in the whole run of
-2db66ed to about 200, and neither moved a figure in the runs that compared
-them. The storage check of every whole-macro deck reads the saved storage
-nodes at the transient's first point, in place of behavioural sources that
-were evaluated at every step (failure note 1). hold_snm's DC point saves
-only the nodes that its check reads, which took a sample from 11 to 5 s
-between the whole runs of 59590b8 and eb49576. The functional decks already
-ran with a TMAX of 400 ps, where the first circuit's used 100 ps.
-read_access keeps 50 ps, because 400 ps moves its figure by 51 ps at tt
-(`signoff sim` of a copy of the deck with each TMAX, commit 671b490). Each
-whole-macro ngspice run holds about 2 GB, so eight at once take about 16 GB
-of the machine's 24.
+The runs listed already exceed architecture section 9's budget of about
+120 CPU minutes for the 6T macro, and on a machine with two cores they alone
+would take about 182 minutes, so the whole CI would not fit CI's limit of
+120 minutes there. The pending list carries this (ci_cpu_budget). The bench
+time-outs in signoff/kamram.toml were raised from this run's times.
+
+Two changes cut the set-up of the runs without moving a figure.
+macro_rw, read_access and active_current start from their storage seeds
+with uic in place of a DC point of the sleeping macro that took about 326
+iterations of about 0.5 s each (failure note 19), and sa_offset solves with
+Sparse 1.3 in two sweeps, about a second a sample, where one sample took up
+to 2.8 minutes (failure note 20). Against them, the gated word lines added
+about 460 devices to the macro, a whole-macro ngspice run now holds about
+2.5 GB, eight at once about 20 GB of the machine's 24, and macro_rw takes
+about 37 to 41 minutes a corner in the whole run where it took 13 to 16
+before. The sleeping macro's DC point in pd_current and macro_retention
+became slower at the cold corners (failure note 26). read_access keeps its
+TMAX of 50 ps, because 100 ps moved its figure from 2.709 to 2.761 ns at tt
+where 25 ps gives 2.694 ns.
 
 ## 6 Open items
 
