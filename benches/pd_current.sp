@@ -35,6 +35,13 @@ xdriver_d3    source_low d3    vdrive 0 bench_driver
 * is set far below it.
 .option gmin=1e-15
 
+* A 1 fS shunt on every node lets the DC point of the sleeping macro
+* converge by dynamic gmin stepping at the cold corners, where without it
+* true gmin stepping ran past 40 minutes. It adds a few picoamperes to the
+* supply current (about 8 pA at tt in a standalone run of the deck), far
+* below the limit.
+.option rshunt=1e15
+
 * The storage seeds need .ic, which only a transient honours, so the DC
 * point is taken as the first 20 ns of a transient with nothing moving.
 .control

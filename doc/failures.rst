@@ -458,6 +458,11 @@ The precharge interlock (note 23) added a path from WLEN, its delayed copy
 and WREN back into PCHB, which is the likeliest cause, but it has not been
 traced.
 
-Fix: none yet. The figures are unchanged, and pd_current and
-macro_retention still reach their DC point, but CI takes longer (README,
-section 5).
+Fix: pd_current and macro_retention put 1 fS from every node to ground
+(rshunt), as the model's periphery leakage deck does (note 17). In
+standalone runs of an earlier pd_current deck the shunt let dynamic gmin
+stepping complete at ss, where without it true gmin stepping followed, and
+it added about 8 pA at tt (74.5 against 66.4 pA). At fs, where the whole run
+of commit ebbd9c9 stalled, the fix was started as ``signoff sim
+signoff/kamram.toml pd_current --corner fs`` but had not ended when this
+was written, so it is not yet shown to work there.

@@ -11,6 +11,13 @@ wake from power-down for the datasheet
 * as in macro_retention
 .option gmin=1e-15
 
+* A 1 fS shunt on every node lets the DC point of the sleeping macro
+* converge by dynamic gmin stepping at the cold corners, where without it
+* true gmin stepping ran past 40 minutes. It adds a few picoamperes to the
+* supply current (about 8 pA at tt in a standalone run of the deck), far
+* below the limit.
+.option rshunt=1e15
+
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
 .control
