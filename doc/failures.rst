@@ -463,6 +463,7 @@ Fix: pd_current and macro_retention put 1 fS from every node to ground
 standalone runs of an earlier pd_current deck the shunt let dynamic gmin
 stepping complete at ss, where without it true gmin stepping followed, and
 it added about 8 pA at tt (74.5 against 66.4 pA). At fs, where the whole run
-of commit ebbd9c9 stalled, the fix was started as ``signoff sim
-signoff/kamram.toml pd_current --corner fs`` but had not ended when this
-was written, so it is not yet shown to work there.
+of commit ebbd9c9 stalled, pd_current then reached its DC point by dynamic
+gmin stepping and ended in 4.6 minutes with 0.0246 nA and VSSA at 289.2 mV
+(``signoff sim signoff/kamram.toml pd_current --corner fs`` on commit
+34b623c). macro_retention at fs was not rerun with it.
