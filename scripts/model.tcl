@@ -312,15 +312,20 @@ proc model::run_model {folder root parts} {
 }
 
 # ----------------------------------------------------------------- main
-proc model::main {} {
-    variable read_windows
-    variable slices
-
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+# Every command bench needs these from signoff.
+proc model::require_env {names} {
+    foreach name $names {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
         }
     }
+}
+
+proc model::main {} {
+    variable read_windows
+    variable slices
+
+    require_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER}
     set root [file dirname [file dirname [file normalize [info script]]]]
     set folder $::env(SIGNOFF_DIR)
     set header $::env(SIGNOFF_HEADER)

@@ -703,11 +703,7 @@ proc power::run_decks {folder names} {
 
 # ----------------------------------------------------------------- main
 proc power::main {} {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-    }
+    model::require_env {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
     set root [file dirname [file dirname [file normalize [info script]]]]
     set folder $::env(SIGNOFF_DIR)
     set header $::env(SIGNOFF_HEADER)
