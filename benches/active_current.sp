@@ -14,6 +14,8 @@ whole-macro average current, alternating write and read
 * point took about 300 gmin steps at 0.5 s each, and nothing in this deck
 * needs it, so the storage check reads the cells at 20 ns, in reset and
 * before the first wake.
+* Device bypass (bypass.inc says where it is used and why).
+.include $ROOT/benches/lib/bypass.inc
 .control
 set xtrtol=7
 tran 20p 555n 0 400p uic

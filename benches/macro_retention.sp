@@ -3,7 +3,9 @@ whole-macro retention through power-down
 * macro_retention.sp : 1 us power-down hold from the DC point, wake, reads
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/macro_bench.inc
-.include $ROOT/benches/gen/storage_checkerboard.inc
+* Seeds held by switches through the DC point and released 20 ps into the
+* transient (storage_held.inc says why not by .ic).
+.include $ROOT/benches/gen/storage_held.inc
 
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
 + v(xdut.vvdd) i(vsupply)
@@ -24,7 +26,7 @@ whole-macro retention through power-down
 .control
 set xtrtol=7
 tran 20p 1395n 0 400p
-let storage_time = 0
+let storage_time = 1n
 .endc
 
 .include $ROOT/benches/gen/macro_retention_stimulus.inc

@@ -13,6 +13,15 @@ whole-macro write and read at 50 MHz
 * point took about 300 gmin steps at 0.5 s each, and nothing in this deck
 * needs it, so the storage check reads the cells at 20 ns, in reset and
 * before the first wake.
+*
+* The bench judges bit errors, whose margins are hundreds of millivolts, so
+* it solves to a relative tolerance of 0.2 % in place of 0.1 %. In a copy run
+* by ngspice at ss that took a fifth fewer Newton iterations (72288 against
+* 90396) and time points (13823 against 17032), with 0 errors both ways
+* (failure note 27). read_access and active_current keep 0.1 %.
+.option reltol=2e-3
+* Device bypass (bypass.inc says where it is used and why).
+.include $ROOT/benches/lib/bypass.inc
 .control
 set xtrtol=7
 tran 20p 2795n 0 400p uic

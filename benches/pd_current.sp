@@ -26,7 +26,9 @@ xdriver_d2    source_low d2    vdrive 0 bench_driver
 xdriver_d3    source_low d3    vdrive 0 bench_driver
 
 * ----------------------------------------------------------------- storage
-.include $ROOT/benches/gen/storage_checkerboard.inc
+* The seeds are held by switches through the DC point and released 20 ps
+* into the transient (storage_held.inc says why not by .ic).
+.include $ROOT/benches/gen/storage_held.inc
 
 .save v(xdut.vvdd) i(vsupply)
 
@@ -42,11 +44,13 @@ xdriver_d3    source_low d3    vdrive 0 bench_driver
 * below the limit.
 .option rshunt=1e15
 
-* The storage seeds need .ic, which only a transient honours, so the DC
-* point is taken as the first 20 ns of a transient with nothing moving.
+* The DC point is taken with the seeds held, and the current is read over
+* the last 10 ns of a 20 ns transient after their switches have opened, so
+* that every storage node has settled at its own level. The storage check
+* reads the cells at 1 ns, after the release.
 .control
 tran 100p 20n 0 1n
-let storage_time = 0
+let storage_time = 1n
 .endc
 
 .include $ROOT/benches/gen/storage_check.inc

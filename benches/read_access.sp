@@ -13,9 +13,19 @@ whole-macro read access at far addresses
 * point took about 300 gmin steps at 0.5 s each, and nothing in this deck
 * needs it, so the storage check reads the cells at 20 ns, in reset and
 * before the first wake.
+*
+* Gear integration with a 1 ns step ceiling. With trapezoidal integration
+* the access time grew with the ceiling (at ss: 3.977 ns at 50 ps, 4.023 ns
+* at 100 ps, 4.132 ns from 200 ps to 5 ns), a sign of its ringing on the
+* stiff nodes; with gear it held at 3.996 ns from 200 ps to 5 ns, against
+* 3.967 ns with trapezoidal integration at reltol 1e-4, in 1332 time points
+* where the 50 ps ceiling took 4935 (failure note 27).
+.option method=gear
+* Device bypass (bypass.inc says where it is used and why).
+.include $ROOT/benches/lib/bypass.inc
 .control
 set xtrtol=7
-tran 10p 235n 0 50p uic
+tran 10p 235n 0 1n uic
 let storage_time = 20n
 .endc
 

@@ -71,9 +71,11 @@ reviewed, not simulation results; figures in the last column name their run.
      - A whole-macro DC point without a full seed leaves symmetric cells at
        Q = QB, with crowbar current into VSSA.
      - moderate
-     - Every storage node is seeded (``.ic`` on the stored 1, ``.nodeset`` 0
-       on the other), and each whole-macro deck withholds its figures when a
-       node lies between 20 % and 80 % of its cell supply.
+     - Every cell is seeded. Decks that start from their seeds with uic
+       set ``.ic`` on the stored 1 (``.nodeset`` 0 on the other); decks that
+       take a DC point hold the stored 1 by a switch that opens 20 ps into
+       the transient (failure note 27). Each whole-macro deck withholds its
+       figures when a node lies between 20 % and 80 % of its cell supply.
      - pd_current, macro_rw, macro_retention, read_access, active_current,
        and hold_snm's array DC point.
    * - F6
@@ -277,8 +279,9 @@ design's own, and every locked limit stays as it was.
      - serious
      - The functional decks (macro_rw, macro_retention, active_current) run
        with a TMAX of 400 ps in place of 100 ps, where a truncation-error
-       step is kept anyway. read_access keeps 50 ps, because 250 ps moved
-       its figure by 1.6 %. The storage check of the whole-macro decks reads
+       step is kept anyway. read_access kept 50 ps, because 250 ps moved
+       its figure by 1.6 %; it now integrates by gear with a 1 ns ceiling
+       (failure note 27). The storage check of the whole-macro decks reads
        saved nodes instead of behavioural sources, hold_snm saves only the
        nodes its check reads, and the model bench starts beside macro_rw.
      - The README's CI table. At tt macro_rw fell from 29.6 to 15.6 minutes

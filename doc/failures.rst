@@ -467,3 +467,51 @@ of commit ebbd9c9 stalled, pd_current then reached its DC point by dynamic
 gmin stepping and ended in 4.6 minutes with 0.0246 nA and VSSA at 289.2 mV
 (``signoff sim signoff/kamram.toml pd_current --corner fs`` on commit
 34b623c). macro_retention at fs was not rerun with it.
+
+27 Whole-macro runs slow by their seeds and their step ceiling
+==============================================================
+
+The whole CI took about 365 CPU minutes in the runs that had ended of commit
+ebbd9c9, three times the budget of architecture section 9. Copies of the
+decks of ``signoff sim`` runs on the circuit of commit ebbd9c9, run by ngspice
+outside signoff with ``rusage all`` (at ss unless named, up to eight side by
+side, so that times compare within a pair run together and counts of time
+points and iterations compare throughout), showed three causes.
+
+- Set-up was not the cost. Loading and expanding the whole macro took about
+  14 s (9.6 s of subcircuit and parameter expansion, 4.6 s of parsing).
+- The storage seeds made every DC iteration slow. In a DC point ngspice
+  holds each ``.ic`` and ``.nodeset`` node on every iteration by a search
+  over all the circuit's nodes. The read_access deck with ``op`` in place of
+  its transient took 456 iterations in 67.7 s with its 512 seeds and 455
+  iterations in 7.0 s without them; pd_current at fs spent 211 s of matrix
+  load on 257 iterations. Note 19 counted the iterations alone and so
+  acquitted the seeds; they, not the iteration count, set the 0.15 to 0.9 s
+  an iteration, and each extra gmin step of note 26 cost as much.
+- read_access's step ceiling of 50 ps set its time points (4935 for 235 ns).
+  With trapezoidal integration the access time grew with the ceiling: 3.977
+  ns at 50 ps, 4.023 ns at 100 ps, 4.132 ns from 200 ps to 5 ns, against
+  3.967 ns with reltol 1e-4. Gear integration held at 3.996 ns from 200 ps
+  to 5 ns in 1332 time points. In macro_rw and active_current the ceiling
+  does not bind (about 120 time points a cycle are set by the edges), and
+  gear with a 1 ns ceiling took more points there (macro_rw 21061 against
+  17032, active_current 3786 against 3293); in macro_retention at tt gear
+  with a 5 ns ceiling took fewer points (4837 against 6160) but more Newton
+  iterations (24052 against 23309).
+
+Fix: decks that take a DC point (pd_current, macro_retention, the
+datasheet's wake deck) hold the seeds by switches that open 20 ps into the
+transient (storage_held.inc, typed out by gen_core.tcl); pd_current at fs
+went from 225 s to 22 s with 0.0253 against 0.0246 nA and VSSA at 289.35
+against 289.19 mV, and macro_retention at tt reached its DC point in about
+5 s with the same wake (62.471 ns) and 0 errors. read_access integrates by
+gear with a 1 ns ceiling (2.712 ns at tt against 2.720 ns, in 2.0 minutes
+under ``signoff sim``). macro_rw, read_access and active_current set device
+bypass (read_access at ss, two copies side by side: 86 against 110 s of
+device load over the same time points, 4.002 against 3.996 ns; active_current
+at tt 147.844 against 147.819 uA), and macro_rw solves to reltol 2e-3 (a fifth
+fewer iterations and time points at ss, 0 errors). macro_retention keeps
+neither: a copy with both read its hold current as 2.26 nA against 4.83 nA,
+with the same wake within 0.1 ns and 0 errors. macro_rw's transient,
+about 120 time points a cycle at five Newton iterations each over 139
+cycles, remains the largest part of CI.

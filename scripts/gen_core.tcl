@@ -350,6 +350,30 @@ proc seed_lines {name description overrides} {
     return $out
 }
 
+# The same seeds for a deck whose transient starts from its DC point. In a
+# DC point ngspice holds every .ic and .nodeset node on each iteration by a
+# search over all the circuit's nodes: with 512 of them an iteration of the
+# sleeping macro took 0.15 to 0.9 s in place of about 15 ms, and the DC
+# point took up to 3.5 minutes. Here a switch holds the node that stores 1
+# at its own seed source through the DC point and opens 10 to 20 ps into
+# the transient; the node that stores 0 is left to settle at the lifted
+# array source, as the .nodeset let it. The seed source is not the bench's
+# supply, and an open switch (1e18 ohm) sits across 0 V, so no supply
+# current passes through the seeds.
+proc held_seed_lines {name description overrides} {
+    set out [banner $name $description]
+    lappend out "vseed_high seed_high 0 {vdd}"
+    lappend out "vseed_hold seed_hold 0 pwl(0 1 10p 1 20p 0)"
+    lappend out ".model seed_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18"
+    for {set row 0} {$row < $::rows} {incr row} {
+        for {set col 0} {$col < $::rows} {incr col} {
+            set high [expr {[stored_bit $row $col $overrides] ? "q" : "qb"}]
+            lappend out "sseed${row}_$col [storage_node $row $col $high] seed_high seed_hold 0 seed_switch"
+        }
+    }
+    return $out
+}
+
 # A .save card over vectors, a given number to a line
 proc save_lines {vectors per_line} {
     set out {}
@@ -446,6 +470,8 @@ proc write_lines {path lines} {
 write_lines [file join $root cells kamram_core.spice] [core_lines]
 write_lines [file join $root benches gen storage_checkerboard.inc] \
     [seed_lines storage_checkerboard.inc "checkerboard seeds of all cells" {}]
+write_lines [file join $root benches gen storage_held.inc] \
+    [held_seed_lines storage_held.inc "checkerboard seeds held through the DC point" {}]
 write_lines [file join $root benches gen storage_access.inc] \
     [seed_lines storage_access.inc "checkerboard with 0x5 and 0xA words" {0 0 5 15 3 10}]
 write_lines [file join $root benches gen storage_check.inc] [storage_check_lines]

@@ -13,7 +13,9 @@ read waveform for the datasheet
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
 * xtrtol = 7 restores the usual truncation-error control.
-* As in read_access, the run starts from the storage seeds with uic.
+* As in read_access, the run starts from the storage seeds with uic and
+* integrates by gear; the step ceiling stays at 50 ps for the plot.
+.option method=gear
 .control
 set xtrtol=7
 tran 10p 235n 0 50p uic

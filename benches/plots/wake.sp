@@ -3,7 +3,9 @@ wake from power-down for the datasheet
 * wake.sp : macro_retention with the supplies and pins saved
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/lib/macro_bench.inc
-.include $ROOT/benches/gen/storage_checkerboard.inc
+* Seeds held by switches through the DC point and released 20 ps into the
+* transient (storage_held.inc says why not by .ic).
+.include $ROOT/benches/gen/storage_held.inc
 
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
 + v(xdut.vvdd) v(xdut.vssa) i(vsupply)
@@ -23,7 +25,7 @@ wake from power-down for the datasheet
 .control
 set xtrtol=7
 tran 20p 1395n 0 400p
-let storage_time = 0
+let storage_time = 1n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(clk) v(sleep) v(xdut.vvdd) v(xdut.vssa) v(ready) v(q0)
