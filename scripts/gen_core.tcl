@@ -362,6 +362,12 @@ proc seed_lines {name description overrides} {
 # current passes through the seeds.
 proc held_seed_lines {name description overrides} {
     set out [banner $name $description]
+    lappend out "* ngspice holds .ic and .nodeset nodes on every DC iteration by a search"
+    lappend out "* over all the circuit's nodes, which made each iteration of the sleeping"
+    lappend out "* macro 10 to 60 times slower (failure note 27). A switch holds each"
+    lappend out "* stored 1 at vdd from a source of its own through the DC point and opens"
+    lappend out "* 10 to 20 ps into the transient; the stored 0 settles at the lifted"
+    lappend out "* array source. An open switch sits across 0 V and draws no supply current."
     lappend out "vseed_high seed_high 0 {vdd}"
     lappend out "vseed_hold seed_hold 0 pwl(0 1 10p 1 20p 0)"
     lappend out ".model seed_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18"
