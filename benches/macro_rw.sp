@@ -8,7 +8,8 @@ whole-macro write and read at 50 MHz
 .save v(vdd) v(clk) v(sleep) v(ready) v(q0) v(q1) v(q2) v(q3) v(xdut.pd)
 
 * XSPICE devices force trtol = 1, which holds the step near its minimum.
-* xtrtol = 7 restores the usual truncation-error control.
+* xtrtol sets it back; this bench takes 14, twice the usual 7, for the same
+* reason as its relative tolerance below.
 * The run starts from the storage seeds with uic. The sleeping macro's DC
 * point took about 300 gmin steps at 0.5 s each, and nothing in this deck
 * needs it, so the storage check reads the cells at 20 ns, in reset and
@@ -18,12 +19,15 @@ whole-macro write and read at 50 MHz
 * it solves to a relative tolerance of 0.2 % in place of 0.1 %. In a copy run
 * by ngspice at ss that took a fifth fewer Newton iterations (72288 against
 * 90396) and time points (13823 against 17032), with 0 errors both ways
-* (failure note 27). read_access and active_current keep 0.1 %.
+* (failure note 27). read_access and active_current keep 0.1 %. The
+* truncation-error factor of 14 in place of 7 then took 58644 iterations
+* and 11574 time points against 72156 and 13817 (copies at ss, with device
+* bypass, 0 errors both ways).
 .option reltol=2e-3
 * Device bypass (bypass.inc says where it is used and why).
 .include $ROOT/benches/lib/bypass.inc
 .control
-set xtrtol=7
+set xtrtol=14
 tran 20p 2795n 0 400p uic
 let storage_time = 20n
 .endc

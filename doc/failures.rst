@@ -510,8 +510,15 @@ under ``signoff sim``). macro_rw, read_access and active_current set device
 bypass (read_access at ss, two copies side by side: 86 against 110 s of
 device load over the same time points, 4.002 against 3.996 ns; active_current
 at tt 147.844 against 147.819 uA), and macro_rw solves to reltol 2e-3 (a fifth
-fewer iterations and time points at ss, 0 errors). macro_retention keeps
-neither: a copy with both read its hold current as 2.26 nA against 4.83 nA,
-with the same wake within 0.1 ns and 0 errors. macro_rw's transient,
+fewer iterations and time points at ss, 0 errors) with a truncation-error
+factor (xtrtol) of 14 in place of 7 (58644 against 72156 iterations at ss,
+0 errors). macro_retention keeps the defaults, because its hold current
+moved with them: at tt it read 4.83 nA with the defaults, 4.52 nA with
+bypass, 3.32 nA with reltol 2e-3 and 2.26 nA with both, with 0 errors and
+the wake within 0.1 ns every time. The hold current is therefore good to
+no better than a few tens of percent, and the datasheet says so. The model
+bench fits its active current at tt alone, where the specification states
+it and where the transistor check runs (its one-slice deck took about two
+minutes a corner). macro_rw's transient,
 about 120 time points a cycle at five Newton iterations each over 139
 cycles, remains the largest part of CI.

@@ -360,13 +360,20 @@ proc model::main {} {
     # metered slice counted for the three slices that the deck leaves out.
     set idle_ua [macro_current [dict get $timing deck_idle_ua] [dict get $timing slice_idle_ua] $slices]
 
+    # The specification states active current at the typical corner, so the
+    # model's active current and the whole-macro active_current run that
+    # checks it are made there alone.
+    set active_check [expr {$::env(SIGNOFF_CORNER) eq "tt"}]
+
     # Active current from one slice toggled as active_current toggles the
     # macro, over the same window, counted the same way.
-    lassign [active_window [file join $root benches gen active_current_stimulus.inc]] from to
-    set text [{*}$run active_charge [file join $decks active_charge.sp] {*}$tail \
-        [list window_from ${from}n window_to ${to}n]]
-    set charge [figures $text {deck_active_ua slice_active_ua}]
-    set active_ua [macro_current [dict get $charge deck_active_ua] [dict get $charge slice_active_ua] $slices]
+    if {$active_check} {
+        lassign [active_window [file join $root benches gen active_current_stimulus.inc]] from to
+        set text [{*}$run active_charge [file join $decks active_charge.sp] {*}$tail \
+            [list window_from ${from}n window_to ${to}n]]
+        set charge [figures $text {deck_active_ua slice_active_ua}]
+        set active_ua [macro_current [dict get $charge deck_active_ua] [dict get $charge slice_active_ua] $slices]
+    }
 
     # sense enable to Q, the slower of a rising and a falling Q
     set text [{*}$run sense_output [file join $decks sense_output.sp] {*}$tail \
@@ -397,10 +404,6 @@ proc model::main {} {
     }
     set transistor_ns [figure $text access_ns]
 
-    # The specification states active current at the typical corner, so the
-    # whole-macro active_current run that checks the model's figure is made
-    # there alone.
-    set active_check [expr {$::env(SIGNOFF_CORNER) eq "tt"}]
     if {$active_check} {
         set text [{*}$run active_current [file join $root benches active_current.sp] {*}$tail]
         if {[figure $text errors] != 0} {
@@ -415,11 +418,11 @@ proc model::main {} {
     puts [format "split_mv = %.1f" $split_mv]
     puts [format "pd_ua = %.4g" $pd_ua]
     puts [format "idle_ua = %.2f" $idle_ua]
-    puts [format "active_ua = %.2f" $active_ua]
     puts [format "model_access_ns = %.4f" $model_ns]
     puts [format "transistor_access_ns = %.4f" $transistor_ns]
     puts [format "access_error_pct = %.2f" [access_error_pct $model_ns $transistor_ns]]
     if {$active_check} {
+        puts [format "active_ua = %.2f" $active_ua]
         puts [format "transistor_active_ua = %.2f" $transistor_ua]
         puts [format "active_error_pct = %.2f" [error_pct $active_ua $transistor_ua "active current"]]
     }
