@@ -350,16 +350,8 @@ proc seed_lines {name description overrides} {
     return $out
 }
 
-# The same seeds for a deck whose transient starts from its DC point. In a
-# DC point ngspice holds every .ic and .nodeset node on each iteration by a
-# search over all the circuit's nodes: with 512 of them an iteration of the
-# sleeping macro took 0.15 to 0.9 s in place of about 15 ms, and the DC
-# point took up to 3.5 minutes. Here a switch holds the node that stores 1
-# at its own seed source through the DC point and opens 10 to 20 ps into
-# the transient; the node that stores 0 is left to settle at the lifted
-# array source, as the .nodeset let it. The seed source is not the bench's
-# supply, and an open switch (1e18 ohm) sits across 0 V, so no supply
-# current passes through the seeds.
+# The same seeds for a deck whose transient starts from its DC point, held
+# by switches; the comment lines it writes into the deck say why.
 proc held_seed_lines {name description overrides} {
     set out [banner $name $description]
     lappend out "* ngspice holds .ic and .nodeset nodes on every DC iteration by a search"
