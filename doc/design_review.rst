@@ -322,8 +322,8 @@ variant) have no cover yet, and their rows say so. No limit was eased.
        inverter, the output stage is sized for 30 fF, and the word line is
        gated by the column address (four word lines a row). Failure notes
        13 and 21 to 25.
-     - active_current at tt in CI: 147.8 uA (whole run of commit ebbd9c9). The split of
-       ``make power`` is in the README, section 3.
+     - active_current at tt in CI: 147.8 uA (whole run of commit
+       7d93dc2). The split of ``make power`` is in the README, section 3.
    * - R8
      - The slice is drawn loose (153 um2 a bit) with the amplifier beside
        the stack.
@@ -376,16 +376,21 @@ variant) have no cover yet, and their rows say so. No limit was eased.
        active_current deck beside it and prints active_error_pct.
      - model bench at tt on commit 2239d68: 125.95 uA against 147.82 uA,
        14.8 % low (``signoff sim signoff/kamram.toml model --corner tt``).
-       With the core's control-line wire in its deck (commit ebbd9c9) the
-       deck gave 134.5 uA in a standalone ngspice run, 9.0 % low.
+       With the core's control-line wire in its deck the model bench at tt
+       gave 134.5 uA against 147.8 uA, 9.0 % low (whole run of commit
+       7d93dc2).
    * - R15
      - The whole CI on two cores took 124.7 minutes.
      - serious
-     - The functional decks start from their seeds with uic in place of
-       a DC point that took 300 gmin steps (failure note 19), and
-       sa_offset lost its stepping (note 20).
-     - The README's CI table, with CPU minutes and the two-core estimate,
-       from whole run of commit ebbd9c9.
+     - The functional decks start from their seeds with uic (failure note
+       19), sa_offset lost its stepping (note 20), decks that take a DC
+       point hold their seeds by switches, read_access integrates by gear,
+       and macro_rw solves to looser tolerances with device bypass (note
+       27). The budget of about 120 CPU minutes is still missed
+       (ci_cpu_budget in signoff/pending).
+     - The README's CI table, with CPU minutes a bench and the two-core
+       estimate, from the whole run of commit 7d93dc2: 247 CPU minutes,
+       39 min 50 s on eight cores, about 96 minutes on two.
    * - R16
      - The 8T variant's write port keeps the 6T cell's read stability.
      - serious
@@ -403,7 +408,7 @@ variant) have no cover yet, and their rows say so. No limit was eased.
        the CLK fall, with the word line below 1 uV and WREN below 11 uV (``signoff sim
        benches/blocks/blocks.toml ctrl_pulses --corner ss`` on commit
        6cb6f17, before the word lines were gated). macro_rw at every corner
-       in CI (whole run of commit ebbd9c9).
+       in CI (whole run of commit 7d93dc2).
    * - R18 to R21
      - The 8T variant: extracted core for its read access, its power-down
        target, its single-ended sense margin and the CI budget with it.

@@ -240,7 +240,8 @@ together.
    toggles, and the PCH_N driver sized for its new load: 147.8 uA.
 
 A sense window ended by a replica amplifier was tried and not kept
-(note 22). The row is met in CI (whole run of commit ebbd9c9).
+(note 22). The row is met in CI (147.8 uA in the whole run of commit
+7d93dc2).
 
 14 Power-down current read through the simulator's gmin
 =======================================================
@@ -445,6 +446,11 @@ current, and the bench limit is 45 minutes. The groups of the split then
 add up to 181.47 uA against 181.52 uA from the plain deck in the same run
 on the circuit of commit 9020ec8.
 
+On the circuit with gated word lines the metered deck then stopped at the
+45-minute limit, run beside three other whole-macro runs (``make power`` on
+commit 21e5bf1). Its limit is now 90 minutes, and the deck takes device
+bypass with active_current.
+
 26 Sleeping macro's DC point harder after the precharge interlock
 =================================================================
 
@@ -520,5 +526,7 @@ no better than a few tens of percent, and the datasheet says so. The model
 bench fits its active current at tt alone, where the specification states
 it and where the transistor check runs (its one-slice deck took about two
 minutes a corner). macro_rw's transient,
-about 120 time points a cycle at five Newton iterations each over 139
-cycles, remains the largest part of CI.
+about 83 time points a cycle at five Newton iterations each over 139
+cycles, remains the largest part of CI. The whole CI run of commit 7d93dc2
+took 247 CPU minutes, against about 365 for the runs that had ended in the
+run of commit ebbd9c9 (README, section 5).

@@ -86,9 +86,8 @@ planted layout fault. Its area is listed below from that configuration's run.
 ## 3 Results
 
 The figures below come from the runs of one whole `signoff run
-signoff/kamram.toml` in a clean clone of commit ebbd9c9, started by
-`.ci/run` with an empty HOME, that had ended when this was written (section
-5). A figure marked n/a had not been run yet. The whole-macro benches and read_split
+signoff/kamram.toml` in a clean clone of commit 7d93dc2, started by
+`.ci/run` with an empty HOME (section 5). The whole-macro benches and read_split
 simulate the extracted slice with the rest of the macro on the schematic,
 junction areas and estimated wire loads, and the bit-cell and amplifier
 benches simulate their schematic cells. The model row compares the
@@ -100,61 +99,62 @@ C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 |---|---|---|---|---|---|
 | function_tt, macro_rw bit errors | 0 | 0 | tt | 0 | extracted slice |
 | function, macro_rw bit errors | 0 | 0 | all | 0 | extracted slice |
-| retention, bit errors after 1 us power-down | 0 | 0 (4 of 5) | all | 0 (4 of 5) | extracted slice |
-| wake, SLEEP fall to first correct Q | 100 ns | 63.8 ns | ss of 4 | 61.8 to 63.8 ns | extracted slice |
-| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.98 ns | ss | 2.12 to 3.98 ns | extracted slice |
-| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0052 uA | ff of 4 | 6.4e-06 to 0.0052 uA | extracted slice |
+| retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | extracted slice |
+| wake, SLEEP fall to first correct Q | 100 ns | 63.8 ns | ss | 61.8 to 63.8 ns | extracted slice |
+| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 4.00 ns | ss | 2.10 to 4.00 ns | extracted slice |
+| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0052 uA | ff | 2.5e-05 to 0.0052 uA | extracted slice |
 | active_current, write and read at 50 MHz | 150 uA | 147.8 uA | tt | tt only | extracted slice |
-| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | n/a | n/a | n/a | schematic cell |
-| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | n/a | n/a | n/a | schematic cell |
-| bl_split, DL - DLB at SAE 50 % | 50 mV | n/a | ss | ss only | extracted slice |
-| sa_offset mean, 50 samples | none | n/a | ss | ss only | schematic amplifier |
-| sa_offset sigma, 50 samples | none | n/a | ss | ss only | schematic amplifier |
-| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | n/a | ss | ss only | both |
-| model_access, model against transistors | 15 % | n/a | n/a | n/a | model and extracted slice |
-| seq_bench, failed checks | 0 | n/a | | | RTL and model |
-| seq_reset, unknown outputs after reset | 0 | n/a | | | RTL and model |
-| seq_setup_slack, slow and fast, 5 % derate | 0 ns | n/a | | | routed sequencer |
-| seq_hold_slack, slow and fast, 5 % derate | 0 ns | n/a | | | routed sequencer |
-| seq_route, routing violations | 0 | n/a | | | routed sequencer |
+| read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic cell |
+| hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic cell |
+| bl_split, DL - DLB at SAE 50 % | 50 mV | 317.4 mV | ss | ss only | extracted slice |
+| sa_offset mean, 50 samples | none | -4.0 mV | ss | ss only | schematic amplifier |
+| sa_offset sigma, 50 samples | none | 27.7 mV | ss | ss only | schematic amplifier |
+| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 202.4 mV | ss | ss only | both |
+| model_access, model against transistors | 15 % | 1.72 % | fs | 0.12 to 1.72 % | model and extracted slice |
+| seq_bench, failed checks | 0 | 0 | | | RTL and model |
+| seq_reset, unknown outputs after reset | 0 | 0 | | | RTL and model |
+| seq_setup_slack, slow and fast, 5 % derate | 0 ns | 3.65 ns | | | routed sequencer |
+| seq_hold_slack, slow and fast, 5 % derate | 0 ns | 0.25 ns | | | routed sequencer |
+| seq_route, routing violations | 0 | 0 | | | routed sequencer |
 
-Every row that had run was met. The three planted faults (cell ratio, SAE
-from the word-line delay tap, READY raised during wake) had not run yet in
-that run; the second was caught by `signoff sim signoff/kamram.toml
-read_split --corner ss` on a patched copy of the same commit (split
--0.27 mV against 50 mV). The model bench also compares the model's active
+Every row was met, and each planted fault was caught: the cell ratio of
+one by read_snm (15.8 mV at sf against 60 mV), SAE from the word-line delay
+tap by bl_split (-0.27 mV at ss against 50 mV), READY raised during wake by
+seq_bench (31 failed checks), and in the slice's configuration the pair's
+gate on DLB by LVS. The model bench also compares the model's active
 current with a whole-macro active_current run at tt. On the circuit before
 its deck took the core's control-line wire (`signoff sim
 signoff/kamram.toml model --corner tt` on commit 2239d68) the model
-gave 125.95 uA against 147.82 uA (14.8 % low), and its deck with the wire
-loads of commit ebbd9c9 gave 134.5 uA in a standalone ngspice run (9.0 % low); the whole run's figure is
-n/a (n/a %).
+gave 125.95 uA against 147.82 uA (14.8 % low); with the core's control-line
+wire in its deck the whole run gives 134.5 uA against 147.8 uA
+(active_error_pct 9.0 %).
 
-The active current was split by `make power` on the circuit of commit
-9020ec8, before the changes of failure note 13, when it was 181.5 uA. The
-table below gives that run's groups, the groups of the plan's power budget,
-for write and read cycles. They add up to 181.47 uA against 181.52 uA from
-the plain active_current deck in the same run. The split of the present
-circuit was started after the changes, but its run was stopped to give the
-whole CI run its memory, so it has no figures yet. The plain deck of that
-run gave 147.82 uA.
+The active current was split by `make power` on commit 7d93dc2 (the circuit
+and decks of the CI run above; 41 CPU minutes for both decks). The table gives the groups of the plan's power budget for write
+and read cycles, against the plan's targets (architecture section 9). The
+groups add up to 147.66 uA against 147.84 uA from the plain active_current
+deck in the same run (-0.13 %). On the circuit of commit 9020ec8, before the
+changes of failure note 13, the same split gave 181.47 uA.
 
-| Group | Write cycles | Read cycles | Average | Share |
-|---|---|---|---|---|
-| Bitlines, 16 columns | 35.95 uA | 34.53 uA | 35.24 uA | 19.4 % |
-| Data lines and mux selects | 33.17 uA | 20.91 uA | 27.04 uA | 14.9 % |
-| Sense amplifiers | 0.19 uA | 46.93 uA | 23.56 uA | 13.0 % |
-| Precharge and clock drivers | 27.04 uA | 27.14 uA | 27.09 uA | 14.9 % |
-| Input and output latches, 30 fF loads | 5.05 uA | 32.77 uA | 18.91 uA | 10.4 % |
-| Decode, word lines, control, replica | 46.27 uA | 52.07 uA | 49.17 uA | 27.1 % |
-| Rest: cells, wiring, header, footer | 0.95 uA | -0.01 uA | 0.47 uA | 0.3 % |
-| Sum | 148.61 uA | 214.33 uA | 181.47 uA | 100 % |
+| Group | Write cycles | Read cycles | Average | Share | Target | 9020ec8 |
+|---|---|---|---|---|---|---|
+| Bitlines, 16 columns | 10.97 uA | 5.81 uA | 8.39 uA | 5.7 % | 22 uA | 35.24 uA |
+| Data lines and mux selects | 18.45 uA | 22.06 uA | 20.26 uA | 13.7 % | 8 uA | 27.04 uA |
+| Sense amplifiers | 0.11 uA | 49.97 uA | 25.04 uA | 17.0 % | 8 uA | 23.56 uA |
+| Precharge and clock drivers | 20.72 uA | 20.60 uA | 20.66 uA | 14.0 % | 20 uA | 27.09 uA |
+| Input and output latches, 30 fF loads | 2.57 uA | 29.07 uA | 15.82 uA | 10.7 % | 20 uA | 18.91 uA |
+| Decode, word lines, control, replica | 44.90 uA | 69.27 uA | 57.09 uA | 38.7 % | 25 uA | 49.17 uA |
+| Rest: cells, wiring, header, footer | 0.79 uA | 0.01 uA | 0.40 uA | 0.3 % | | 0.47 uA |
+| Sum | 98.52 uA | 196.80 uA | 147.66 uA | 100 % | 103 uA and 17 uA margin | 181.47 uA |
+
+The sense amplifiers, the data lines and the decode and control group are
+over their shares and the bitlines well under; the control block alone
+takes 33.4 uA. Moving the amplifier under the columns (the next step) is
+aimed at the data lines and the amplifier's window.
 
 The bitline split at SAE, the sense window and the read word line at ss
-are listed below from `signoff sim signoff/kamram.toml read_split --corner
-ss` on commit 2239d68, whose circuit ebbd9c9 keeps. The other corners have
-not been rerun on this circuit. With the offset of sa_offset at ss (mean
--3.99 mV, sigma 27.74 mV, unchanged amplifier) the sense margin is
+are listed below from read_split in the same run. With the offset of
+sa_offset at ss (mean -4.0 mV, sigma 27.7 mV) the sense margin is
 202.4 mV.
 
 | Figure | ss |
@@ -166,15 +166,21 @@ not been rerun on this circuit. With the offset of sa_offset at ss (mean
 | Read word-line width | 0.88 ns |
 
 The power-down levels from the whole run are listed below. The hold current
-is the average over the 1 us hold of macro_retention with CLK running. Both
+is the average over the 1 us hold of macro_retention with CLK running, good
+to a few tens of percent only (failure note 27). Both
 benches set ngspice's gmin to 1e-15 S, far below the macro's own leakage
-(failure note 14).
+(failure note 14), put 1 fS from every node to ground (failure note 26),
+and take their DC point with the storage seeds held by switches that open
+20 ps into the transient (failure note 27). The shunt adds tens of
+picoamperes at the cold corners, where the macro's own leakage is a few:
+pd_current at ss gives 0.0289 nA here against 0.0064 nA in the run of
+commit ebbd9c9, which had no shunt.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Supply current, pd_current | 0.0633 nA | 0.00642 nA | 5.19 nA | 3.62 nA | n/a nA |
-| VSSA lift, pd_current | 260.2 mV | 289.0 mV | 341.4 mV | 280.2 mV | n/a |
-| Hold current, macro_retention | 4.8 nA | 4.7 nA | 5.5 nA | 7.3 nA | n/a nA |
+| Supply current, pd_current | 0.0744 nA | 0.0289 nA | 5.2 nA | 3.63 nA | 0.0253 nA |
+| VSSA lift, pd_current | 259.6 mV | 284.6 mV | 341.4 mV | 280.2 mV | 289.4 mV |
+| Hold current, macro_retention | 4.8 nA | 4.7 nA | 5.5 nA | 7.4 nA | 4.5 nA |
 
 ## 4 Running
 
@@ -211,55 +217,83 @@ in `signoff/`. The targets below run outside CI.
 
 | Target | Runs |
 |---|---|
-| `make function` | macro_rw at tt, about 16 CPU minutes |
+| `make function` | macro_rw at tt, about 15 to 20 CPU minutes |
 | `make layout`, `make plot` | the slice's GDS, and doc/kamram_slice.png from it |
 | `make flow` | the sequencer through the stock OpenROAD flow, in build/flow |
 | `make plots` | the datasheet's curves, doc/*.png, from fresh runs, about 16 CPU minutes |
 | `make leakage` | the one-cell leakage sweep at ff 85 C 1.98 V |
-| `make power` | active_current's supply charge split by block group and by write and read cycles at tt, with the plain deck beside it, about 25 CPU minutes |
+| `make power` | active_current's supply charge split by block group and by write and read cycles at tt, with the plain deck beside it, about 41 CPU minutes (both decks, on commit 7d93dc2) |
 | `make crossings` | every short bench at the crossings the corners leave out, recorded in doc/crossings.rst |
 | `make read_split_mismatch` | read_split over 50 mismatch samples at ss and fs, recorded in doc/crossings.rst |
 
 ## 5 CI time
 
-A whole `.ci/run` in a clean clone of commit ebbd9c9, with an empty HOME
-and nothing else on the machine's 8 cores after its first minute, had run
-for 52 minutes when this section was written and had not finished:
-the model bench, read_split, sa_offset, the sequencer's benches, the faults
-and the slice's configuration were still to come. The time of each run of
-the kamram configuration that had ended is listed below, from the time
-stamps of its run folder (command file to log). Each ngspice run is one
-thread, so these runs add up to 365 CPU minutes.
+A whole `.ci/run` in a clean clone of commit 7d93dc2, with an empty HOME
+and nothing else on the machine's eight cores, exited 0 in 39 min 50 s
+with SIGNOFF PASS for kamram and SIGNOFF OPEN for kamram_slice (its
+pending row only). Each ngspice run is one thread, so a run's time from its
+run folder's time stamps (command file to log) is its CPU time. The table
+gives each bench's runs in that run.
 
-| Bench | Runs | Time a run | Longest | Sum |
+| Bench | Runs | Time a run | Longest at | CPU minutes |
 |---|---|---|---|---|
-| macro_rw | 5 | 37.2 min to 41.0 min | ff | 194.2 min |
-| macro_retention | 4 | 14.6 min to 17.4 min | ss | 61.9 min |
-| hold_snm | 203 | 0 s to 26 s | tt | 40.7 min |
-| read_access | 5 | 7.1 min to 7.4 min | sf | 36.3 min |
-| pd_current | 4 | 4.4 min to 7.0 min | ss | 20.4 min |
-| active_current | 1 | 6.9 min to 6.9 min | tt | 6.9 min |
-| read_snm | 250 | 1 s to 5 s | tt | 4.7 min |
+| macro_rw | 5 | 18.5 min to 20.1 min | ff | 96.2 |
+| macro_retention | 5 | 9.1 min to 9.7 min | sf | 46.8 |
+| hold_snm | 250 | 8 s to 16 s | tt | 39.9 |
+| model | 5 | 4.3 min to 10.8 min | tt | 29.3 |
+| read_access | 5 | 2.4 min to 2.8 min | sf | 12.6 |
+| faults | 255 | 1 s to 1.9 min | cell_ratio_one | 6.8 |
+| active_current | 1 | 5.0 min to 5.0 min | tt | 5.0 |
+| read_snm | 250 | 1 s to 2 s | tt | 3.6 |
+| pd_current | 5 | 24 s to 31 s | tt | 2.2 |
+| seq_flow | 1 | 1.7 min to 1.7 min | tt | 1.7 |
+| sa_offset | 50 | 1 s to 2 s | ss | 1.0 |
+| read_split | 1 | 55 s to 55 s | ss | 0.9 |
+| seq_bench | 1 | 2 s to 2 s | tt | 0.0 |
+| kamram_slice configuration (read_split, its fault) | 2 | | | 0.9 |
+| Sum | 836 | | | 247 |
 
-The runs listed already exceed architecture section 9's budget of about
-120 CPU minutes for the 6T macro, and on a machine with two cores they alone
-would take about 182 minutes, so the whole CI would not fit CI's limit of
-120 minutes there. The pending list carries this (ci_cpu_budget). The bench
-time-outs in signoff/kamram.toml were raised from this run's times.
+Eight whole-macro runs side by side contend for the memory: two copies of
+that run's macro_rw deck run side by side, each held to a core of its own,
+with the whole run's last runs beside them for their first eight minutes
+and `make power`'s two decks on a third core after that, took 15.3 min at
+tt and 14.7 min at ss against 19.5 and 19.2 min in the whole run, 0.77 of
+it. The two-core estimate is a list schedule of the run's own runs, in the
+order signoff started them, on two workers: 124 minutes with every run at
+its eight-core time, and about 96 minutes with each run at 0.77 of it, the
+CPU time then being about 190 minutes. That is within CI's limit of 120
+minutes on two cores but over architecture section 9's budget of about 120
+CPU minutes for the 6T macro, which would leave the 8T variant its share of
+100 minutes on two cores; the pending list carries ci_cpu_budget.
 
-Two changes cut the set-up of the runs without moving a figure.
-macro_rw, read_access and active_current start from their storage seeds
-with uic in place of a DC point of the sleeping macro that took about 326
-iterations of about 0.5 s each (failure note 19), and sa_offset solves with
-Sparse 1.3 in two sweeps, about a second a sample, where one sample took up
-to 2.8 minutes (failure note 20). Against them, the gated word lines added
-about 460 devices to the macro, a whole-macro ngspice run now holds about
-2.5 GB, eight at once about 20 GB of the machine's 24, and macro_rw takes
-about 37 to 41 minutes a corner in the whole run where it took 13 to 16
-before. The sleeping macro's DC point in pd_current and macro_retention
-became slower at the cold corners (failure note 26). read_access keeps its
-TMAX of 50 ps, because 100 ps moved its figure from 2.709 to 2.761 ns at tt
-where 25 ps gives 2.694 ns.
+The cuts since the run of commit ebbd9c9 (failure note 27) were measured
+on copies of the decks and hold the figures within the tolerances listed
+there. Set-up was not the fixed cost that it seemed: loading and expanding
+the whole macro takes about 14 s. The cost was the storage seeds in the
+decks that take a DC point, because ngspice holds every `.ic` and
+`.nodeset` node on each DC iteration by a search over all the nodes; those
+decks now hold the seeds by switches. read_access integrates by gear with a
+1 ns step ceiling in place of trapezoidal integration at 50 ps, macro_rw,
+read_access and active_current set device bypass, macro_rw solves to a
+relative tolerance of 0.2 % with a truncation-error factor of 14, and the
+model bench fits its active current at tt alone. The runs that ended in
+both whole runs compare as below (time a run, eight runs side by side).
+
+| Bench | ebbd9c9 | 7d93dc2 |
+|---|---|---|
+| macro_rw | 37.2 to 41.0 min | 18.5 to 20.1 min |
+| macro_retention | 14.6 to 17.4 min (fs did not end) | 9.1 to 9.7 min |
+| read_access | 7.1 to 7.4 min | 2.4 to 2.8 min |
+| pd_current | 4.4 to 7.0 min (fs did not end) | 24 to 31 s |
+| active_current | 6.9 min | 5.0 min |
+
+What is left: macro_rw's transient, about 83 time points a cycle at about
+five Newton iterations each over 139 cycles, is two fifths of CI;
+macro_retention's 1 us hold runs with CLK toggling; hold_snm's 250 runs
+each spend most of their time expanding the array's 1536 devices, each with
+its own mismatch model, for the lift's DC point; and the model bench runs a
+fresh read_access at every corner and active_current at tt beside the
+benches of those names.
 
 ## 6 Open items
 
