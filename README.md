@@ -130,8 +130,9 @@ wire in its deck the whole run gives 134.5 uA against 147.8 uA
 (active_error_pct 9.0 %).
 
 The active current was split by `make power` on commit 7d93dc2 (the circuit
-and decks of the CI run above; 41 CPU minutes for both decks). The table gives the groups of the plan's power budget for write
-and read cycles, against the plan's targets (architecture section 9). The
+and decks of the CI run above; 41 CPU minutes for both decks). The table
+gives the groups of the plan's power budget for write and read cycles,
+against the plan's targets (architecture section 9). The
 groups add up to 147.66 uA against 147.84 uA from the plain active_current
 deck in the same run (-0.13 %). On the circuit of commit 9020ec8, before the
 changes of failure note 13, the same split gave 181.47 uA.
