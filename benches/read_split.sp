@@ -5,6 +5,18 @@ bitline split at sense enable, one slice with its control path
 .include $ROOT/benches/lib/bench_driver.inc
 .include $ROOT/cells/kamram_slice.spice
 
+* drivers as fixtures, drawn nowhere in the slice
+.include $ROOT/cells/kamram_header.spice
+.include $ROOT/cells/kamram_footer.spice
+.include $ROOT/cells/kamram_ctrl.spice
+.include $ROOT/cells/kamram_replica.spice
+.include $ROOT/cells/kamram_wldriver.spice
+.include $ROOT/cells/kamram_inlatch.spice
+.include $ROOT/cells/kamram_rowdec.spice
+.include $ROOT/cells/kamram_coldec.spice
+.include $ROOT/cells/kamram_pchgate.spice
+.include $ROOT/cells/kamram_outlatch.spice
+
 * supplies
 vsupply vdd    0 {vdd}
 vdrive  vdrive 0 {vdd}
