@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 TCLSH ?= tclsh
 
-.PHONY: all generate seq layout plot build check-generated test signoff function flow plots leakage crossings read_split_mismatch power clean
+.PHONY: all generate seq layout plot build check-generated centroid test signoff function flow plots leakage crossings read_split_mismatch power clean
 
 all: build
 
@@ -27,6 +27,9 @@ build: generate seq layout
 check-generated: generate
 	$(TCLSH) tests/generated_test.tcl
 
+centroid: layout
+	$(PYTHON_EXE) scripts/centroid_check.py build/gds/kamram_slice.gds
+
 test: build check-generated
 	$(TCLSH) tests/snm_test.tcl
 	$(TCLSH) tests/crossings_test.tcl
@@ -34,6 +37,7 @@ test: build check-generated
 	$(TCLSH) tests/power_test.tcl
 	$(TCLSH) tests/seq/readers_test.tcl
 	$(TCLSH) tests/plots_test.tcl
+	$(TCLSH) tests/centroid_test.tcl
 	$(TCLSH) scripts/signoff_all.tcl
 
 # ----------------------------------------------------------------- runs
