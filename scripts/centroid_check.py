@@ -147,7 +147,7 @@ def is_dummy(finger):
 def net_named(names, label):
     found = [net for net, name in names.items() if name == label]
     if len(found) != 1:
-        raise Undecided(f"{len(found)} nets labelled {label}")
+        raise Undecided(f"{len(found)} gate or diffusion nets labelled {label}")
     return found[0]
 
 
