@@ -161,7 +161,8 @@ def only(nets, what):
 # ----------------------------------------------------------------- groups
 # The pair is found by its gate labels. The mirror has no labelled net: its
 # B side is the diode on the pair's B drain (MIR) and its A side the fingers
-# gated by MIR on the pair's A drain (OUTN).
+# gated by MIR on the pair's A drain (OUTN). The output stage is gated by
+# OUTN and its replica by MIR off both of those nets.
 def groups(all_fingers, names):
     dl = net_named(names, "DL")
     dlb = net_named(names, "DLB")
@@ -183,9 +184,14 @@ def groups(all_fingers, names):
         raise Undecided("no mirror: no finger gated by MIR on OUTN, or no diode on MIR")
     if set(map(id, mirror_a)) & set(map(id, mirror_b)):
         raise Undecided("a mirror finger sits on both OUTN and MIR")
+    output_a = [f for f in all_fingers if f["gate"] == outn]
+    output_b = [f for f in gated if outn not in f["sd"] and mir not in f["sd"]]
+    if not output_a or not output_b:
+        raise Undecided("no output stage: no finger gated by OUTN, or no replica gated by MIR")
     return [
         ("pair",   "gate DL",    pair_a,   "gate DLB",   pair_b),
         ("mirror", "drain OUTN", mirror_a, "diode MIR",  mirror_b),
+        ("output", "gate OUTN",  output_a, "gate MIR",   output_b),
     ]
 
 

@@ -30,7 +30,7 @@ check "AABB layout draws" $drawn $message
 if {$drawn} {
     lassign [run_check [file join $copy build gds kamram_slice.gds]] code output
     check "AABB layout fails" [expr {$code != 0}] $output
-    foreach group {pair mirror} {
+    foreach group {pair mirror output} {
         check "AABB $group centroid named" [string match "*failed:*$group centroid*" $output] $output
     }
 }
