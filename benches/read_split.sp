@@ -123,22 +123,22 @@ cselect0     sel0  0 11.1f
 cselectbar0  seln0 0 20.9f
 
 * stored data: row 0 holds 1 in pair 0, so BLB falls
-.ic v(xslice.xcell0_0_q)={vdd} v(xslice.xcell0_0_qb)=0
-.ic v(xslice.xcell0_1_q)=0 v(xslice.xcell0_1_qb)={vdd}
-.ic v(xslice.xcell0_2_q)={vdd} v(xslice.xcell0_2_qb)=0
-.ic v(xslice.xcell0_3_q)=0 v(xslice.xcell0_3_qb)={vdd}
-.ic v(xslice.xcell1_0_q)=0 v(xslice.xcell1_0_qb)={vdd}
-.ic v(xslice.xcell1_1_q)={vdd} v(xslice.xcell1_1_qb)=0
-.ic v(xslice.xcell1_2_q)=0 v(xslice.xcell1_2_qb)={vdd}
-.ic v(xslice.xcell1_3_q)={vdd} v(xslice.xcell1_3_qb)=0
-.ic v(xslice.xcell2_0_q)={vdd} v(xslice.xcell2_0_qb)=0
-.ic v(xslice.xcell2_1_q)=0 v(xslice.xcell2_1_qb)={vdd}
-.ic v(xslice.xcell2_2_q)={vdd} v(xslice.xcell2_2_qb)=0
-.ic v(xslice.xcell2_3_q)=0 v(xslice.xcell2_3_qb)={vdd}
-.ic v(xslice.xcell3_0_q)=0 v(xslice.xcell3_0_qb)={vdd}
-.ic v(xslice.xcell3_1_q)={vdd} v(xslice.xcell3_1_qb)=0
-.ic v(xslice.xcell3_2_q)=0 v(xslice.xcell3_2_qb)={vdd}
-.ic v(xslice.xcell3_3_q)={vdd} v(xslice.xcell3_3_qb)=0
+.ic v(xslice.xcell0_0.q)={vdd} v(xslice.xcell0_0.qb)=0
+.ic v(xslice.xcell0_1.q)=0 v(xslice.xcell0_1.qb)={vdd}
+.ic v(xslice.xcell0_2.q)={vdd} v(xslice.xcell0_2.qb)=0
+.ic v(xslice.xcell0_3.q)=0 v(xslice.xcell0_3.qb)={vdd}
+.ic v(xslice.xcell1_0.q)=0 v(xslice.xcell1_0.qb)={vdd}
+.ic v(xslice.xcell1_1.q)={vdd} v(xslice.xcell1_1.qb)=0
+.ic v(xslice.xcell1_2.q)=0 v(xslice.xcell1_2.qb)={vdd}
+.ic v(xslice.xcell1_3.q)={vdd} v(xslice.xcell1_3.qb)=0
+.ic v(xslice.xcell2_0.q)={vdd} v(xslice.xcell2_0.qb)=0
+.ic v(xslice.xcell2_1.q)=0 v(xslice.xcell2_1.qb)={vdd}
+.ic v(xslice.xcell2_2.q)={vdd} v(xslice.xcell2_2.qb)=0
+.ic v(xslice.xcell2_3.q)=0 v(xslice.xcell2_3.qb)={vdd}
+.ic v(xslice.xcell3_0.q)=0 v(xslice.xcell3_0.qb)={vdd}
+.ic v(xslice.xcell3_1.q)={vdd} v(xslice.xcell3_1.qb)=0
+.ic v(xslice.xcell3_2.q)=0 v(xslice.xcell3_2.qb)={vdd}
+.ic v(xslice.xcell3_3.q)={vdd} v(xslice.xcell3_3.qb)=0
 
 .control
 set num_threads=1
