@@ -3,9 +3,25 @@
 # ---------------------------------------------------------------------------
 # tclsh scripts/gen_core.tcl writes cells/kamram_core.spice, and the storage
 # node files and the periphery-only netlist under benches/gen/. Every output
-# says that it is generated.
+# says that it is generated. With --schematic FOLDER it writes only the
+# storage node files, named for the schematic slice, into FOLDER.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+# ----------------------------------------------------------------- view
+# signoff maps a hierarchical name onto an extracted cell only where the
+# deck instances that cell itself, never for the slices inside kamram_core.
+# The committed files therefore carry the extracted slice's flat names
+# (xcell0_0_q), and a schematic run needs its own (xcell0_0.q).
+set slice_node_separator _
+set view_folder ""
+if {$argc == 2 && [lindex $argv 0] eq "--schematic"} {
+    set slice_node_separator .
+    set view_folder [file normalize [lindex $argv 1]]
+} elseif {$argc != 0} {
+    puts stderr "usage: tclsh scripts/gen_core.tcl ?--schematic FOLDER?"
+    exit 2
+}
 
 # ----------------------------------------------------------------- geometry
 # The drawn cell's share of bitline and word-line wire comes from the
@@ -49,7 +65,7 @@ proc storage_node {row col side} {
     if {$row < $::slice_rows} {
         set bit  [expr {$col / $::words_per_row}]
         set pair [expr {$col % $::words_per_row}]
-        return "xdut.xslice$bit.xcell${row}_${pair}_$side"
+        return "xdut.xslice$bit.xcell${row}_$pair$::slice_node_separator$side"
     }
     return "xdut.xcell${row}_$col.$side"
 }
@@ -458,21 +474,32 @@ proc hold_check_lines {} {
 }
 
 # ----------------------------------------------------------------- write
+# An existing file is removed first, so that a link in its place is
+# replaced and the file that it points at is left alone.
 proc write_lines {path lines} {
     file mkdir [file dirname $path]
+    file delete $path
     set handle [open $path w]
     puts $handle [join $lines "\n"]
     close $handle
 }
 
-write_lines [file join $root cells kamram_core.spice] [core_lines]
-write_lines [file join $root benches gen storage_checkerboard.inc] \
+set storage_folder [file join $root benches gen]
+if {$view_folder ne ""} {
+    set storage_folder $view_folder
+}
+write_lines [file join $storage_folder storage_checkerboard.inc] \
     [seed_lines storage_checkerboard.inc "checkerboard seeds of all cells" {}]
-write_lines [file join $root benches gen storage_held.inc] \
+write_lines [file join $storage_folder storage_held.inc] \
     [held_seed_lines storage_held.inc "checkerboard seeds held through the DC point" {}]
-write_lines [file join $root benches gen storage_access.inc] \
+write_lines [file join $storage_folder storage_access.inc] \
     [seed_lines storage_access.inc "checkerboard with 0x5 and 0xA words" {0 0 5 15 3 10}]
-write_lines [file join $root benches gen storage_check.inc] [storage_check_lines]
+write_lines [file join $storage_folder storage_check.inc] [storage_check_lines]
+if {$view_folder ne ""} {
+    exit 0
+}
+
+write_lines [file join $root cells kamram_core.spice] [core_lines]
 write_lines [file join $root benches gen hold_array.inc] [hold_array_lines]
 write_lines [file join $root benches gen hold_check.inc] [hold_check_lines]
 write_lines [file join $root benches gen kamram_periphery.inc] [periphery_lines]
