@@ -76,10 +76,15 @@ proc tap {kind x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
 }
 
-# Every pin is also recorded, so the slice can find it in a placed cell.
-proc pin {name layer x y} {
+# Every pin is also recorded, so the slice can find it in a placed cell. A
+# mark is recorded alone, for a point that is no port.
+proc mark {name x y} {
     global pins
     lappend pins([cellname list self],$name) [list $x $y]
+}
+
+proc pin {name layer x y} {
+    mark $name $x $y
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
     port make
@@ -248,7 +253,7 @@ proc transmission_gate {x ptop ntop bus} {
     via1 $nright $nmid
     set stub [expr {($pright + $nright) / 2.0}]
     rect metal2 [expr {min($pright, $nright) - 0.13}] $nmid [expr {max($pright, $nright) + 0.13}] [expr {$pmid + 0.16}]
-    rect metal2 [expr {$stub - 0.13}] [expr {$bus - 0.16}] [expr {$stub + 0.13}] $nmid
+    rect metal2 [expr {$stub - 0.07}] [expr {$bus - 0.16}] [expr {$stub + 0.07}] $nmid
     via1 $stub $bus x
     return [list $p $n]
 }
@@ -258,10 +263,11 @@ proc draw_colmux {} {
     new_cell kamram_colmux {colmux_n colmux_p}
     set width [expr {4 * $pair_pitch}]
 
-    # rows, bottom up
+    # rows, bottom up, with a VSS shield between the data-line buses
     set bus_dlb 0.5
-    set bus_dl  1.1
-    set rail_vss 1.8
+    set shield  1.1
+    set bus_dl  1.7
+    set rail_vss 2.4
     set ntop [expr {$rail_vss + 0.6 + [tall colmux_n]}]
     set pbottom [expr {$ntop + 0.9}]
     set ptop [expr {$pbottom + [tall colmux_p]}]
@@ -289,6 +295,8 @@ proc draw_colmux {} {
         set blb [expr {($j + 0.75) * $pair_pitch}]
         lassign [transmission_gate $bl  $ptop $ntop $bus_dl]  p n
         lassign [transmission_gate $blb $ptop $ntop $bus_dlb] pb nb
+        lappend stubs(DL)  [expr {([dict get $p right] + [dict get $n right]) / 2.0}]
+        lappend stubs(DLB) [expr {([dict get $pb right] + [dict get $nb right]) / 2.0}]
 
         # Both gates of a kind share one metal1 strap over the drains, and
         # one metal2 stub up to the select rail between the bitlines.
@@ -307,20 +315,20 @@ proc draw_colmux {} {
         pin BLB$j metal2 $blb [expr {$height - 0.1}]
     }
 
-    # data-line buses and exits, under the pair 0 bitlines
-    set dl  [expr {0.25 * $pair_pitch}]
-    set dlb [expr {0.75 * $pair_pitch}]
-    set end_dl  [expr {([dict get $p right] + [dict get $n right]) / 2.0 + 0.3}]
-    set end_dlb [expr {([dict get $pb right] + [dict get $nb right]) / 2.0 + 0.3}]
-    rect metal1 [expr {$dl - 0.2}]  [expr {$bus_dl - 0.15}]  $end_dl  [expr {$bus_dl + 0.15}]
-    rect metal1 [expr {$dlb - 0.2}] [expr {$bus_dlb - 0.15}] $end_dlb [expr {$bus_dlb + 0.15}]
-    via1 $dl  $bus_dl x
-    via1 $dlb $bus_dlb x
-    rect metal2 [expr {$dl - 0.1}]  0 [expr {$dl + 0.1}]  $bus_dl
-    rect metal2 [expr {$dlb - 0.1}] 0 [expr {$dlb + 0.1}] $bus_dlb
+    # Data-line buses from under the pair 0 bitlines to the last stub, joined
+    # from below anywhere along their length. Buses and stubs are drawn
+    # narrow, because every DLB stub crosses the DL bus.
+    foreach name {DL DLB} y [list $bus_dl $bus_dlb] fraction {0.25 0.75} {
+        set low [expr {$fraction * $pair_pitch - 0.2}]
+        set high [expr {[lindex $stubs($name) end] + 0.3}]
+        rect metal1 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+        pin $name metal1 [expr {($low + $high) / 2.0}] $y
+        mark ${name}_STUB [lindex $stubs($name) 0] $y
+    }
+    rect metal1 0.3 [expr {$shield - 0.1}] [expr {$width - 0.3}] [expr {$shield + 0.1}]
+    rect metal1 0.3 [expr {$shield - 0.1}] 0.6 $rail_vss
+    mark SHIELD [expr {$width / 2.0}] $shield
 
-    pin DL  metal2 $dl  0.1
-    pin DLB metal2 $dlb 0.1
     pin VDD metal1 0.1 $rail_vdd
     pin VSS metal1 0.1 $rail_vss
 }
@@ -419,7 +427,8 @@ proc draw_wdriver {} {
     rect metal1 [expr {$enable - 0.145}] [expr {$gp - 0.2}] [expr {$enable_b + 0.145}] [expr {$gp + 0.115}]
     rect metal1 [expr {$enable - 0.145}] [expr {$gn - 0.115}] [expr {$enable_b + 0.145}] [expr {$gn + 0.2}]
 
-    # data lines up to the top edge
+    # Data lines cross the cell from edge to edge, so the amplifier below
+    # and the mux above meet them on one x, with a VSS shield between.
     set dl [dict get $en right]
     set dlb [dict get $enb left]
     foreach {x p n} [list $dl $ep $en $dlb $epb $enb] {
@@ -427,11 +436,14 @@ proc draw_wdriver {} {
         set nmid [expr {([dict get $n top] + [dict get $n bottom]) / 2.0}]
         via1 $x $pmid
         via1 $x $nmid
-        rect metal2 [expr {$x - 0.13}] $nmid [expr {$x + 0.13}] $height
+        rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
     }
+    set middle [expr {($dl + $dlb) / 2.0}]
+    via1 $middle $rail_vss
+    rect metal2 [expr {$middle - 0.13}] [expr {$rail_vss - 0.16}] [expr {$middle + 0.13}] $height
+    mark SHIELD $middle $height
 
     # pins
-    set middle [expr {($enable + $enable_b) / 2.0}]
     pin DL    metal2 $dl  [expr {$height - 0.1}]
     pin DLB   metal2 $dlb [expr {$height - 0.1}]
     pin DIN   metal1 [expr {($inverter + $pull) / 2.0}] $din
@@ -776,18 +788,29 @@ proc sa_device {type w l x base} {
 }
 
 # ------------------------------------------------------------- rows
-# A row is a list of fingers {type w l gate source drain}. A gate of "-"
-# ties a dummy's gate, source and drain to the source net.
-proc sa_row {fingers x0 ycur {gap 0.55}} {
+# A row is a list of fingers {type w l gate source drain}, centred on x = middle.
+# A gate of "-" ties a dummy's gate, source and drain to the source net. The
+# gate tracks run in the given order, bottom up, and a net of that order
+# that no gate uses becomes a shield track across the row.
+proc sa_row {fingers middle ycur {gap 0.55} {order {}}} {
     set gnets {}
     set snets {}
     set wmax 0
+    set length -0.35
     foreach f $fingers {
         lassign $f type w l g s d
         if {$g ne "-" && [lsearch $gnets $g] < 0} {lappend gnets $g}
         foreach n [list $s $d] {if {[lsearch $snets $n] < 0} {lappend snets $n}}
         if {$w > $wmax} {set wmax $w}
+        set length [expr {$length + $l + 0.58 + 0.35}]
     }
+    set left [expr {$middle - $length / 2.0}]
+    set x0 [expr {$left + [lindex $fingers 0 2] / 2.0 + 0.29}]
+    set shields {}
+    foreach n $order {
+        if {[lsearch $gnets $n] < 0} {lappend shields $n}
+    }
+    if {$order ne {}} {set gnets $order}
 
     # gate tracks below, source and drain tracks above
     set y [expr {$ycur + 0.5}]
@@ -827,7 +850,11 @@ proc sa_row {fingers x0 ycur {gap 0.55}} {
             sa_bus_add $n $yt $xt
         }
     }
-    return [list $ynext [expr {$base + $wmax}] [expr {$x + $hwprev}]]
+    foreach n $shields {
+        sa_bus_add $n $track($n,g) $x0
+        sa_bus_add $n $track($n,g) $x
+    }
+    return [list $ynext [expr {$base + $wmax}] $left [expr {$x + $hwprev}]]
 }
 
 proc sa_bus_add {net y x} {
@@ -841,14 +868,14 @@ proc sa_bus_add {net y x} {
     }
 }
 
-# Metal2 buses run right to the net's metal3 trunk.
+# Metal2 buses run from their fingers to the net's metal3 trunk, on either side.
 proc sa_trunks {column} {
     global sa_bus
     foreach key [array names sa_bus] {
         lassign $key net y
-        set a [lindex $sa_bus($key) 0]
+        lassign $sa_bus($key) a b
         set xt [dict get $column $net]
-        sa_paint metal2 [expr {$a-0.2}] [expr {$y-0.15}] [expr {$xt+0.3}] [expr {$y+0.15}]
+        sa_paint metal2 [expr {min($a, $xt) - 0.2}] [expr {$y-0.15}] [expr {max($b, $xt) + 0.2}] [expr {$y+0.15}]
         sa_via2 $xt $y
         lappend span($net) $y
     }
@@ -875,7 +902,7 @@ proc sa_common {a anets b bnets tie} {
 
 # ------------------------------------------------------------- cell
 proc draw_senseamp {} {
-    global senseamp_size sa_bus sa_size
+    global senseamp_size sa_bus sa_size pair_pitch
     array unset sa_bus
     foreach {dev type w l nf} $senseamp_size {set sa_size($dev) [list $type [expr {$w/$nf}] $l $nf]}
     load kamram_senseamp
@@ -901,23 +928,30 @@ proc draw_senseamp {} {
 
     # Rows run upward from the n-well tap. The mirror row leaves room above
     # it for a second well tap, since LU.3 allows 15 um from a tap.
+    set width [expr {4 * $pair_pitch}]
+    set middle [expr {$width / 2.0}]
     set y 0.8
-    lassign [sa_row $p1 1.0 $y] y t1 r1
-    lassign [sa_row $p2 1.0 $y 1.75] y t2 r2
+    lassign [sa_row $p1 $middle $y] y t1
+    lassign [sa_row $p2 $middle $y 1.75] y t2
     set ytap [expr {$t2 + 0.85}]
     set welltop [expr {$ytap + 0.5}]
-    lassign [sa_row $n1 1.0 $y] y t3 r3
-    lassign [sa_row $n2 1.0 $y] y t4 r4
-    set right [expr {max($r1,$r2,$r3,$r4) + 0.9}]
+    lassign [sa_row $n1 $middle $y] y t3
+    lassign [sa_row $n2 $middle $y 0.55 {DL VSS DLB}] y t4
 
-    # trunks, one metal3 column a net
-    set column {}
-    set x $right
-    foreach net {DL DLB TAIL OUTN MIR REF ONS RNS SAEN SAOUT SAE VVDD VSS} {
-        dict set column $net $x
-        set x [expr {$x + 0.8}]
+    # Trunks, one metal3 column a net, over the rows. DL and DLB sit a
+    # quarter pair either side of the VSS trunk, under the write driver's
+    # data lines. VVDD is outermost, so that its jog to the supply strap
+    # crosses no other trunk.
+    set column [dict create \
+        VSS $middle \
+        DL  [expr {$middle - $pair_pitch / 4.0}] \
+        DLB [expr {$middle + $pair_pitch / 4.0}]]
+    foreach net {TAIL OUTN MIR REF ONS} k {0 1 2 3 4} {
+        dict set column $net [expr {$middle - $pair_pitch / 4.0 - 0.8 * ($k + 1)}]
     }
-    set width [expr {$x - 0.2}]
+    foreach net {RNS SAEN SAOUT SAE VVDD} k {0 1 2 3 4} {
+        dict set column $net [expr {$middle + $pair_pitch / 4.0 + 0.8 * ($k + 1)}]
+    }
     set top [expr {$y + 0.6}]
     lassign [sa_trunks $column] lo hi
     foreach net [dict keys $lo] {
@@ -934,17 +968,17 @@ proc draw_senseamp {} {
     }
 
     # well, taps and rails
-    sa_paint nwell 0 0 [expr {$r2 + 0.6}] $welltop
-    sa_tap nsubdiff nsubdiffcont 0.3 [expr {$r2 + 0.3}] 0.55
+    sa_paint nwell 0 0 $width $welltop
+    sa_tap nsubdiff nsubdiffcont 0.3 [expr {$width - 0.3}] 0.55
     sa_paint metal1 0 0.3 $width 0.8
-    sa_tap nsubdiff nsubdiffcont 0.3 [expr {$r2 + 0.3}] $ytap 1
+    sa_tap nsubdiff nsubdiffcont 0.3 [expr {$width - 0.3}] $ytap 1
     sa_paint metal1 0 0.3 0.3 $ytap
     set yr [expr {$top - 0.4}]
     sa_tap psubdiff psubdiffcont 0.3 [expr {$width - 0.3}] $yr
     sa_paint metal1 0 [expr {$yr-0.25}] $width [expr {$yr+0.25}]
     set xv [dict get $column VSS]
-    sa_paint metal2 [expr {$xv-0.6}] [expr {$yr-0.15}] [expr {$xv+0.3}] [expr {$yr+0.15}]
-    sa_via1 [expr {$xv-0.4}] $yr
+    sa_paint metal2 [expr {$xv-0.75}] [expr {$yr-0.15}] [expr {$xv+0.3}] [expr {$yr+0.15}]
+    sa_via1 [expr {$xv-0.55}] $yr
     sa_via2 $xv $yr
 
     # pins
@@ -976,21 +1010,26 @@ proc bounds {cell} {
     return $result
 }
 
-# Place a drawn cell with its origin at x, y and record its offset.
-proc put {instance cell x y} {
+# Place a drawn cell with its origin at x, y, upside down if flipped, and
+# record its offset.
+proc put {instance cell x y {flip 0}} {
     global placed
     load kamram_slice
     box values [grid $x] [grid $y] [grid $x] [grid $y]
-    getcell $cell child 0 0
+    if {$flip} {
+        getcell $cell v child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
     identify $instance
-    set placed($instance) [list $cell $x $y]
+    set placed($instance) [list $cell $x $y [expr {$flip ? -1 : 1}]]
 }
 
 # A pin of a placed instance, in slice coordinates
 proc at {instance name {which 0}} {
-    lassign $::placed($instance) cell x y
+    lassign $::placed($instance) cell x y sign
     lassign [pin_at $cell $name $which] px py
-    return [list [expr {$x + $px}] [expr {$y + $py}]]
+    return [list [expr {$x + $px}] [expr {$y + $sign * $py}]]
 }
 
 # metal2 line between two points on one x
@@ -1007,22 +1046,34 @@ proc tie {x1 y x2} {
 proc draw_slice {} {
     global pair_pitch
     set gap 1.4
+    set width [expr {4 * $pair_pitch}]
+    set middle [expr {$width / 2.0}]
     cellname create kamram_slice
     load kamram_slice
     snap internal
 
-    # stack, bottom up
-    set y 0.0
+    # amplifier at the foot, its VVDD jog below it
+    set y_sense 1.0
+    put xsense kamram_senseamp 0 $y_sense
+    lassign [at xsense DL] - y_sense_top
+
+    # The write driver stands on the amplifier, its data lines over the
+    # amplifier's DL and DLB trunks.
     lassign [bounds kamram_wdriver] -> low -> high
-    set dl_write [lindex [pin_at kamram_wdriver DL] 0]
-    set x_write [expr {0.25 * $pair_pitch - $dl_write}]
-    put xwrite kamram_wdriver $x_write [expr {$y - $low}]
-    set y [expr {$y - $low + $high + 2 * $gap}]
+    set x_write [expr {$middle - [lindex [pin_at kamram_wdriver SHIELD] 0]}]
+    set y_write [expr {$y_sense_top + 0.2 - $low}]
+    put xwrite kamram_wdriver $x_write $y_write
+    set right_write [expr {$x_write + [lindex [bounds kamram_wdriver] 2]}]
 
-    lassign [bounds kamram_precharge] -> low -> high
-    put xprecharge_data kamram_precharge 0 [expr {$y - $low}]
-    set y [expr {$y - $low + $high + $gap}]
+    # Data-line precharge left of it and upside down, so that its VDD rail
+    # and n-well continue the write driver's and its bitlines end under
+    # the mux.
+    lassign [at xwrite VDD] - y_vdd
+    lassign [pin_at kamram_precharge VDD] - rail_precharge
+    put xprecharge_data kamram_precharge [expr {$x_write - $pair_pitch}] [expr {$y_vdd + $rail_precharge}] 1
+    set y [expr {$y_write + $high + 0.4}]
 
+    # mux, array and bitline precharge
     lassign [bounds kamram_colmux] -> low -> high
     put xmux kamram_colmux 0 [expr {$y - $low}]
     set y [expr {$y - $low + $high + $gap}]
@@ -1037,14 +1088,27 @@ proc draw_slice {} {
     }
     load kamram_slice
 
-    # data lines, write driver up to the mux
+    # Data lines, from the amplifier's trunks through the write driver to
+    # the mux. The precharge's bitlines end in the via pad of the mux's
+    # pair 0 stub.
     foreach name {DL DLB} bit {BL BLB} {
-        lassign [at xwrite $name] x y1
-        lassign [at xprecharge_data $bit] - y2
-        riser $x $y1 $y2
-        lassign [at xmux $name] - y3
-        riser $x $y2 $y3
+        lassign [at xwrite $name] x y_top
+        via2 $x [expr {$y_sense_top - 0.1}]
+        lassign [at xmux $name] - y_bus
+        riser $x [expr {$y_sense_top - 0.1}] $y_top 0.13
+        riser $x $y_top $y_bus 0.07
+        via1 $x $y_bus
+        lassign [at xprecharge_data $bit] x y_precharge
+        lassign [at xmux ${name}_STUB] x_stub
+        riser $x $y_precharge $y_bus 0.07
+        rect metal2 $x [expr {$y_bus - 0.13}] $x_stub [expr {$y_bus + 0.13}]
     }
+
+    # shield, write driver up to the mux
+    lassign [at xwrite SHIELD] x y_top
+    lassign [at xmux SHIELD] - y_shield
+    riser $x $y_top $y_shield 0.13
+    via1 $x $y_shield x
 
     # bitlines, mux to array to precharge
     for {set pair 0} {$pair < 4} {incr pair} {
@@ -1063,52 +1127,29 @@ proc draw_slice {} {
     lassign [at xarray VDD] x_vdd -
     lassign [at xarray VSS] x_vss -
     set x_vvdd [expr {$x_vss + 0.6}]
-    lassign [bounds kamram_slice] -> bottom -> top
+    lassign [bounds kamram_slice] -> - -> top
+    set bottom 0.0
     load kamram_slice
     foreach x [list $x_vdd $x_vss $x_vvdd] {
         rect metal2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
     }
 
     # rails to the trunks
-    set width_write [expr {[lindex [bounds kamram_wdriver] 2]}]
-    load kamram_slice
     foreach {instance name x_trunk right} [list \
-        xwrite          VDD  $x_vdd  [expr {$x_write + $width_write}] \
-        xwrite          VVDD $x_vvdd [expr {$x_write + $width_write}] \
-        xwrite          VSS  $x_vss  [expr {$x_write + $width_write}] \
-        xprecharge_data VDD  $x_vdd  $pair_pitch \
-        xmux            VDD  $x_vdd  [expr {4 * $pair_pitch}] \
-        xmux            VSS  $x_vss  [expr {4 * $pair_pitch}] \
-        xprecharge3     VDD  $x_vdd  [expr {4 * $pair_pitch}]] {
+        xsense          VDD  $x_vdd  $width \
+        xsense          VSS  $x_vss  $width \
+        xwrite          VDD  $x_vdd  $right_write \
+        xwrite          VVDD $x_vvdd $right_write \
+        xmux            VDD  $x_vdd  $width \
+        xmux            VSS  $x_vss  $width \
+        xprecharge3     VDD  $x_vdd  $width] {
         lassign [at $instance $name] - y
         tie [expr {$right - 0.3}] $y $x_trunk
     }
 
-    # sense amplifier beside the stack, right of the trunks
-    set x_sense [expr {$x_vvdd + 0.7}]
-    put xsense kamram_senseamp $x_sense 1.5
-    load kamram_slice
-
-    # Data lines run on metal3 from the amplifier down to the gap above the
-    # write driver, DL turning above DLB so that neither crosses the other.
-    lassign [at xwrite DL] - y_write
-    set y_dlb [expr {$y_write + 0.7}]
-    set y_dl  [expr {$y_dlb + 0.8}]
-    foreach name {DL DLB} y_turn [list $y_dl $y_dlb] {
-        lassign [at xsense $name] x_column y_column
-        lassign [at xwrite $name] x_riser -
-        rect metal3 [expr {$x_column - 0.15}] [expr {$y_turn - 0.15}] [expr {$x_column + 0.15}] $y_column
-        rect metal3 [expr {$x_riser - 0.15}] [expr {$y_turn - 0.15}] [expr {$x_column + 0.15}] [expr {$y_turn + 0.15}]
-        via2 $x_riser $y_turn
-    }
-
-    # amplifier supplies
-    lassign [at xsense VDD] - y
-    tie [expr {$x_sense + 0.3}] $y $x_vdd
-    lassign [at xsense VSS] - y
-    tie [expr {$x_sense + 0.3}] $y $x_vss
+    # amplifier VVDD, jogged under the amplifier to its strap
     lassign [at xsense VVDD] x_column y_column
-    set y [expr {$y_column - 0.85}]
+    set y [expr {$y_sense - 0.7}]
     rect metal3 [expr {$x_column - 0.15}] [expr {$y - 0.15}] [expr {$x_column + 0.15}] $y_column
     rect metal3 [expr {$x_vvdd - 0.15}] [expr {$y - 0.15}] [expr {$x_column + 0.15}] [expr {$y + 0.15}]
     via2 $x_vvdd $y

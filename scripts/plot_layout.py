@@ -20,8 +20,11 @@ def main(gds, png):
         properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
         view.set_layer_properties(layer, properties)
         layer.next()
+    # long side 1000 pixels, the other to the layout's aspect
+    box = view.cellview(0).layout().top_cell().dbbox()
+    scale = 1000.0 / max(box.width(), box.height())
     view.zoom_fit()
-    view.save_image(png, 1000, 850)
+    view.save_image(png, round(box.width() * scale) + 40, round(box.height() * scale) + 40)
 
 
 if __name__ == "__main__":
