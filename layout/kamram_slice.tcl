@@ -321,7 +321,7 @@ proc draw_colmux {} {
     foreach name {DL DLB} y [list $bus_dl $bus_dlb] fraction {0.25 0.75} {
         set low [expr {$fraction * $pair_pitch - 0.2}]
         set high [expr {[lindex $stubs($name) end] + 0.3}]
-        rect metal1 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+        rect metal1 $low [expr {$y - 0.07}] $high [expr {$y + 0.07}]
         pin $name metal1 [expr {($low + $high) / 2.0}] $y
         mark ${name}_STUB [lindex $stubs($name) 0] $y
     }
@@ -813,12 +813,13 @@ proc sa_row {fingers middle ycur {gap 0.55} {order {}}} {
     if {$order ne {}} {set gnets $order}
 
     # gate tracks below, source and drain tracks above
+    set pitch 0.6
     set y [expr {$ycur + 0.5}]
-    foreach n $gnets {set track($n,g) $y; set y [expr {$y + 0.7}]}
-    set base [expr {$y - 0.1}]
+    foreach n $gnets {set track($n,g) $y; set y [expr {$y + $pitch}]}
+    set base [expr {$y - $pitch + 0.6}]
     set y [expr {$base + $wmax + 0.155 + $gap}]
-    foreach n $snets {set track($n,s) $y; set y [expr {$y + 0.7}]}
-    set ynext [expr {$y - 0.35}]
+    foreach n $snets {set track($n,s) $y; set y [expr {$y + $pitch}]}
+    set ynext [expr {$y - $pitch + 0.35}]
 
     set x $x0
     set hwprev 0
