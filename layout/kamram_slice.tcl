@@ -941,13 +941,14 @@ proc draw_senseamp {} {
 
     # Trunks, one metal3 column a net, over the rows. DL and DLB sit a
     # quarter pair either side of the VSS trunk, under the write driver's
-    # data lines. VVDD is outermost, so that its jog to the supply strap
-    # crosses no other trunk.
+    # data lines. Their neighbours, REF and RNS, end in the row below, so
+    # that no trunk runs beside a data line over the pair. VVDD is
+    # outermost, so that its jog to the supply strap crosses no other trunk.
     set column [dict create \
         VSS $middle \
         DL  [expr {$middle - $pair_pitch / 4.0}] \
         DLB [expr {$middle + $pair_pitch / 4.0}]]
-    foreach net {TAIL OUTN MIR REF ONS} k {0 1 2 3 4} {
+    foreach net {REF ONS TAIL OUTN MIR} k {0 1 2 3 4} {
         dict set column $net [expr {$middle - $pair_pitch / 4.0 - 0.8 * ($k + 1)}]
     }
     foreach net {RNS SAEN SAOUT SAE VVDD} k {0 1 2 3 4} {
