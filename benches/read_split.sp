@@ -112,7 +112,7 @@ cq3 q3 0 30f
 * 13.8 fF. A word line meets one cell in each of the three other slices,
 * 0.74 fF of access gates, and its track crosses four cells there at
 * 1.49 fF each (extracted slice, wiring alone), 20.1 fF in all. It also
-* crosses 29.25 um of slice periphery in each of the four slices, 17.6 fF
+* crosses the 2.485 um of supply straps in each of the four slices, 1.5 fF
 * more. Control lines carry the three other slices' gates as their wire
 * estimate.
 cbitline0    bl0  0 13.8f
@@ -123,7 +123,7 @@ cbitline2    bl2  0 13.8f
 cbitlinebar2 blb2 0 13.8f
 cbitline3    bl3  0 13.8f
 cbitlinebar3 blb3 0 13.8f
-cwordline0_0   wl0_0 0 37.7f
+cwordline0_0   wl0_0 0 21.6f
 cprecharge   pch_n  0 10.3f
 cprecharge0  pch_n0 0 32.5f
 cprecharge1  pch_n1 0 32.5f

@@ -27,12 +27,13 @@ if {$argc == 2 && [lindex $argv 0] eq "--schematic"} {
 # The drawn cell's share of bitline and word-line wire comes from the
 # extracted 4 x 4 array (wiring alone, since the cells of rows 4 to 15 bring
 # their own junctions and gates). Every word line's metal3 track crosses all
-# four cells of a slice, and the share is the mean over the 16 tracks. The slices abut at the drawn slice's
-# width (49.25 um, its bounding box in build/gds/kamram_slice.gds), so each
-# word line also crosses 29.25 um of slice periphery a slice.
+# four cells of a slice, and the share is the mean over the 16 tracks. The
+# slices abut at the drawn slice's width (22.485 um, its bounding box in
+# build/gds/kamram_slice.gds), so each word line also crosses 2.485 um of
+# supply straps a slice.
 set cell_width_um     5.0
 set cell_height_um    4.3
-set slice_pitch_um    49.25
+set slice_pitch_um    22.485
 set bitline_ff_cell   0.872
 set wordline_ff_cell  1.49
 set wire_ff_per_um    0.15

@@ -103,10 +103,10 @@ caln4  aln4   0 10.32f
 cal5   al5    0 10.32f
 caln5  aln5   0 10.32f
 cwlen  wlen   0 10.32f
-cdata0 din0   0 29.55f
-cdata1 din1   0 29.55f
-cdata2 din2   0 29.55f
-cdata3 din3   0 29.55f
+cdata0 din0   0 13.49f
+cdata1 din1   0 13.49f
+cdata2 din2   0 13.49f
+cdata3 din3   0 13.49f
 cdl0   dl0    0 20f
 cdlb0  dlb0   0 20f
 cdl1   dl1    0 20f
@@ -115,12 +115,12 @@ cdl2   dl2    0 20f
 cdlb2  dlb2   0 20f
 cdl3   dl3    0 20f
 cdlb3  dlb3   0 20f
-cpch_n pch_n  0 29.55f
-cpchdn pchd_n 0 29.55f
-csae   sae    0 29.55f
-cwren  wren   0 29.55f
-cwrenn wrenn  0 29.55f
-ciso   iso    0 29.55f
+cpch_n pch_n  0 13.49f
+cpchdn pchd_n 0 13.49f
+csae   sae    0 13.49f
+cwren  wren   0 13.49f
+cwrenn wrenn  0 13.49f
+ciso   iso    0 13.49f
 cready ready  0 30f
 
 * ----------------------------------------------------------------- probes

@@ -100,7 +100,7 @@ cq0 q0 0 30f
 * 0xA words of the stimulus turn every bit over on every read. The other
 * twelve rows load
 * bitlines and the word line as in the bitline-split bench: 1.150 fF a cell
-* on a bitline, from the extracted array, and 37.7 fF on a word line, its
+* on a bitline, from the extracted array, and 21.6 fF on a word line, its
 * cell and track in the three other slices and its wire across the four
 * slices' periphery.
 xsense_load1  vdd vdd sae saout1 standin vdd 0 kamram_senseamp
@@ -120,31 +120,31 @@ cbitline2    bl2    0 13.8f
 cbitlinebar2 blb2   0 13.8f
 cbitline3    bl3    0 13.8f
 cbitlinebar3 blb3   0 13.8f
-cwordline0_0 wl0_0  0 37.7f
-cwordline0_1 wl0_1  0 37.7f
-cwordline0_2 wl0_2  0 37.7f
-cwordline0_3 wl0_3  0 37.7f
-cwordline1_0 wl1_0  0 37.7f
-cwordline1_1 wl1_1  0 37.7f
-cwordline1_2 wl1_2  0 37.7f
-cwordline1_3 wl1_3  0 37.7f
-cwordline2_0 wl2_0  0 37.7f
-cwordline2_1 wl2_1  0 37.7f
-cwordline2_2 wl2_2  0 37.7f
-cwordline2_3 wl2_3  0 37.7f
-cwordline3_0 wl3_0  0 37.7f
-cwordline3_1 wl3_1  0 37.7f
-cwordline3_2 wl3_2  0 37.7f
-cwordline3_3 wl3_3  0 37.7f
+cwordline0_0 wl0_0  0 21.6f
+cwordline0_1 wl0_1  0 21.6f
+cwordline0_2 wl0_2  0 21.6f
+cwordline0_3 wl0_3  0 21.6f
+cwordline1_0 wl1_0  0 21.6f
+cwordline1_1 wl1_1  0 21.6f
+cwordline1_2 wl1_2  0 21.6f
+cwordline1_3 wl1_3  0 21.6f
+cwordline2_0 wl2_0  0 21.6f
+cwordline2_1 wl2_1  0 21.6f
+cwordline2_2 wl2_2  0 21.6f
+cwordline2_3 wl2_3  0 21.6f
+cwordline3_0 wl3_0  0 21.6f
+cwordline3_1 wl3_1  0 21.6f
+cwordline3_2 wl3_2  0 21.6f
+cwordline3_3 wl3_3  0 21.6f
 cprecharge   pch_n  0 10.3f
 cprecharge0  pch_n0 0 32.5f
 cprecharge1  pch_n1 0 32.5f
 cprecharge2  pch_n2 0 32.5f
 cprecharge3  pch_n3 0 32.5f
-cprechargedl pchd_n 0 33.5f
-csense       sae    0 29.55f
-cwrite       wren   0 38.5f
-cwritebar    wrenn  0 35.5f
+cprechargedl pchd_n 0 17.44f
+csense       sae    0 13.49f
+cwrite       wren   0 22.44f
+cwritebar    wrenn  0 19.44f
 caddress2    al2    0 10.32f
 caddressbar2 aln2   0 10.32f
 caddress3    al3    0 10.32f
@@ -162,11 +162,11 @@ cselectbar0  seln0  0 20.9f
 cselectbar1  seln1  0 20.9f
 cselectbar2  seln2  0 20.9f
 cselectbar3  seln3  0 20.9f
-cdata0       din    0 29.55f
-cdata1       din1   0 29.55f
-cdata2       din2   0 29.55f
-cdata3       din3   0 29.55f
-* The control lines carry the core's wire estimates (29.55 fF across the
+cdata0       din    0 13.49f
+cdata1       din1   0 13.49f
+cdata2       din2   0 13.49f
+cdata3       din3   0 13.49f
+* The control lines carry the core's wire estimates (13.49 fF across the
 * four slices, 10.32 fF along the decoder), and WREN, WRENN and PCHD_N the
 * gates of the three other slices' write drivers and data-line precharge.
 

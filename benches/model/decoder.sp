@@ -244,28 +244,28 @@ xcell15_15 vdd vdd wl15_3 vdd vssa 0 kamram_bitcell
 
 * ----------------------------------------------------------------- wire loads
 * As in the core
-cwordline0_0 wl0_0 0 41.39f
-cwordline0_1 wl0_1 0 41.39f
-cwordline0_2 wl0_2 0 41.39f
-cwordline0_3 wl0_3 0 41.39f
-cwordline15_0 wl15_0 0 41.39f
-cwordline15_1 wl15_1 0 41.39f
-cwordline15_2 wl15_2 0 41.39f
-cwordline15_3 wl15_3 0 41.39f
-cpch_n  pch_n  0 29.55f
-cpchd_n pchd_n 0 29.55f
-csae    sae    0 29.55f
-cwren   wren   0 29.55f
-cwrenn  wrenn  0 29.55f
-ciso    iso    0 29.55f
-csel0   sel0   0 29.55f
-csel1   sel1   0 29.55f
-csel2   sel2   0 29.55f
-csel3   sel3   0 29.55f
-cseln0  seln0  0 29.55f
-cseln1  seln1  0 29.55f
-cseln2  seln2  0 29.55f
-cseln3  seln3  0 29.55f
+cwordline0_0 wl0_0 0 25.33f
+cwordline0_1 wl0_1 0 25.33f
+cwordline0_2 wl0_2 0 25.33f
+cwordline0_3 wl0_3 0 25.33f
+cwordline15_0 wl15_0 0 25.33f
+cwordline15_1 wl15_1 0 25.33f
+cwordline15_2 wl15_2 0 25.33f
+cwordline15_3 wl15_3 0 25.33f
+cpch_n  pch_n  0 13.49f
+cpchd_n pchd_n 0 13.49f
+csae    sae    0 13.49f
+cwren   wren   0 13.49f
+cwrenn  wrenn  0 13.49f
+ciso    iso    0 13.49f
+csel0   sel0   0 13.49f
+csel1   sel1   0 13.49f
+csel2   sel2   0 13.49f
+csel3   sel3   0 13.49f
+cseln0  seln0  0 13.49f
+cseln1  seln1  0 13.49f
+cseln2  seln2  0 13.49f
+cseln3  seln3  0 13.49f
 cal2    al2    0 10.32f
 caln2   aln2   0 10.32f
 cal3    al3    0 10.32f
@@ -275,10 +275,10 @@ caln4   aln4   0 10.32f
 cal5    al5    0 10.32f
 caln5   aln5   0 10.32f
 cwlen   wlen   0 10.32f
-cdata0  din0   0 29.55f
-cdata1  din1   0 29.55f
-cdata2  din2   0 29.55f
-cdata3  din3   0 29.55f
+cdata0  din0   0 13.49f
+cdata1  din1   0 13.49f
+cdata2  din2   0 13.49f
+cdata3  din3   0 13.49f
 
 * ----------------------------------------------------------------- figures
 .control

@@ -62,7 +62,7 @@ xoutput_load3 saout3 sae iso q3 vdd 0 kamram_outlatch
 cq1 q1  0 30f
 cq2 q2  0 30f
 cq3 q3  0 30f
-csae sae 0 29.55f
+csae sae 0 13.49f
 
 * ----------------------------------------------------------------- figures
 .control

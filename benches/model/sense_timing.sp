@@ -94,7 +94,7 @@ cq q 0 30f
 * ----------------------------------------------------------------- the three other slices
 * Their amplifiers and output latches load SAE. The other twelve rows load
 * bitlines and the word line as in the bitline-split bench: 1.150 fF a cell
-* on a bitline, from the extracted array, and 37.7 fF on a word line, its
+* on a bitline, from the extracted array, and 21.6 fF on a word line, its
 * cell and track in the three other slices and its wire across the four
 * slices' periphery.
 xsense_load1  vdd vdd sae saout1 standin vdd 0 kamram_senseamp
@@ -114,7 +114,7 @@ cbitline2    bl2    0 13.8f
 cbitlinebar2 blb2   0 13.8f
 cbitline3    bl3    0 13.8f
 cbitlinebar3 blb3   0 13.8f
-cwordline0_0   wl0_0 0 37.7f
+cwordline0_0   wl0_0 0 21.6f
 cprecharge   pch_n  0 10.3f
 cprecharge0  pch_n0 0 32.5f
 cprecharge1  pch_n1 0 32.5f
