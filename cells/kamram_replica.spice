@@ -44,9 +44,9 @@ XNTR RTRIP RBL   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0
 * The drawn cell carries 0.872 fF of bitline wire, and a word line's metal3
 * track 1.49 fF for each cell it crosses (extracted 4 x 4 array, wiring
 * alone). The replica runs 16 cells of each, with 1.2 fF more bitline down
-* to the mux and 17.6 fF more word line across the slice periphery
-* (29.25 um a slice, as in the core).
+* to the mux and 1.5 fF more word line across the slices' supply straps
+* (2.485 um a slice, as in the core).
 cbitline  RBL VSS 15.2f
-cwordline RWL VSS 41.4f
+cwordline RWL VSS 25.3f
 
 .ends kamram_replica

@@ -63,25 +63,61 @@ metal3 tracks a row across the array.
 
 The drawn core is kamram_slice, one bit's column slice, drawn by
 layout/kamram_slice.tcl from the kit's device generators with explicit
-wires. Its blocks are stacked from the top: four precharge cells, the 4 x 4
-array of cells (5.0 by 4.3 um, odd rows mirrored so that neighbours share
-their rails and bitline contacts), the column mux, the data-line precharge
-and the write driver. Each pair has its own word line on a metal3 track and
-its own precharge gate line, so that the column select can gate both. The
-sense amplifier sits beside the stack. Its input
-pair, mirror and output stage with its replica are each a row of ABBA fingers
-with a tied dummy at each end. `make layout` writes build/gds/kamram_slice.gds,
-and `make plot` draws doc/kamram_slice.png from it.
+wires. It is pitch-matched to the four bitline pairs, and every block lies
+within their 20 um. Its blocks are stacked from the top: four precharge
+cells, the 4 x 4 array of cells (5.0 by 4.3 um, odd rows mirrored so that
+neighbours share their rails and bitline contacts), the column mux, the
+data-line precharge and the write driver side by side, and the sense
+amplifier. Each pair has its own word line on a metal3 track and its own
+precharge gate line, so that the column select can gate both.
 
-The slice's own configuration, signoff/kamram_slice.toml, holds DRC (KLayout
-and Magic), LVS, extraction, the bitline split on the extracted slice and a
-planted layout fault. Its area is listed below from that configuration's run.
+The write driver and the data-line precharge sit between the mux and the
+amplifier, not below it, because the data lines would otherwise run the
+amplifier's 37 um height to reach them. Drawn that way in a trial, DL and
+DLB came to 20.0 and 18.0 fF with 385 mV of split at ss, against 14.6 and
+12.8 fF and 431 mV for the order drawn. DL and DLB run mirror-symmetric
+about a VSS shield from the mux's buses, which have a shield of their own,
+down to the input pair, the amplifier's top row. The input pair, the mirror
+and the output stage with its replica are each a row of ABBA fingers with a
+tied dummy at each end, and the amplifier's metal3 trunks run over its rows.
+`make layout` writes build/gds/kamram_slice.gds, and `make plot` draws
+doc/kamram_slice.png from it.
 
-| Figure | Value | View |
+`make centroid` reads that GDS with KLayout's Python module and proves the
+common centroid of the input pair, the mirror and the output stage from the
+drawn layers alone. It traces the nets of every finger, tells each side of a
+group by its gate and drain nets, and requires the two centroids to agree
+within 5 nm, every finger of a group to have one orientation, and a dummy
+at each end of each row. `make test` runs it on the drawn slice and on a
+copy with the planted AABB order, which must fail.
+
+The slice's own configuration, signoff/kamram_slice.toml, lists the slice
+and the blocks drawn inside it (bit cell, precharge, mux, write driver and
+amplifier), each taken from the slice's GDS by name, for DRC (KLayout and
+Magic), LVS and extraction. read_split includes the slice's drivers
+(control, decoders, replica, latches, header and footer) as schematic
+fixtures, so that its bitline split is judged on extracted netlists. The
+configuration also holds the planted layout faults: the pair's gate on DLB,
+caught by LVS, and the AABB order, caught by `make centroid`. The figures
+below come from that configuration's run and from the extracted slice
+(`signoff extract signoff/kamram_slice.toml kamram_slice`), on commit
+@LAYOUT_COMMIT@.
+
+| Figure | Value | Target |
 |---|---|---|
-| Slice bounding box | 2450.9 um2 | drawn |
-| Area per bit, bounding box over 16 | 153.2 um2 | drawn |
-| Cell pitch area | 21.5 um2 | drawn |
+| Slice bounding box | 22.485 by 82.005 um, 1843.9 um2 | 1000 um2 |
+| Area per bit, bounding box over 16 | 115.2 um2 | 62 um2 |
+| Cell pitch area | 21.5 um2 | 8 um2 |
+| Sense amplifier | 20.0 by 37.4 um, 748.9 um2 | |
+| DL, DLB extracted capacitance | 14.33 fF, 12.78 fF | 15 fF each |
+| DL to DLB | 0.88 fF | under 1 fF |
+| Bitlines, each | 7.49 to 7.65 fF | |
+
+The area targets of architecture section 9 are not met. The amplifier takes
+41 % of the slice, because its mirror (24 um by 0.25 um a side) is sized
+for the offset budget, and the cell has not yet been redrawn with shared
+diffusions. About 0.34 fF of the data lines' coupling is where the mux's
+DLB stubs cross the DL bus.
 
 ## 3 Results
 
