@@ -296,8 +296,8 @@ design's own, and every locked limit stays as it was.
 The macro with its drawn and extracted slice was read as netlists, layout
 and waveforms and rerun at typical and slow corners. The findings are
 listed below with the fix taken and the run that covers each. Findings that
-belong to later work (the amplifier under the columns, both views, the 8T
-variant) have no cover yet, and their rows say so. No limit was eased.
+belong to the 8T variant have no cover yet, and their rows say so. No limit
+was eased.
 
 .. list-table::
    :header-rows: 1
@@ -328,34 +328,55 @@ variant) have no cover yet, and their rows say so. No limit was eased.
      - The slice is drawn loose (153 um2 a bit) with the amplifier beside
        the stack.
      - serious
-     - Not yet done: the amplifier, write driver and data-line precharge
-       under the columns, with a denser cell.
-     - None yet. Listed in signoff/pending.
+     - The amplifier, write driver and data-line precharge are drawn under
+       the four columns, every block within the pairs' 20 um, and the
+       amplifier's trunks run over its rows. The core's wire estimates
+       take the new pitch (22.485 um) and the 2.485 um of supply straps a
+       word line crosses in each slice. The bit cell is not redrawn.
+     - slice_area 1843.9 um2, 115.2 um2 a bit, cell 21.5 um2 (README,
+       section 2), against targets of 1000, 62 and 8 um2 that are not met.
    * - R9
      - The data lines eat the split at SAE (283 mV extracted against
        1102 mV on the schematic slice at ss).
      - serious
-     - Not yet done: short symmetric data lines with a VSS shield.
-     - None yet. bl_split at ss stays met (317.4 mV, ``signoff sim
-       signoff/kamram.toml read_split --corner ss`` on commit 2239d68).
+     - DL and DLB run mirror-symmetric about a VSS shield from the mux's
+       shielded buses through the write driver to the input pair, the
+       amplifier's top row (failure note 28).
+     - DL 14.33 fF, DLB 12.78 fF, 0.88 fF between them
+       (``signoff extract signoff/kamram_slice.toml kamram_slice``). The
+       split at SAE at every corner on the extracted slice is in README
+       section 3: @SPLIT_SS@ mV at ss in CI.
    * - R10
      - Nothing checks the common centroid of the sense pair and mirror.
      - moderate
-     - Not yet done: a GDS check and a fault that turns ABBA into AABB.
-     - None yet. Listed in signoff/pending.
+     - scripts/centroid_check.py traces the nets of every finger of
+       kamram_senseamp in the GDS and checks the centroids, orientation and
+       end dummies of the pair, the mirror and the output stage.
+       tests/faults/split_centroid.patch draws every matched row AABB.
+     - tests/centroid_test.tcl in ``make test`` (clean layout passes, the
+       AABB copy fails on all three centroids), and the [[fault]] of
+       signoff/kamram_slice.toml, caught in CI.
    * - R11
      - The slice's bitline split is judged on the schematic in its own
        configuration.
      - serious
-     - Not yet done: drivers as fixtures and the amplifier's layout from
-       the slice's GDS.
-     - None yet. The 'tool:' row in signoff/pending stands.
+     - signoff/kamram_slice.toml lists the slice and its five drawn blocks,
+       each from the slice's GDS, and read_split includes the drivers as
+       fixtures. The pending 'tool:' row is gone.
+     - slice_split met on extracted netlists in CI: @SPLIT_SS@ mV at ss
+       against 50 mV, SIGNOFF PASS for kamram_slice.
    * - R12
      - Whole-macro benches run only on the extracted view.
      - moderate
-     - Not yet done: hierarchical names or a generator option for the
-       schematic view.
-     - None yet. Listed in signoff/pending.
+     - read_split seeds its cells by hierarchical names, which signoff
+       maps onto the extracted slice. ``gen_core.tcl --schematic FOLDER``
+       writes the whole-macro storage files with the schematic slice's
+       names, and ``make schematic`` runs a whole-macro bench from
+       build/schematic, a view of the tree that takes those files.
+     - read_split with --schematic in ``make test``. ``make schematic``
+       at tt on commit 5ba810a: pd_current 70.5 pA and read_access
+       2.260 ns on the schematic slice, against 74.4 pA and 2.712 ns on the
+       extracted slice.
    * - R13
      - signoff noted that some sa_offset samples reached their operating
        point only through ngspice's transient fallback.

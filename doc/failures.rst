@@ -530,3 +530,45 @@ about 83 time points a cycle at five Newton iterations each over 139
 cycles, remains the largest part of CI. The whole CI run of commit 7d93dc2
 took 247 CPU minutes, against about 365 for the runs that had ended in the
 run of commit ebbd9c9 (README, section 5).
+
+28 Data lines drawn beside the stack
+====================================
+
+The first drawn slice placed the sense amplifier beside the cell stack,
+because its thirteen metal3 trunks stood right of its device rows and made
+it 24.1 um wide. DL and DLB ran 64 um side by side on metal3 at 0.5 um,
+with about 24 fF of wire each and 8.3 fF between them, and at ss the split
+at SAE fell from 1102 mV on the schematic slice to 283 mV on the extracted
+one. Carrying the data lines down through the amplifier to a write driver
+below it, as the plan's order has it, still gave 20.0 and 18.0 fF and
+385 mV at ss in a build that was not kept.
+
+Fix: the trunks run over the amplifier's rows, so it is 20.0 um wide, and
+the write driver and data-line precharge sit between the mux and the
+amplifier, whose top row is the input pair. DL and DLB run mirror-symmetric
+about a VSS shield from the mux's buses, which have a shield of their own,
+and the trunks beside them end below the pair. The first cut still had
+1.38 fF between the lines, from the pair's DL and DLB gate tracks side by
+side and the mux's DLB stubs crossing the DL bus; a VSS track between the
+gate tracks and minimum-width buses and stubs brought it to 0.88 fF. The
+extracted data lines carry 14.33 and 12.78 fF. The core's wire estimates
+took the new pitch of 22.485 um, and the replica's word line, whose load
+was typed by hand, went from 41.4 to 25.3 fF with them. At ss the split at
+SAE is 494.8 mV (``signoff sim signoff/kamram_slice.toml read_split
+--corner ss`` on commit 8746686).
+
+29 Rule slips while the slice was redrawn
+=========================================
+
+Three DRC slips were met while the blocks were moved under the columns.
+The write driver's VSS tap first overlapped the amplifier's tap rail, and
+the two strips' contacts at different pitches broke the licon, contact and
+mcon spacing rules, with the amplifier's tap too close to the write
+driver's nfets. The data-line precharge's risers put their via1 0.13 um
+from the vias of the mux's stubs, so the cuts merged. A narrow riser to a
+via2 pad left a 0.05 um metal2 notch.
+
+Fix: the write driver stands 0.1 um above the amplifier with its own tap,
+joined by via2 and metal2; the precharge risers end in the stub's via pad
+through a metal2 strap; the riser is full width at the pad. DRC and LVS of
+every drawn block are clean in signoff/kamram_slice.toml.
