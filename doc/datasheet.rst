@@ -164,7 +164,7 @@ edge, which leaves at least 0.18 ns of margin over the hold time.
 -----------------
 
 Read access and wake time at the five corners are listed below, from one
-whole ``signoff run signoff/kamram.toml`` in a clean clone of commit 7d93dc2,
+whole ``signoff run signoff/kamram.toml`` in a clean clone of commit b069806,
 started by ``.ci/run``. Both are simulated on the whole macro with the
 extracted slice and the rest of the macro on the schematic. Read access runs
 from the 50 % rise of CLK to the 50 % crossing of the slowest Q bit over four
@@ -174,8 +174,8 @@ to the 50 % rise of Q on the first read, with a 20 ns CLK period.
 ===============================  ========  =======  =======  =======  =======  =======
 Figure                           Limit     tt       ss       ff       sf       fs
 ===============================  ========  =======  =======  =======  =======  =======
-Read access, CLK to Q, 30 fF     8 ns      2.71 ns  4.00 ns  2.10 ns  3.50 ns  3.31 ns
-Wake, SLEEP fall to first Q      100 ns    62.5 ns  63.8 ns  61.8 ns  63.3 ns  63.1 ns
+Read access, CLK to Q, 30 fF     8 ns      2.53 ns  3.74 ns  1.97 ns  3.27 ns  3.09 ns
+Wake, SLEEP fall to first Q      100 ns    62.3 ns  63.5 ns  61.7 ns  63.0 ns  62.8 ns
 ===============================  ========  =======  =======  =======  =======  =======
 
 The specification also sets a stretch limit of 5 ns on read access, which is
@@ -211,7 +211,7 @@ commit 52d2b3a.
 ============================
 
 The electrical figures at the five corners are listed below, from the same
-whole sign-off run of commit 7d93dc2. The whole-macro rows simulate the
+whole sign-off run of commit b069806. The whole-macro rows simulate the
 extracted slice with the rest of the macro on the schematic, with junction
 areas and estimated wire loads. The noise margins are taken at 1.62 V at
 each corner's process and temperature, over 50 mismatch samples with fixed
@@ -221,16 +221,16 @@ the specification states them.
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
-Power-down current, DC point (nA)     3000   0.0744  0.0289       5.2     3.63    0.0253  extracted slice
-Hold current, CLK running (nA)        none   4.8     4.7          5.5     7.4     4.5     extracted slice
-VSSA lift in power-down (mV)          none   259.6   284.6        341.4   280.2   289.4   extracted slice
+Power-down current, DC point (nA)     3000   0.0813  0.0127       5.2     3.62    0.0165  extracted slice
+Hold current, CLK running (nA)        none   4.8     4.8          5.5     7.4     4.5     extracted slice
+VSSA lift in power-down (mV)          none   259.6   284.5        341.4   280.2   289.1   extracted slice
 VVDD in power-down (uV)               none   0.15    0.034        13      12      0.033   extracted slice
-Active current (uA)                   150    147.8                                        extracted slice
+Active current (uA)                   150    135.9                                        extracted slice
 Read SNM, mean - 3 sigma (mV)         60     308.0   349.0        258.7   232.2   363.3   schematic cell
 Hold margin, mean - 3 sigma (mV)      100    490.6   496.5        473.2   434.6   542.4   schematic cell
-Split at SAE, DL - DLB (mV)           50             317.4                                extracted slice
+Split at SAE, DL - DLB (mV)           50             435.5                                extracted slice
 Offset, mean and sigma (mV)           none           -4.0 / 27.7                          schematic amplifier
-Sense margin (mV)                     50             202.4                                extracted and schematic
+Sense margin (mV)                     50             320.5                                extracted and schematic
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 
 The power-down current is taken from the DC point with CLK low and every
@@ -239,8 +239,10 @@ with CLK running. The hold current is good to a few tens of percent only:
 at tt it read 4.83 nA at ngspice's default tolerances and 3.32 nA with a
 relative tolerance of 0.2 % (failure note 27). Both benches put 1 fS from
 every node to ground for their DC point (failure note 26), which adds tens
-of picoamperes at the cold corners (at ss 0.0289 nA against 0.0064 nA
-without it). The active current alternates a write and a read at 50 MHz. The hold margin is taken at the settled VSSA lift, and the sense
+of picoamperes at the cold corners (on the first drawn slice, 0.0289 nA at
+ss against 0.0064 nA without it). The active current alternates a write and
+a read at 50 MHz. The hold margin is taken at the settled VSSA lift, and the
+sense
 margin is the split at SAE less the offset's magnitude and 4 sigma.
 
 Each access raises a word line and turns off the bitline precharge on the
@@ -255,19 +257,24 @@ current than the macro leaks at the cold corners.
 6 Area and layout
 =================
 
-Only one bit's column slice (kamram_slice) is drawn. It contains four rows of
-cells, the bitline and data-line precharge, the column mux, the write driver
-and the sense amplifier. Its area is listed below, the bounding box from the
-same sign-off run and the cell pitch as drawn. The rest of the macro has no
-layout yet, so no macro area is given.
+Only one bit's column slice (kamram_slice) is drawn. It is as wide as its
+four bitline pairs and holds, from the top, the bitline precharge, four rows
+of cells, the column mux, the data-line precharge and write driver side by
+side, and the sense amplifier. Its area and data-line loads are listed
+below, the bounding box from the slice's sign-off run and the capacitances
+from its extracted netlist. The rest of the macro has no layout yet, so no
+macro area is given.
 
-==========================================  ============
+==========================================  ================================
 Figure                                      Value
-==========================================  ============
-Slice bounding box                          2450.9 um2
-Area per bit, bounding box over 16          153.2 um2
+==========================================  ================================
+Slice bounding box                          22.485 by 82.005 um, 1843.9 um2
+Area per bit, bounding box over 16          115.2 um2
 Cell pitch area, 5.0 by 4.3 um              21.5 um2
-==========================================  ============
+Sense amplifier                             20.0 by 37.4 um, 748.9 um2
+DL, DLB wire capacitance                    14.33 fF, 12.78 fF
+DL to DLB capacitance                       0.88 fF
+==========================================  ================================
 
 .. figure:: kamram_slice.png
    :width: 60 %
@@ -358,19 +365,19 @@ The bench then runs the model in Icarus with the read sequence of the
 read_access deck and compares its access time with a fresh transistor run of
 that deck at the same corner, which never enters the fit. The fitted
 parameters and the agreement are listed below, from the model bench of the
-whole sign-off run of commit 7d93dc2 (section 4.2).
+whole sign-off run of commit b069806 (section 4.2).
 
 =========================  =======  =======  =======  =======  =======
 Figure                     tt       ss       ff       sf       fs
 =========================  =======  =======  =======  =======  =======
-CLK_WL_NS (ns)             1.136    1.659    0.890    1.450    1.349
-WL_SAE_NS (ns)             0.343    0.565    0.251    0.407    0.464
-SAE_Q_NS (ns)              1.212    1.710    0.962    1.600    1.437
-Model access (ns)          2.691    3.934    2.103    3.457    3.249
-Transistor access (ns)     2.712    4.002    2.100    3.499    3.306
-Access error (%)           0.79     1.70     0.12     1.19     1.72
+CLK_WL_NS (ns)             1.106    1.615    0.871    1.414    1.317
+WL_SAE_NS (ns)             0.323    0.527    0.238    0.384    0.429
+SAE_Q_NS (ns)              1.149    1.623    0.913    1.520    1.360
+Model access (ns)          2.578    3.765    2.023    3.318    3.106
+Transistor access (ns)     2.533    3.740    1.969    3.271    3.091
+Access error (%)           1.76     0.68     2.74     1.45     0.50
 WAKE_NS (ns)               3.77     5.02     3.07     4.76     4.63
-ACTIVE_UA (uA)             134.5    tt only  tt only  tt only  tt only
+ACTIVE_UA (uA)             126.0    tt only  tt only  tt only  tt only
 =========================  =======  =======  =======  =======  =======
 
 The specification holds the access error at 15 % or less at every corner
@@ -378,5 +385,5 @@ The specification holds the access error at 15 % or less at every corner
 control block, the decoders and the latches, toggled with active_current's
 own stimulus and with the other three slices counted from the metered one.
 At tt the bench compares it with a whole-macro active_current run:
-134.5 uA against 147.8 uA (active_error_pct 9.0 %). Its
+125.96 uA against 135.87 uA (active_error_pct 7.3 %). Its
 power-down current is taken at the same gmin as pd_current.

@@ -322,8 +322,10 @@ was eased.
        inverter, the output stage is sized for 30 fF, and the word line is
        gated by the column address (four word lines a row). Failure notes
        13 and 21 to 25.
-     - active_current at tt in CI: 147.8 uA (whole run of commit
-       7d93dc2). The split of ``make power`` is in the README, section 3.
+     - active_current at tt in CI: 147.8 uA on the first drawn slice
+       (whole run of commit 7d93dc2) and 135.9 uA with the amplifier under
+       the columns (whole run of commit b069806). The split of ``make
+       power`` is in the README, section 3.
    * - R8
      - The slice is drawn loose (153 um2 a bit) with the amplifier beside
        the stack.
@@ -345,7 +347,8 @@ was eased.
      - DL 14.33 fF, DLB 12.78 fF, 0.88 fF between them
        (``signoff extract signoff/kamram_slice.toml kamram_slice``). The
        split at SAE at every corner on the extracted slice is in README
-       section 3: @SPLIT_SS@ mV at ss in CI.
+       section 3: 494.8 mV at ss (slice_split) and 435.5 mV (bl_split,
+       schematic SAE loads) in the whole run of commit b069806.
    * - R10
      - Nothing checks the common centroid of the sense pair and mirror.
      - moderate
@@ -363,8 +366,9 @@ was eased.
      - signoff/kamram_slice.toml lists the slice and its five drawn blocks,
        each from the slice's GDS, and read_split includes the drivers as
        fixtures. The pending 'tool:' row is gone.
-     - slice_split met on extracted netlists in CI: @SPLIT_SS@ mV at ss
-       against 50 mV, SIGNOFF PASS for kamram_slice.
+     - slice_split met on extracted netlists in CI: 494.8 mV at ss
+       against 50 mV, SIGNOFF PASS for kamram_slice (whole run of commit
+       b069806).
    * - R12
      - Whole-macro benches run only on the extracted view.
      - moderate
@@ -399,7 +403,9 @@ was eased.
        14.8 % low (``signoff sim signoff/kamram.toml model --corner tt``).
        With the core's control-line wire in its deck the model bench at tt
        gave 134.5 uA against 147.8 uA, 9.0 % low (whole run of commit
-       7d93dc2).
+       7d93dc2), and on the slice with the amplifier under the columns
+       125.96 uA against 135.87 uA, 7.3 % low (whole run of commit
+       b069806).
    * - R15
      - The whole CI on two cores took 124.7 minutes.
      - serious
@@ -410,8 +416,10 @@ was eased.
        27). The budget of about 120 CPU minutes is still missed
        (ci_cpu_budget in signoff/pending).
      - The README's CI table, with CPU minutes a bench and the two-core
-       estimate, from the whole run of commit 7d93dc2: 247 CPU minutes,
-       39 min 50 s on eight cores, about 96 minutes on two.
+       estimate, from the whole run of commit b069806: 170 CPU minutes,
+       28 min 51 s on eight cores, about 85 minutes on two by a list
+       schedule at eight-core run times (247 CPU minutes in the run of
+       commit 7d93dc2).
    * - R16
      - The 8T variant's write port keeps the 6T cell's read stability.
      - serious
@@ -429,7 +437,7 @@ was eased.
        the CLK fall, with the word line below 1 uV and WREN below 11 uV (``signoff sim
        benches/blocks/blocks.toml ctrl_pulses --corner ss`` on commit
        6cb6f17, before the word lines were gated). macro_rw at every corner
-       in CI (whole run of commit 7d93dc2).
+       in CI (whole run of commit b069806).
    * - R18 to R21
      - The 8T variant: extracted core for its read access, its power-down
        target, its single-ended sense margin and the CI budget with it.

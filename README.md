@@ -101,7 +101,7 @@ configuration also holds the planted layout faults: the pair's gate on DLB,
 caught by LVS, and the AABB order, caught by `make centroid`. The figures
 below come from that configuration's run and from the extracted slice
 (`signoff extract signoff/kamram_slice.toml kamram_slice`), on commit
-@LAYOUT_COMMIT@.
+b069806 (the CI run of section 5).
 
 | Figure | Value | Target |
 |---|---|---|
@@ -122,7 +122,7 @@ DLB stubs cross the DL bus.
 ## 3 Results
 
 The figures below come from the runs of one whole `signoff run
-signoff/kamram.toml` in a clean clone of commit 7d93dc2, started by
+signoff/kamram.toml` in a clean clone of commit b069806, started by
 `.ci/run` with an empty HOME (section 5). The whole-macro benches and read_split
 simulate the extracted slice with the rest of the macro on the schematic,
 junction areas and estimated wire loads, and the bit-cell and amplifier
@@ -136,17 +136,18 @@ C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 | function_tt, macro_rw bit errors | 0 | 0 | tt | 0 | extracted slice |
 | function, macro_rw bit errors | 0 | 0 | all | 0 | extracted slice |
 | retention, bit errors after 1 us power-down | 0 | 0 | all | 0 | extracted slice |
-| wake, SLEEP fall to first correct Q | 100 ns | 63.8 ns | ss | 61.8 to 63.8 ns | extracted slice |
-| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 4.00 ns | ss | 2.10 to 4.00 ns | extracted slice |
-| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0052 uA | ff | 2.5e-05 to 0.0052 uA | extracted slice |
-| active_current, write and read at 50 MHz | 150 uA | 147.8 uA | tt | tt only | extracted slice |
+| wake, SLEEP fall to first correct Q | 100 ns | 63.5 ns | ss | 61.7 to 63.5 ns | extracted slice |
+| read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.74 ns | ss | 1.97 to 3.74 ns | extracted slice |
+| pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0052 uA | ff | 1.3e-05 to 0.0052 uA | extracted slice |
+| active_current, write and read at 50 MHz | 150 uA | 135.9 uA | tt | tt only | extracted slice |
 | read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic cell |
 | hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic cell |
-| bl_split, DL - DLB at SAE 50 % | 50 mV | 317.4 mV | ss | ss only | extracted slice |
+| bl_split, DL - DLB at SAE 50 % | 50 mV | 435.5 mV | ss | ss only | extracted slice, schematic SAE loads |
+| slice_split (kamram_slice.toml), DL - DLB at SAE 50 % | 50 mV | 494.8 mV | ss | ss only | extracted slice and SAE loads |
 | sa_offset mean, 50 samples | none | -4.0 mV | ss | ss only | schematic amplifier |
 | sa_offset sigma, 50 samples | none | 27.7 mV | ss | ss only | schematic amplifier |
-| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 202.4 mV | ss | ss only | both |
-| model_access, model against transistors | 15 % | 1.72 % | fs | 0.12 to 1.72 % | model and extracted slice |
+| goal sense_margin_mv, split - abs(mean) - 4 sigma | 50 mV | 320.5 mV | ss | ss only | both |
+| model_access, model against transistors | 15 % | 2.74 % | ff | 0.50 to 2.74 % | model and extracted slice |
 | seq_bench, failed checks | 0 | 0 | | | RTL and model |
 | seq_reset, unknown outputs after reset | 0 | 0 | | | RTL and model |
 | seq_setup_slack, slow and fast, 5 % derate | 0 ns | 3.65 ns | | | routed sequencer |
@@ -155,18 +156,25 @@ C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 
 Every row was met, and each planted fault was caught: the cell ratio of
 one by read_snm (15.8 mV at sf against 60 mV), SAE from the word-line delay
-tap by bl_split (-0.27 mV at ss against 50 mV), READY raised during wake by
+tap by bl_split (-0.54 mV at ss against 50 mV), READY raised during wake by
 seq_bench (31 failed checks), and in the slice's configuration the pair's
-gate on DLB by LVS. The model bench also compares the model's active
-current with a whole-macro active_current run at tt. On the circuit before
-its deck took the core's control-line wire (`signoff sim
-signoff/kamram.toml model --corner tt` on commit 2239d68) the model
-gave 125.95 uA against 147.82 uA (14.8 % low); with the core's control-line
-wire in its deck the whole run gives 134.5 uA against 147.8 uA
-(active_error_pct 9.0 %).
+gate on DLB by LVS and the AABB order by `make centroid`. The model bench
+also compares the model's active current with a whole-macro active_current
+run at tt: 125.96 uA against 135.87 uA (active_error_pct 7.3 %).
 
-The active current was split by `make power` on commit 7d93dc2 (the circuit
-and decks of the CI run above; 41 CPU minutes for both decks). The table
+The two split rows run the same deck on the same extracted slice. In
+signoff/kamram.toml the three other slices' amplifiers, which load SAE in
+the deck, are schematic cells; in signoff/kamram_slice.toml they are the
+amplifier extracted from the slice's GDS, with 8.9 fF of wire each on SAE.
+SAE then crosses 50 % 36 ps later at ss (2.113 against 2.077 ns after
+CLK), and the split is 494.8 against 435.5 mV. The whole macro's slices
+carry their extracted amplifiers, so the slice's configuration is the
+nearer of the two. The goal is taken from bl_split.
+
+The active current was split by `make power` on commit 7d93dc2, on the
+first drawn slice (41 CPU minutes for both decks); it has not been run on
+the slice with the amplifier under the columns, whose whole run gives
+135.9 uA. The table
 gives the groups of the plan's power budget for write and read cycles,
 against the plan's targets (architecture section 9). The
 groups add up to 147.66 uA against 147.84 uA from the plain active_current
@@ -189,18 +197,31 @@ over their shares and the bitlines well under; the control block alone
 takes 33.4 uA. Moving the amplifier under the columns (the next step) is
 aimed at the data lines and the amplifier's window.
 
-The bitline split at SAE, the sense window and the read word line at ss
-are listed below from read_split in the same run. With the offset of
-sa_offset at ss (mean -4.0 mV, sigma 27.7 mV) the sense margin is
-202.4 mV.
+The bitline split at SAE, the sense window, the read word line and the
+sense margin on the extracted slice are listed below at every corner. The
+split comes from `signoff sim signoff/kamram_slice.toml read_split --corner
+C` and the offset from `signoff sim signoff/kamram.toml sa_offset --corner C
+--samples 50` (schematic amplifier), both on commit 8746686, whose circuit
+and decks the CI run below has. The sense margin is the split less the
+offset's magnitude and 4 sigma; the specification judges it at ss, where
+the whole run's goal gives 320.5 mV from bl_split's 435.5 mV. The table's
+split is slice_split's deck, with the extracted amplifiers on SAE.
 
-| Figure | ss |
-|---|---|
-| Split at SAE, DL - DLB | 317.4 mV |
-| Split and SAOUT when the output latch closes | 819 mV, 1565 mV |
-| SAE after CLK | 2.16 ns |
-| SAE width | 1.66 ns |
-| Read word-line width | 0.88 ns |
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Split at SAE, DL - DLB | 554.7 mV | 494.8 mV | 623.8 mV | 561.1 mV | 443.5 mV |
+| Split when the output latch closes | 1062 mV | 1013 mV | 1130 mV | 1058 mV | 869 mV |
+| SAOUT when the output latch closes | 1741 mV | 1574 mV | 1908 mV | 1562 mV | 1571 mV |
+| SAE after CLK | 1.41 ns | 2.11 ns | 1.08 ns | 1.77 ns | 1.71 ns |
+| SAE width | 1.15 ns | 1.65 ns | 0.91 ns | 1.50 ns | 1.35 ns |
+| Read word-line width | 0.53 ns | 0.81 ns | 0.40 ns | 0.62 ns | 0.66 ns |
+| Offset mean, 50 samples | -1.50 mV | -3.99 mV | -0.36 mV | -1.27 mV | -1.96 mV |
+| Offset sigma, 50 samples | 21.47 mV | 27.74 mV | 18.35 mV | 22.01 mV | 20.56 mV |
+| Sense margin | 467.4 mV | 379.8 mV | 550.0 mV | 471.8 mV | 359.3 mV |
+
+On the first drawn slice the split at ss was 317.4 mV (CI run of commit
+7d93dc2). The gain comes from the data lines (failure note 28) and from the
+word lines, which no longer cross 29.25 um of periphery in each slice.
 
 The power-down levels from the whole run are listed below. The hold current
 is the average over the 1 us hold of macro_retention with CLK running, good
@@ -210,14 +231,16 @@ benches set ngspice's gmin to 1e-15 S, far below the macro's own leakage
 and take their DC point with the storage seeds held by switches that open
 20 ps into the transient (failure note 27). The shunt adds tens of
 picoamperes at the cold corners, where the macro's own leakage is a few:
-pd_current at ss gives 0.0289 nA here against 0.0064 nA in the run of
-commit ebbd9c9, which had no shunt.
+pd_current at ss gave 0.0289 nA in the CI run of commit 7d93dc2 against
+0.0064 nA in the run of commit ebbd9c9, which had no shunt. On the slice
+with the amplifier under the columns it gives 0.0127 nA at ss; the cause
+of that change was not traced.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Supply current, pd_current | 0.0744 nA | 0.0289 nA | 5.2 nA | 3.63 nA | 0.0253 nA |
-| VSSA lift, pd_current | 259.6 mV | 284.6 mV | 341.4 mV | 280.2 mV | 289.4 mV |
-| Hold current, macro_retention | 4.8 nA | 4.7 nA | 5.5 nA | 7.4 nA | 4.5 nA |
+| Supply current, pd_current | 0.0813 nA | 0.0127 nA | 5.2 nA | 3.62 nA | 0.0165 nA |
+| VSSA lift, pd_current | 259.6 mV | 284.5 mV | 341.4 mV | 280.2 mV | 289.1 mV |
+| Hold current, macro_retention | 4.8 nA | 4.8 nA | 5.5 nA | 7.4 nA | 4.5 nA |
 
 ## 4 Running
 
@@ -246,16 +269,19 @@ with:
     make test
 
 `make test` regenerates the core netlist and the bench stimuli and checks that
-they equal the committed files, draws the slice, runs the tests of the SNM
-extraction, the crossing scripts, the model bench's measurements, the
-sequencer flow's report readers and the datasheet's butterfly squares,
-prints `signoff/pending` and then runs `signoff run` on each configuration
-in `signoff/`. The targets below run outside CI.
+they equal the committed files, draws the slice, runs the tests of the core
+generator, the SNM extraction, the crossing scripts, the model bench's
+measurements, the sequencer flow's report readers, the datasheet's
+butterfly squares and the common-centroid check, runs read_split at tt on
+the schematic slice, prints `signoff/pending` and then runs `signoff run`
+on each configuration in `signoff/`. The targets below run outside CI.
 
 | Target | Runs |
 |---|---|
 | `make function` | macro_rw at tt, about 15 to 20 CPU minutes |
 | `make layout`, `make plot` | the slice's GDS, and doc/kamram_slice.png from it |
+| `make centroid` | the common-centroid check of the amplifier's matched rows on the slice's GDS |
+| `make schematic` | pd_current at tt on the schematic slice (`BENCH=read_access` for another whole-macro bench), from build/schematic |
 | `make flow` | the sequencer through the stock OpenROAD flow, in build/flow |
 | `make plots` | the datasheet's curves, doc/*.png, from fresh runs, about 16 CPU minutes |
 | `make leakage` | the one-cell leakage sweep at ff 85 C 1.98 V |
@@ -263,45 +289,56 @@ in `signoff/`. The targets below run outside CI.
 | `make crossings` | every short bench at the crossings the corners leave out, recorded in doc/crossings.rst |
 | `make read_split_mismatch` | read_split over 50 mismatch samples at ss and fs, recorded in doc/crossings.rst |
 
+A whole-macro bench names the storage nodes of the slices inside
+kamram_core as the extracted slice has them, and signoff maps hierarchical
+names only where the deck itself instances a drawn cell. `make schematic`
+therefore builds build/schematic, a view of the tree whose storage files
+`gen_core.tcl --schematic` writes with the schematic slice's names, and
+runs the bench from there with `--schematic`. read_split instances the
+slice itself and runs in both views from the tree. In `--schematic` runs
+signoff writes kamram_senseamp (read_split) or kamram_bitcell (whole-macro
+decks) twice into the run's cells.spice; ngspice keeps the first of the two
+identical copies and warns of the second.
+
 ## 5 CI time
 
-A whole `.ci/run` in a clean clone of commit 7d93dc2, with an empty HOME
-and nothing else on the machine's eight cores, exited 0 in 39 min 50 s
-with SIGNOFF PASS for kamram and SIGNOFF OPEN for kamram_slice (its
-pending row only). Each ngspice run is one thread, so a run's time from its
-run folder's time stamps (command file to log) is its CPU time. The table
-gives each bench's runs in that run.
+A whole `.ci/run` in a clean clone of commit b069806, with an empty HOME
+and nothing else on the machine's eight cores, exited 0 in 28 min 51 s
+with SIGNOFF PASS for kamram and for kamram_slice. Each ngspice run is one
+thread, so a run's time from its run folder's time stamps (command file to
+log) is its CPU time. The table gives each bench's runs in that run.
 
 | Bench | Runs | Time a run | Longest at | CPU minutes |
 |---|---|---|---|---|
-| macro_rw | 5 | 18.5 min to 20.1 min | ff | 96.2 |
-| macro_retention | 5 | 9.1 min to 9.7 min | sf | 46.8 |
-| hold_snm | 250 | 8 s to 16 s | tt | 39.9 |
-| model | 5 | 4.3 min to 10.8 min | tt | 29.3 |
-| read_access | 5 | 2.4 min to 2.8 min | sf | 12.6 |
-| faults | 255 | 1 s to 1.9 min | cell_ratio_one | 6.8 |
-| active_current | 1 | 5.0 min to 5.0 min | tt | 5.0 |
-| read_snm | 250 | 1 s to 2 s | tt | 3.6 |
-| pd_current | 5 | 24 s to 31 s | tt | 2.2 |
-| seq_flow | 1 | 1.7 min to 1.7 min | tt | 1.7 |
-| sa_offset | 50 | 1 s to 2 s | ss | 1.0 |
-| read_split | 1 | 55 s to 55 s | ss | 0.9 |
-| seq_bench | 1 | 2 s to 2 s | tt | 0.0 |
-| kamram_slice configuration (read_split, its fault) | 2 | | | 0.9 |
-| Sum | 836 | | | 247 |
+| macro_rw | 5 | 12.4 min to 13.6 min | ff | 65.2 |
+| macro_retention | 5 | 6.2 min to 6.8 min | ff | 32.6 |
+| hold_snm | 250 | 5 s to 8 s | fs | 26.2 |
+| model | 5 | 3.2 min to 8.2 min | tt | 22.2 |
+| read_access | 5 | 1.6 min to 1.8 min | fs | 8.8 |
+| active_current | 1 | 3.9 min | tt | 3.9 |
+| faults | 252 | 0 s to 37 s | sae_from_delay_tap | 3.3 |
+| read_snm | 250 | 0 s to 1 s | tt | 2.6 |
+| pd_current | 5 | 16 s to 18 s | sf | 1.4 |
+| seq_flow | 1 | 1.1 min | tt | 1.1 |
+| sa_offset | 50 | 1 s | ss | 0.6 |
+| read_split | 1 | 38 s | ss | 0.6 |
+| seq_bench | 1 | 2 s | tt | 0.0 |
+| kamram_slice configuration and read_split on the schematic | 33 | 0 s to 36 s | | 1.4 |
+| Sum | 614 | | | 170 |
 
-Eight whole-macro runs side by side contend for the memory: two copies of
-that run's macro_rw deck run side by side, each held to a core of its own,
-with the whole run's last runs beside them for their first eight minutes
-and `make power`'s two decks on a third core after that, took 15.3 min at
-tt and 14.7 min at ss against 19.5 and 19.2 min in the whole run, 0.77 of
-it. The two-core estimate is a list schedule of the run's own runs, in the
-order signoff started them, on two workers: 124 minutes with every run at
-its eight-core time, and about 96 minutes with each run at 0.77 of it, the
-CPU time then being about 190 minutes. That is within CI's limit of 120
-minutes on two cores but over architecture section 9's budget of about 120
-CPU minutes for the 6T macro, which would leave the 8T variant its share of
-100 minutes on two cores; the pending list carries ci_cpu_budget.
+The run took 170 CPU minutes against 247 in the CI run of commit 7d93dc2
+on the first drawn slice. How much of that comes from the narrower
+slice's lighter word and control lines was not measured. hold_snm, whose
+decks hold the schematic cells alone and did not change, also ran about a
+third faster (5 to 8 s a run against 8 to 16 s), so much of the drop is the
+machine and not the design. The two-core estimate is a list schedule of the run's own
+runs, in the order signoff started them, on two workers: 85 minutes with
+every run at its eight-core time, and about 66 minutes at 0.77 of it, the
+factor measured for two pinned macro_rw runs against eight side by side in
+the run of commit 7d93dc2. That is within CI's limit of 120 minutes on two
+cores but over architecture section 9's budget of about 120 CPU minutes
+for the 6T macro, which would leave the 8T variant its share of 100
+minutes on two cores; the pending list carries ci_cpu_budget.
 
 The cuts since the run of commit ebbd9c9 (failure note 27) were measured
 on copies of the decks and hold the figures within the tolerances listed
@@ -314,15 +351,15 @@ decks now hold the seeds by switches. read_access integrates by gear with a
 read_access and active_current set device bypass, macro_rw solves to a
 relative tolerance of 0.2 % with a truncation-error factor of 14, and the
 model bench fits its active current at tt alone. The runs that ended in
-both whole runs compare as below (time a run, eight runs side by side).
+whole runs compare as below (time a run, eight runs side by side).
 
-| Bench | ebbd9c9 | 7d93dc2 |
-|---|---|---|
-| macro_rw | 37.2 to 41.0 min | 18.5 to 20.1 min |
-| macro_retention | 14.6 to 17.4 min (fs did not end) | 9.1 to 9.7 min |
-| read_access | 7.1 to 7.4 min | 2.4 to 2.8 min |
-| pd_current | 4.4 to 7.0 min (fs did not end) | 24 to 31 s |
-| active_current | 6.9 min | 5.0 min |
+| Bench | ebbd9c9 | 7d93dc2 | b069806 |
+|---|---|---|---|
+| macro_rw | 37.2 to 41.0 min | 18.5 to 20.1 min | 12.4 to 13.6 min |
+| macro_retention | 14.6 to 17.4 min (fs did not end) | 9.1 to 9.7 min | 6.2 to 6.8 min |
+| read_access | 7.1 to 7.4 min | 2.4 to 2.8 min | 1.6 to 1.8 min |
+| pd_current | 4.4 to 7.0 min (fs did not end) | 24 to 31 s | 16 to 18 s |
+| active_current | 6.9 min | 5.0 min | 3.9 min |
 
 What is left: macro_rw's transient, about 83 time points a cycle at about
 five Newton iterations each over 139 cycles, is two fifths of CI;
