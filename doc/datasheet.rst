@@ -287,12 +287,8 @@ DL to DLB capacitance                       0.88 fF
 
 The curves below come from ``make plots`` (scripts/plots.tcl, which runs
 benches/plots/plots.toml with ``signoff sim`` and draws with
-scripts/plot_curves.py) on commit adbf595, where the read butterfly came
-out as at commit 8fe19b7. Each is a single run without mismatch. They show
-the circuit before the changes of failure note 13 (read word line ended at
-the replica trip, gated word lines and precharge, static column selects)
-and have not been redrawn since, so the read waveform's timing and the
-power-down current differ from the tables above.
+scripts/plot_curves.py) on the circuit of commit b069806, the CI run of
+the tables above. Each is a single run without mismatch.
 
 .. figure:: read_butterfly.png
    :width: 80 %
@@ -306,27 +302,27 @@ power-down current differ from the tables above.
    :width: 80 %
 
    Read of word 63 at ss, -20 C and 1.62 V (extracted slice), after a read
-   of 0x5, so Q0 falls. The word line reaches 50 % 1.51 ns after CLK, SAE
-   rises at 2.16 ns with DLB 254 mV above DL, and Q0 crosses 50 % at
-   2.88 ns. The slowest bit of the four reads in the run gives the access
-   time of 3.94 ns.
+   of 0x5, so Q0 falls. The word line reaches 50 % 1.62 ns after CLK, SAE
+   rises at 2.19 ns with DLB 461 mV above DL, and Q0 crosses 50 % at
+   2.86 ns. The slowest bit of the four reads in the run gives the access
+   time of 3.72 ns.
 
 .. figure:: pd_current_temp.png
    :width: 80 %
 
    Power-down supply current against temperature at 1.98 V, ff and tt,
    from the pd_current DC point with gmin at 1e-15 S (extracted slice). The
-   current rises from 0.105 nA (ff) and 0.098 nA (tt) at -20 C to 4.89 nA
-   and 2.46 nA at 85 C.
+   current rises from 0.117 nA (ff) and 0.106 nA (tt) at -20 C to 5.21 nA
+   and 2.75 nA at 85 C.
 
 .. figure:: wake.png
    :width: 80 %
 
    Wake at ss, -20 C and 1.62 V (extracted slice), time from the 50 % fall
    of SLEEP. The edge that samples SLEEP low comes 19.7 ns later, and the
-   footer brings VSSA from 289 mV to below 30 mV by 22.2 ns while VVDD
+   footer brings VSSA from 284 mV to below 30 mV by 22.2 ns while VVDD
    rises from VSS and passes 90 % of VDD at 25.7 ns. READY rises at
-   51.2 ns, and the first read (0xF) brings Q0 through 50 % at 63.8 ns, the
+   51.2 ns, and the first read (0xF) brings Q0 through 50 % at 63.5 ns, the
    wake time.
 
 8 Model

@@ -250,7 +250,8 @@ d_cosim), `iverilog` and `vvp` (13), `magic` (8.3), `yosys` and `openroad`,
 and `signoff`, which runs KLayout and Netgen for its layout checks. The
 SKY130 kit is read from `$PDK_ROOT` and OpenROAD-flow-scripts from
 `$FLOW_HOME`. `make plot` uses the KLayout Python module of `$PYTHON_EXE`,
-and `make plots` uses matplotlib under `python3`.
+and `make plots` uses matplotlib under `python3`, which the machine's
+tool set does not hold (`pip install matplotlib`).
 
 A single bench is run at one corner with `signoff sim signoff/kamram.toml
 BENCH --corner tt`. Run `make build` first, not only `make layout`, because
