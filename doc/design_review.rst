@@ -325,7 +325,9 @@ was eased.
      - active_current at tt in CI: 147.8 uA on the first drawn slice
        (whole run of commit 7d93dc2) and 135.9 uA with the amplifier under
        the columns (whole run of commit b069806). The split of ``make
-       power`` is in the README, section 3.
+       power`` on commit 7d93dc2 is in the README, section 3; on the
+       present slice its metered deck stopped at its 90-minute limit
+       (failure note 25).
    * - R8
      - The slice is drawn loose (153 um2 a bit) with the amplifier beside
        the stack.

@@ -451,6 +451,14 @@ On the circuit with gated word lines the metered deck then stopped at the
 commit 21e5bf1). Its limit is now 90 minutes, and the deck takes device
 bypass with active_current.
 
+On the slice with the amplifier under the columns the metered deck stopped
+at the 90-minute limit again (``make power`` on commit 8a112b1, whose
+circuit is that of commit b069806), run beside ``make plots`` for its first
+20 minutes, while the plain deck in the same run took about 4 minutes and
+gave 135.868 uA. On commit 7d93dc2 both decks took 41 CPU minutes. The
+cause was not traced, and no fix has been made; the README's split is
+still the one of commit 7d93dc2.
+
 26 Sleeping macro's DC point harder after the precharge interlock
 =================================================================
 

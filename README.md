@@ -172,9 +172,10 @@ carry their extracted amplifiers, so the slice's configuration is the
 nearer of the two. The goal is taken from bl_split.
 
 The active current was split by `make power` on commit 7d93dc2, on the
-first drawn slice (41 CPU minutes for both decks); it has not been run on
-the slice with the amplifier under the columns, whose whole run gives
-135.9 uA. The table
+first drawn slice (41 CPU minutes for both decks). On the slice with the
+amplifier under the columns, whose whole run gives 135.9 uA, its metered
+deck stopped at the 90-minute limit (`make power` on commit 8a112b1,
+failure note 25), so no split of the present circuit is given. The table
 gives the groups of the plan's power budget for write and read cycles,
 against the plan's targets (architecture section 9). The
 groups add up to 147.66 uA against 147.84 uA from the plain active_current
@@ -286,7 +287,7 @@ on each configuration in `signoff/`. The targets below run outside CI.
 | `make flow` | the sequencer through the stock OpenROAD flow, in build/flow |
 | `make plots` | the datasheet's curves, doc/*.png, from fresh runs, about 16 CPU minutes |
 | `make leakage` | the one-cell leakage sweep at ff 85 C 1.98 V |
-| `make power` | active_current's supply charge split by block group and by write and read cycles at tt, with the plain deck beside it, about 41 CPU minutes (both decks, on commit 7d93dc2) |
+| `make power` | active_current's supply charge split by block group and by write and read cycles at tt, with the plain deck beside it, about 41 CPU minutes (both decks, on commit 7d93dc2); on commit 8a112b1 the metered deck stopped at its 90-minute limit |
 | `make crossings` | every short bench at the crossings the corners leave out, recorded in doc/crossings.rst |
 | `make read_split_mismatch` | read_split over 50 mismatch samples at ss and fs, recorded in doc/crossings.rst |
 
