@@ -73,9 +73,12 @@ precharge gate line, so that the column select can gate both.
 
 The write driver and the data-line precharge sit between the mux and the
 amplifier, not below it, because the data lines would otherwise run the
-amplifier's 37 um height to reach them. Drawn that way in a trial, DL and
-DLB came to 20.0 and 18.0 fF with 385 mV of split at ss, against 14.6 and
-12.8 fF and 431 mV for the order drawn. DL and DLB run mirror-symmetric
+amplifier's 37 um height to reach them. A build that was not kept carried
+the DL, DLB and VSS trunks through the amplifier to its foot on the drawing
+of commit a973584; extracted (`signoff extract`) and run by read_split at
+ss with the configuration of that commit, its data lines came to 20.0 and
+18.0 fF with 385 mV of split, against 14.6 and 12.8 fF and 431 mV for the
+order drawn. DL and DLB run mirror-symmetric
 about a VSS shield from the mux's buses, which have a shield of their own,
 down to the input pair, the amplifier's top row. The input pair, the mirror
 and the output stage with its replica are each a row of ABBA fingers with a
