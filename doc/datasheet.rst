@@ -11,8 +11,8 @@ KAMRAM datasheet
 
 KAMRAM is a 64-word by 4-bit SRAM hard macro in SKY130 for the always-on
 domain of a wearable patch chip. It keeps its contents through sleep at a few
-nanoamperes for the whole macro and returns to 50 MHz reads about 64 ns
-after SLEEP is released. The array holds 16 rows by 16 columns of
+nanoamperes for the whole macro with CLK stopped and returns to 50 MHz reads
+about 64 ns after SLEEP is released. The array holds 16 rows by 16 columns of
 6T cells, four words to a row, bit-interleaved behind a 4:1 column mux.
 Each row has a word line for each of its four words, so an access reaches
 only the four columns it reads or writes. Sense enable is timed by a
@@ -97,7 +97,9 @@ off the mux selects and write drivers, blocks CLK from the gated periphery
 and forces Q to 0. Power-down is asserted at the following rising edge.
 CLK must therefore give at least one rising edge after READY falls. After
 that edge CLK may stop, and the array holds its contents for as long as VDD
-is present.
+is present. The power-down current of section 5 holds with CLK stopped.
+While CLK runs, the sequencer's flip-flops keep switching and draw far more,
+which no figure here includes.
 
 Wake starts at the rising edge that samples SLEEP low. Header and footer turn
 on at that edge, WAKE_CYCLES rising edges follow (one in this macro) while
@@ -216,13 +218,15 @@ extracted slice with the rest of the macro on the schematic, with junction
 areas and estimated wire loads. The noise margins are taken at 1.62 V at
 each corner's process and temperature, over 50 mismatch samples with fixed
 seeds. Active current is run at tt alone and the sense rows at ss alone, as
-the specification states them.
+the specification states them. Every current figure, and the model's
+idd_ua (section 8), is of the macro without the sequencer, which the
+testbenches run as logic that draws no supply current.
 
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Figure                                Limit  tt      ss           ff      sf      fs      View
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 Power-down current, DC point (nA)     3000   0.0813  0.0127       5.2     3.62    0.0165  extracted slice
-Hold current, CLK running (nA)        none   4.8     4.8          5.5     7.4     4.5     extracted slice
+Hold, core alone, CLK running (nA)    none   4.8     4.8          5.5     7.4     4.5     extracted slice
 VSSA lift in power-down (mV)          none   259.6   284.5        341.4   280.2   289.1   extracted slice
 VVDD in power-down (uV)               none   0.15    0.034        13      12      0.033   extracted slice
 Active current (uA)                   150    135.9                                        extracted slice
@@ -234,16 +238,22 @@ Sense margin (mV)                     50             320.5                      
 ====================================  =====  ======  ===========  ======  ======  ======  ===================
 
 The power-down current is taken from the DC point with CLK low and every
-storage node seeded, and the hold current is the average over a 1 us hold
-with CLK running. The hold current is good to a few tens of percent only:
-at tt it read 4.83 nA at ngspice's default tolerances and 3.32 nA with a
-relative tolerance of 0.2 % (failure note 27). Both benches put 1 fS from
-every node to ground for their DC point (failure note 26), which adds tens
-of picoamperes at the cold corners (on the first drawn slice, 0.0289 nA at
-ss against 0.0064 nA without it). The active current alternates a write and
-a read at 50 MHz. The hold margin is taken at the settled VSSA lift, and the
-sense
-margin is the split at SAE less the offset's magnitude and 4 sigma.
+storage node seeded. The hold current is the core's average over a 1 us hold
+with CLK running, without the sequencer's flip-flops, and a 1 us transient
+average resolves only a few nanoamperes: at ss and fs it reads 4.8 and
+4.5 nA where the DC point gives 0.0127 and 0.0165 nA, and at tt it read
+4.83 nA at ngspice's default tolerances and 3.32 nA with a relative
+tolerance of 0.2 % (failure note 27). Both benches put 1 fS from every
+node to ground for their DC point (failure note 26), which adds tens of
+picoamperes at the cold corners (on the first drawn slice, 0.0289 nA at
+ss against 0.0064 nA without it). The active current is the average over
+ten pairs at 50 MHz, each a write and a read of the same word in the next
+cycle, with a new far address for each pair (the row stepping by five and
+the column word by one) and the data alternating 0x5 and 0xA. A pattern
+that changes the address at every access and inverts every bit draws more,
+above the specification's 150 uA at tt; no bench here runs that pattern.
+The hold margin is taken at the settled VSSA lift, and the sense margin is
+the split at SAE less the offset's magnitude and 4 sigma.
 
 Each access raises a word line and turns off the bitline precharge on the
 four selected columns only, so the half-selected columns hold their
@@ -311,9 +321,9 @@ the tables above. Each is a single run without mismatch.
    :width: 80 %
 
    Power-down supply current against temperature at 1.98 V, ff and tt,
-   from the pd_current DC point with gmin at 1e-15 S (extracted slice). The
-   current rises from 0.117 nA (ff) and 0.106 nA (tt) at -20 C to 5.21 nA
-   and 2.75 nA at 85 C.
+   from the pd_current DC point with CLK stopped and gmin at 1e-15 S
+   (extracted slice, without the sequencer). The current rises from
+   0.117 nA (ff) and 0.106 nA (tt) at -20 C to 5.21 nA and 2.75 nA at 85 C.
 
 .. figure:: wake.png
    :width: 80 %

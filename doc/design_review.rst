@@ -446,3 +446,10 @@ was eased.
      - serious and moderate
      - Part of the 8T variant, not yet built.
      - None yet. variant_8t in signoff/pending.
+   * - R22
+     - The documents named no active-current pattern and gave a hold
+       current with CLK running that left out the sequencer.
+     - moderate
+     - Both name the pattern; their current figures say they exclude
+       the sequencer and need CLK stopped.
+     - Documents only.

@@ -2,13 +2,13 @@
 
 KAMRAM is a 64-word by 4-bit SRAM hard macro in SKY130 for the always-on
 domain of a wearable patch chip. It holds sensor samples through sleep at tens
-of picoamperes a bit and wakes into full-speed 50 MHz reads within a few
-clock cycles. The array is 16 rows by 16 columns of 6T cells, four words to a
-row, bit-interleaved behind a 4:1 column mux. In power-down a PMOS header cuts
-the periphery supply (VVDD), and an NMOS footer lets the array source (VSSA)
-rise until the array's leakage balances a diode-connected clamp. The lift
-reverse-biases the cell NMOS and cuts their drain-source voltage, while every
-n-well stays on VDD. Every device is an nfet_01v8 or pfet_01v8, and a
+of picoamperes a bit with CLK stopped and wakes into full-speed 50 MHz reads
+within a few clock cycles. The array is 16 rows by 16 columns of 6T cells,
+four words to a row, bit-interleaved behind a 4:1 column mux. In power-down
+a PMOS header cuts the periphery supply (VVDD), and an NMOS footer lets the
+array source (VSSA) rise until the array's leakage balances a
+diode-connected clamp. The lift reverse-biases the cell NMOS and cuts their
+drain-source voltage, while every n-well stays on VDD. Every device is an nfet_01v8 or pfet_01v8, and a
 SystemVerilog sequencer orders the power states.
 
 One bit's column slice is drawn in Magic from the kit's device generators,
@@ -142,7 +142,7 @@ C, sf 1.62 V 85 C, fs 1.62 V -20 C). The datasheet lists every corner.
 | wake, SLEEP fall to first correct Q | 100 ns | 63.5 ns | ss | 61.7 to 63.5 ns | extracted slice |
 | read_access, CLK to Q at 50 %, 30 fF | 8 ns (stretch 5) | 3.74 ns | ss | 1.97 to 3.74 ns | extracted slice |
 | pd_current, DC point in power-down | 3 uA (stretch 1) | 0.0052 uA | ff | 1.3e-05 to 0.0052 uA | extracted slice |
-| active_current, write and read at 50 MHz | 150 uA | 135.9 uA | tt | tt only | extracted slice |
+| active_current, each word read back in the cycle after its write, a new far address a pair, data 0x5 and 0xA alternating, 50 MHz | 150 uA | 135.9 uA | tt | tt only | extracted slice |
 | read_snm, mean - 3 sigma of 50, 1.62 V | 60 mV | 232.2 mV | sf | 232.2 to 363.3 mV | schematic cell |
 | hold_snm at the lift, mean - 3 sigma of 50, 1.62 V | 100 mV | 434.6 mV | sf | 434.6 to 542.4 mV | schematic cell |
 | bl_split, DL - DLB at SAE 50 % | 50 mV | 435.5 mV | ss | ss only | extracted slice, schematic SAE loads |
@@ -164,6 +164,12 @@ seq_bench (31 failed checks), and in the slice's configuration the pair's
 gate on DLB by LVS and the AABB order by `make centroid`. The model bench
 also compares the model's active current with a whole-macro active_current
 run at tt: 125.96 uA against 135.87 uA (active_error_pct 7.3 %).
+
+A pattern that changes the address at every access and inverts every bit
+draws more than active_current's, above the specification's 150 uA at tt;
+no bench here runs that pattern. Every current figure here, and the model's
+idd_ua, is of the macro without the sequencer, which the benches run as
+logic that draws no supply current.
 
 The two split rows run the same deck on the same extracted slice. In
 signoff/kamram.toml the three other slices' amplifiers, which load SAE in
@@ -227,9 +233,12 @@ On the first drawn slice the split at ss was 317.4 mV (CI run of commit
 7d93dc2). The gain comes from the data lines (failure note 28) and from the
 word lines, which no longer cross 29.25 um of periphery in each slice.
 
-The power-down levels from the whole run are listed below. The hold current
-is the average over the 1 us hold of macro_retention with CLK running, good
-to a few tens of percent only (failure note 27). Both
+The power-down levels from the whole run are listed below, pd_current's
+with CLK stopped. The hold current is the core's average over the 1 us hold
+of macro_retention with CLK running, without the sequencer's flip-flops,
+which switch while CLK runs and draw far more. A 1 us transient average
+resolves only a few nanoamperes: at ss and fs it reads 4.8 and 4.5 nA
+where the DC point gives 0.0127 and 0.0165 nA (failure note 27). Both
 benches set ngspice's gmin to 1e-15 S, far below the macro's own leakage
 (failure note 14), put 1 fS from every node to ground (failure note 26),
 and take their DC point with the storage seeds held by switches that open
@@ -244,7 +253,7 @@ of that change was not traced.
 |---|---|---|---|---|---|
 | Supply current, pd_current | 0.0813 nA | 0.0127 nA | 5.2 nA | 3.62 nA | 0.0165 nA |
 | VSSA lift, pd_current | 259.6 mV | 284.5 mV | 341.4 mV | 280.2 mV | 289.1 mV |
-| Hold current, macro_retention | 4.8 nA | 4.8 nA | 5.5 nA | 7.4 nA | 4.5 nA |
+| Hold current, core alone, CLK running, macro_retention | 4.8 nA | 4.8 nA | 5.5 nA | 7.4 nA | 4.5 nA |
 
 ## 4 Running
 
