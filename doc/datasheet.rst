@@ -239,21 +239,21 @@ Sense margin (mV)                     50             320.5                      
 
 The power-down current is taken from the DC point with CLK low and every
 storage node seeded. The hold current is the core's average over a 1 us hold
-with CLK running, without the sequencer's flip-flops, and a 1 us transient
-average resolves only a few nanoamperes: at ss and fs it reads 4.8 and
-4.5 nA where the DC point gives 0.0127 and 0.0165 nA, and at tt it read
-4.83 nA at ngspice's default tolerances and 3.32 nA with a relative
-tolerance of 0.2 % (failure note 27). Both benches put 1 fS from every
-node to ground for their DC point (failure note 26), which adds tens of
-picoamperes at the cold corners (on the first drawn slice, 0.0289 nA at
-ss against 0.0064 nA without it). The active current is the average over
-ten pairs at 50 MHz, each a write and a read of the same word in the next
-cycle, with a new far address for each pair (the row stepping by five and
-the column word by one) and the data alternating 0x5 and 0xA. A pattern
-that changes the address at every access and inverts every bit draws more,
-above the specification's 150 uA at tt; no bench here runs that pattern.
-The hold margin is taken at the settled VSSA lift, and the sense margin is
-the split at SAE less the offset's magnitude and 4 sigma.
+with CLK running, and a 1 us transient average resolves only a few
+nanoamperes: at ss and fs it reads 4.8 and 4.5 nA where the DC point gives
+0.0127 and 0.0165 nA, and at tt it read 4.83 nA at ngspice's default
+tolerances and 3.32 nA with a relative tolerance of 0.2 % (failure note 27).
+Both benches put 1 fS from every node to ground for their DC point (failure
+note 26), which adds tens of picoamperes at the cold corners (on the first
+drawn slice, 0.0289 nA at ss against 0.0064 nA without it). The active
+current is the average over ten pairs at 50 MHz, each a write and a read of
+the same word in the next cycle, with a new far address for each pair (the
+row stepping by five and the column word by one) and the data alternating
+0x5 and 0xA. A pattern that changes the address at every access and inverts
+every bit draws more, above the specification's 150 uA at tt; no bench here
+runs that pattern. The hold margin is taken at the settled VSSA lift, and
+the sense margin is the split at SAE less the offset's magnitude and 4
+sigma.
 
 Each access raises a word line and turns off the bitline precharge on the
 four selected columns only, so the half-selected columns hold their

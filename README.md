@@ -8,8 +8,9 @@ four words to a row, bit-interleaved behind a 4:1 column mux. In power-down
 a PMOS header cuts the periphery supply (VVDD), and an NMOS footer lets the
 array source (VSSA) rise until the array's leakage balances a
 diode-connected clamp. The lift reverse-biases the cell NMOS and cuts their
-drain-source voltage, while every n-well stays on VDD. Every device is an nfet_01v8 or pfet_01v8, and a
-SystemVerilog sequencer orders the power states.
+drain-source voltage, while every n-well stays on VDD. Every device is an
+nfet_01v8 or pfet_01v8, and a SystemVerilog sequencer orders the power
+states.
 
 One bit's column slice is drawn in Magic from the kit's device generators,
 passes DRC, LVS and extraction alone, and goes back into the macro as its
