@@ -446,7 +446,24 @@ was eased.
      - serious and moderate
      - Part of the 8T variant, not yet built.
      - None yet. variant_8t in signoff/pending.
-   * - R22
+
+6 Review of the current figures
+===============================
+
+The README and the datasheet were read against active_current's stimulus,
+macro_retention's hold and the sequencer's bridges in the whole-macro bench.
+The finding is kept below; it changed the documents alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
      - The documents named no active-current pattern and gave a hold
        current with CLK running that left out the sequencer.
      - moderate
